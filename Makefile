@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract wires check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract wires crossings sensitivity check misses signoff test clean
 
 all: netlist gds extract
 
@@ -48,6 +48,13 @@ build/extracted/lna9g5.spice: build/gds/lna9g5.gds build/netlist/lna9g5.spice
 # Own check of sp and noise with the RF wires' inductance in series
 wires: build/extracted/lna9g5.spice
 	tclsh lib/wires.tcl check
+
+# Characterisation beyond the signoff corners, kept out of make test
+crossings: build/extracted/lna9g5.spice
+	tclsh lib/crossings.tcl
+
+sensitivity: build/extracted/lna9g5.spice
+	tclsh lib/sensitivity.tcl -supply-corner hbt_bcs_res_bcs_cap_wcs -sp-corner hbt_bcs_res_wcs_cap_bcs -samples 60
 
 # Some suites read the built GDS and extracted netlist
 check: all

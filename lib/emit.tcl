@@ -106,7 +106,7 @@ print icc_ma
 .end}]
         }
         stress {
-            return [string map [list @RS $rs] {* lna9g5 collector-emitter voltage of every npn13G2
+            return [string map [list @RS $rs @VCE [vce_lines point]] {* lna9g5 collector-emitter voltage of every npn13G2
 xdut rfin rfout vcc 0 lna9g5
 vcc vcc 0 {vdd}
 rin rfin 0 @RS
@@ -114,28 +114,7 @@ rout rfout 0 @RS
 .control
 set num_threads=1
 op
-let vce_q1 = v(xdut.x1) - v(xdut.e1)
-let vce_q2 = v(xdut.c2) - v(xdut.x1)
-let vce_q3 = v(xdut.x3)
-let vce_q4 = v(xdut.d4) - v(xdut.d5)
-let vce_q5 = v(xdut.d5)
-let vce_q6 = v(xdut.c3) - v(xdut.x3)
-let vce_max_v = vce_q1
-if vce_q2 > vce_max_v
-  let vce_max_v = vce_q2
-end
-if vce_q3 > vce_max_v
-  let vce_max_v = vce_q3
-end
-if vce_q4 > vce_max_v
-  let vce_max_v = vce_q4
-end
-if vce_q5 > vce_max_v
-  let vce_max_v = vce_q5
-end
-if vce_q6 > vce_max_v
-  let vce_max_v = vce_q6
-end
+@VCE
 print vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_max_v
 .endc
 .end}]
@@ -147,7 +126,7 @@ print vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_max_v
             set from [expr {30 * $tau}]
             set steps [expr {int(round($stop / 20e-12))}]
             set first [expr {int(round($from / 20e-12))}]
-            return [string map [list @RS $rs @STOP [netlist::number $stop] @FIRST $first @LAST $steps] {* lna9g5 bias settling after the supply steps on
+            return [string map [list @RS $rs @STOP [netlist::number $stop] @FIRST $first @LAST $steps @VCE [vce_lines peak]] {* lna9g5 bias settling after the supply steps on
 xdut rfin rfout vcc 0 lna9g5
 vcc vcc 0 dc {vdd} pwl(0 0 1n 0 2n {vdd})
 rin rfin 0 @RS
@@ -164,12 +143,35 @@ let window = icc[@FIRST,@LAST]
 let icc_avg = mean(window)
 let settle_error_pct = 100 * abs(icc_avg - op1.icc_op) / op1.icc_op
 let ripple_pct = 100 * (vecmax(window) - vecmin(window)) / icc_avg
-print settle_error_pct ripple_pct
+@VCE
+print settle_error_pct ripple_pct vce_peak_v
 .endc
 .end}]
         }
     }
     error "no bench named '$name'"
+}
+
+# VCE of every npn13G2 and the largest of them, at an operating point or as
+# the peak over a transient
+proc emit::vce_lines {mode} {
+    set lines {}
+    foreach {device collector emitter} {q1 x1 e1 q2 c2 x1 q3 x3 0 q4 d4 d5 q5 d5 0 q6 c3 x3} {
+        set vce "v(xdut.$collector)"
+        if {$emitter ne "0"} {
+            append vce " - v(xdut.$emitter)"
+        }
+        if {$mode eq "peak"} {
+            set vce "vecmax($vce)"
+        }
+        lappend lines "let vce_$device = $vce"
+    }
+    set name [expr {$mode eq "peak" ? "vce_peak_v" : "vce_max_v"}]
+    lappend lines "let $name = vce_q1"
+    foreach device {q2 q3 q4 q5 q6} {
+        lappend lines "if vce_$device > $name" "  let $name = vce_$device" "end"
+    }
+    return [join $lines \n]
 }
 
 # VCC straight from the source, or through a bond wire

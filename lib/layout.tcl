@@ -579,12 +579,12 @@ proc layout::cell {kind args} {
 }
 
 # Floorplan of the block, in um with the origin at its lower left corner.
-# LG sits above the HBT row with its pins down, LE below Q1 with its pins up,
-# L1 to the right of LG, and the bias block under L1 beside LE. L1 turns its
-# LA pin towards Q2 and lands its LB pin on CDEC, which decouples it at the pin.
-# The VSS rail runs between LE and the HBT row, so LE's LA pin lands on it
-# directly; the strip along the bottom edge only ties the substrate and the
-# bias block.
+# LG sits above the HBT row with its pins down, LE below the Q1 instances with
+# its pins up, L1 to the right of LG, and the bias block under L1 beside LE.
+# L1 turns its LA pin towards Q2 and lands its LB pin on CDEC, which decouples
+# it at the pin. The VSS rail runs between LE and the HBT row, so LE's LA pin
+# lands on it directly; the strip along the bottom edge only ties the
+# substrate and the bias block.
 proc layout::plan {sizing} {
     variable clear
     variable mgap
@@ -612,11 +612,21 @@ proc layout::plan {sizing} {
         }
         dict set kindof $name $kind
     }
-    set expected {Q1 npn13G2 Q2 npn13G2 Q3 npn13G2 Q4 npn13G2 Q5 npn13G2 Q6 npn13G2
-        LG inductor LE inductor L1 inductor
-        C2 cap_cmim CEX cap_cmim CBYP cap_cmim C1 cap_cmim CDEC cap_cmim CDAMP cap_cmim CCOMP cap_cmim
-        R1 rppd R3 rppd R2 rppd ROUT rppd RDAMP rppd RB1 rppd RB3 rppd RREF rppd RF rppd
-        MP1 sg13_hv_pmos MP2 sg13_hv_pmos MF sg13_hv_nmos}
+    if {![dict exists $sizing q1]} {
+        error "layout: sizing has no entry for Q1"
+    }
+    if {[catch {topology::instances Q1 [dict get $sizing q1]} q1s]} {
+        error "layout: $q1s"
+    }
+    set expected {}
+    foreach q $q1s {
+        dict set expected $q npn13G2
+    }
+    lappend expected Q2 npn13G2 Q3 npn13G2 Q4 npn13G2 Q5 npn13G2 Q6 npn13G2 \
+        LG inductor LE inductor L1 inductor \
+        C2 cap_cmim CEX cap_cmim CBYP cap_cmim C1 cap_cmim CDEC cap_cmim CDAMP cap_cmim CCOMP cap_cmim CB3 cap_cmim \
+        R1 rppd R3 rppd R2 rppd ROUT rppd RDAMP rppd RB1 rppd RB3 rppd RREF rppd RF rppd \
+        MP1 sg13_hv_pmos MP2 sg13_hv_pmos MF sg13_hv_nmos
     dict for {name kind} $expected {
         if {![dict exists $kindof $name] || [dict get $kindof $name] ne $kind} {
             error "layout: template expects $name as $kind"
@@ -634,7 +644,7 @@ proc layout::plan {sizing} {
         }
         set nx($q) [expr {int($n)}]
     }
-    foreach c {C2 CEX CBYP C1 CDEC CDAMP CCOMP} {
+    foreach c {C2 CEX CBYP C1 CDEC CDAMP CCOMP CB3} {
         set key [string tolower $c]
         set cw($c) [micron $sizing $key w]
         set cl($c) [micron $sizing $key l]
@@ -677,23 +687,31 @@ proc layout::plan {sizing} {
     set DO [dict get $sp(L1) size]; set pol [dict get $sp(L1) pin]; set wo [dict get $sp(L1) w]
 
     # the template's own joints, checked against the topology
-    joined [net LG m] Q1 B CEX c0
+    set q1 [lindex $q1s 0]
+    foreach q $q1s {
+        joined [net LG m] $q B
+        joined [net LE p] $q E
+        joined [net Q2 E] $q C
+        joined [net LE m] $q S
+    }
+    joined [net LG m] CEX c0
     joined [net LG p] C2 c1 RB1 M
-    joined [net LE p] Q1 E CEX c1
-    joined [net Q1 C] Q2 E
+    joined [net LE p] CEX c1
     joined [net Q2 B] CBYP c0
     joined [net L1 m] Q2 C C1 c0 R2 M
     joined [net L1 p] R2 P
     joined [net C1 c1] ROUT P
     joined [net C2 c0]
     set vss [net LE m]
-    joined $vss CBYP c1 ROUT M Q1 S Q2 S
+    joined $vss CBYP c1 ROUT M Q2 S
     set vcc [net L1 p]
 
-    # columns, left to right
+    # columns, left to right; the Q1 instances abut box to box
     set q1m [npn_model $nx(Q1)]
     set q2m [npn_model $nx(Q2)]
     set span1 [expr {1.85 * ($nx(Q1) - 1)}]
+    set q1pitch [expr {$span1 + 6.7}]
+    set q1row [expr {([llength $q1s] - 1) * $q1pitch + $span1}]
     set span2 [expr {1.85 * ($nx(Q2) - 1)}]
     set shift 0.0
     for {set pass 0} {$pass < 2} {incr pass} {
@@ -701,7 +719,7 @@ proc layout::plan {sizing} {
         set xb1 [expr {$xlg + $pgl}]
         set xlb [expr {$xlg - $pgl}]
         set xq1 [expr {$xb1 + 4.0 + 3.35}]
-        set ex1 [expr {$xq1 + $span1 / 2.0}]
+        set ex1 [expr {$xq1 + $q1row / 2.0}]
         set xle [expr {$ex1 + $pel}]
         set le_left [expr {$xle - $DE / 2.0}]
         set le_right [expr {$xle + $DE / 2.0}]
@@ -715,11 +733,11 @@ proc layout::plan {sizing} {
         }
         set shift $deficit
     }
-    set xq2 [expr {$xq1 + $span1 + 3.35 + 3.0 + 3.35}]
+    set xq2 [expr {$xq1 + $q1row + 3.35 + 3.0 + 3.35}]
     set ex2 [expr {$xq2 + $span2 / 2.0}]
     set fx0 [expr {$xq1 - 3.35 - 1.8}]
     set fx1 [expr {$xq2 + $span2 + 3.35 + 1.8}]
-    set xj [expr {$xq1 + $span1 + 3.35 + 1.5}]
+    set xj [expr {$xq1 + $q1row + 3.35 + 1.5}]
     set xb2 [expr {$fx1 + 2.5}]
     set xc2s [expr {$xb2 + 5.0}]
     set cexright [expr {$xb1 - 1.5}]
@@ -739,23 +757,30 @@ proc layout::plan {sizing} {
         Q5 [list npn Q5 $nx(Q5) [net Q5 C] [net Q5 B] [net Q5 E]] \
         Q3 [list npn Q3 $nx(Q3) [net Q3 C] [net Q3 B] [net Q3 E]] \
         Q6 [list npn Q6 $nx(Q6) [net Q6 C] [net Q6 B] [net Q6 E]] \
-        RB3 [list rppd RB3 $rw(RB3) $rl(RB3) [net RB3 P] [net RB3 M]] \
+        CB3 [list cmim CB3 $cw(CB3) $cl(CB3)] \
         CCOMP [list cmim CCOMP $cw(CCOMP) $cl(CCOMP)] \
         MP1 [list mos MP1 pmos $mw(MP1) $ml(MP1) $mng(MP1)] \
         MP2 [list mos MP2 pmos $mw(MP2) $ml(MP2) $mng(MP2)] \
         MF [list mos MF nmos $mw(MF) $ml(MF) $mng(MF)] \
         RREF [list rppd RREF $rw(RREF) $rl(RREF) [net RREF P] [net RREF M]] \
         RF [list rppd RF $rw(RF) $rl(RF) [net RF P] [net RF M]]]
+    # RB3 is too long to stand in the row, so it lies along the top of the
+    # cells right of CBYP and the row band grows by its height alone
     set tallest 0.0
+    set rb3base 0.0
     dict for {key spec} $rowcells {
         lassign [cell {*}$spec 0 0 0] cw_ ch_
         set tallest [expr {max($tallest, $ch_)}]
+        if {$key ne "CBYP"} {
+            set rb3base [expr {max($rb3base, $ch_ + 1.0)}]
+        }
     }
+    set tallest [expr {max($tallest, $rb3base + $rw(RB3) + 0.4)}]
 
     # channel tracks, one per bias net
     set prefer [list $vss [net RB1 P] [net MP1 G] [net Q3 C] [net Q3 B] [net Q4 E] [net Q4 C] [net R1 M] $vcc]
     set tracknets {}
-    foreach key [dict keys $rowcells] {
+    foreach key [concat [dict keys $rowcells] RB3] {
         if {$key eq "FEED"} {
             continue
         }
@@ -806,8 +831,16 @@ proc layout::plan {sizing} {
     place_spiral LE $sp(LE) $xle $yle R180
     place_spiral L1 $sp(L1) $xlo $ylg R0
 
-    # HBT pair with its substrate ties
-    inst Q1 npn13G2 [dict create Nx $nx(Q1)] $xq1 $yq R0 [dict get $q1m bbox]
+    # HBT row with its substrate ties
+    set q1x {}
+    foreach q $q1s {
+        set x [expr {$xq1 + [llength $q1x] * $q1pitch}]
+        inst $q npn13G2 [dict create Nx $nx(Q1)] $x $yq R0 [dict get $q1m bbox]
+        lappend q1x [expr {$x + $span1 / 2.0}]
+    }
+    set q1first [lindex $q1x 0]
+    set q1last [lindex $q1x end]
+    set busright [expr {$q1last + 1.05}]
     inst Q2 npn13G2 [dict create Nx $nx(Q2)] $xq2 $yq R0 [dict get $q2m bbox]
     set fw [expr {$fx1 - $fx0}]
     ptap_strip QTAPB $fx0 [expr {$yq - 6.0}] $fw
@@ -818,31 +851,53 @@ proc layout::plan {sizing} {
         rect Metal2 [expr {$tx - 0.15}] [expr {$yq - 5.6}] [expr {$tx + 0.15}] [expr {$yq + 5.38}]
     }
     set xla [expr {$xle + $pel}]
-    for {set tx [expr {$xla - $we / 2.0 + 1.5}]} {$tx < $fx1 - 2.5} {set tx [expr {$tx + 5.0}]} {
+
+    # Keep the ties to the rail clear of the base bus on TopMetal1
+    set tx0 [expr {max($xla - $we / 2.0 + 1.5, $busright + 1.64 + 1.0)}]
+    for {set tx $tx0} {$tx < $fx1 - 2.5} {set tx [expr {$tx + 5.0}]} {
         stack $tx [expr {$yq - 5.5}] Metal1 TopMetal2 2 1
     }
 
-    # Q1 collector to Q2 emitter
-    rect Metal1 [expr {$xq1 + $span1 + 0.8}] [expr {$yq + 1.02}] [expr {$xj + 0.4}] [expr {$yq + 1.25}]
-    rect Metal1 [expr {$xj - 0.4}] [expr {$yq - 0.6}] [expr {$xj + 0.4}] [expr {$yq + 1.25}]
+    # Q1 collectors to Q2 emitter
+    rect Metal1 [expr {$xq1 - 0.925}] [expr {$yq + 1.02}] [expr {$xj + 0.4}] [expr {$yq + 2.2}]
+    rect Metal1 [expr {$xj - 0.4}] [expr {$yq - 0.6}] [expr {$xj + 0.4}] [expr {$yq + 2.2}]
     stack $xj $yq Metal1 Metal2 2 3
     rect Metal2 [expr {$xj - 0.35}] [expr {$yq - 0.555}] [expr {$xq2 - 0.4}] [expr {$yq + 0.555}]
-    text [net Q1 C] Metal2 [expr {$xj + 1.0}] $yq
+    text [net $q1 C] Metal2 [expr {$xj + 1.0}] $yq
 
-    # Q1 emitter to LE, and LE's LA pin onto the VSS rail under the HBT row
+    # Q1 emitters onto a TopMetal2 bar, and the bar down to LE
     set ecols [columns [expr {1.85 * $nx(Q1) - 0.3}]]
     set ewidth [expr {0.41 * $ecols - 0.22 + 0.1}]
-    set t1cols [columns $ewidth 0.42 0.42 0.1]
+    set t1cols [expr {min(2, [columns $ewidth 0.42 0.42 0.1])}]
     set t2cols [columns [expr {0.84 * $t1cols + 0.42}] 0.9 1.06 0.5]
-    stack $ex1 $yq Metal2 TopMetal2 $ecols 3 $t1cols 1 $t2cols 1
-    path TopMetal2 $we [list $ex1 $yle $ex1 $yq] [net Q1 E] "Q1 emitter to LE" 0
+    foreach x $q1x {
+        stack $x $yq Metal2 TopMetal2 $ecols 3 $t1cols 1 $t2cols 1
+    }
+    rect TopMetal2 [expr {$q1first - 1.0}] $yq [expr {$q1last + 1.0}] [expr {$yq + 5.0}]
+    path TopMetal2 $we [list $ex1 $yle $ex1 $yq] [net $q1 E] "Q1 emitter to LE" 0
+
+    # Each instance draws its own share along the bar, so the bar is listed as
+    # one pitch weighted by the squared share of the current in each gap, the
+    # energy-equivalent length seen from LE's wire
+    if {[llength $q1s] > 1} {
+        set weight 0.0
+        set count [llength $q1x]
+        foreach left [lrange $q1x 0 end-1] right [lrange $q1x 1 end] {
+            set beyond [expr {$right <= $ex1 ? [llength [lmap x $q1x {expr {$x <= $left ? $x : [continue]}}]] \
+                : [llength [lmap x $q1x {expr {$x >= $right ? $x : [continue]}}]]}]
+            set weight [expr {$weight + ($beyond / double($count)) ** 2}]
+        }
+        rf_wire "Q1 emitter bar" [net $q1 E] TopMetal2 [expr {$weight * ($q1last - $q1first) / ($count - 1)}] 5.0
+    }
+
+    # LE's LA pin onto the VSS rail under the HBT row
     spiral_stub $sp(LE) R180 $xle $yle LB 3.0
     spiral_stub $sp(LE) R180 $xle $yle LA $mgap
     set yrail0 [expr {$yle + $mgap}]
     set yrail1 [expr {$yq - 6.5}]
     set xrail [expr {$xla - $we / 2.0}]
     rf_wire "LE LA to VSS rail" $vss TopMetal2 $mgap $we
-    text [net Q1 E] TopMetal2 $ex1 [expr {$yq - 12.0}]
+    text [net $q1 E] TopMetal2 $ex1 [expr {$yq - 12.0}]
 
     # VSS straps from the rail down to the substrate tie strip
     set vr0 [expr {$le_right + $mgap}]
@@ -850,16 +905,32 @@ proc layout::plan {sizing} {
     rect TopMetal2 $vl1 0 [expr {$vl1 + 10.0}] $yrail1
     rect TopMetal2 $vl1 $yrail0 [expr {$xcex - 0.6 - 2.5}] $yrail1
 
-    # Q1 base to LG and CEX
-    rect Metal1 [expr {$xb1 - 0.76}] [expr {$yq - 1.26}] [expr {$xq1 - 0.8}] [expr {$yq - 1.02}]
-    stack $xb1 [expr {$yq - 1.14}] Metal1 TopMetal2 4 1
-    spiral_stub $sp(LG) M90 $xlg $ylg LA 3.0
-    path TopMetal2 $wg [list $xb1 $ylg $xb1 [expr {$yq - 1.14}]] [net Q1 B] "LG LA to Q1 base" 0
-    rf_wire "Q1 base strap" [net Q1 B] Metal1 [expr {$xq1 - 0.975 - $xb1}] 0.24
-    text [net Q1 B] TopMetal2 $xb1 [expr {$yq + 6.0}]
+    # Q1 bases dropped from a TopMetal1 bus under the row. The bus keeps 1.64 um
+    # (TM1.b) below the emitter stacks' TopMetal1 and stays narrow and off the
+    # VSS rail, because every fF on b1 lowers the real part of the input.
+    set ydrop [expr {$yq - 4.1}]
+    foreach x $q1x {
+        rect Metal1 [expr {$x - 0.76}] [expr {$ydrop - 0.35}] [expr {$x + 0.76}] [expr {$yq - 1.02}]
+        stack $x $ydrop Metal1 TopMetal1 4 2 2 1
+    }
     set ycex [expr {$yq - 1.14 - $cl(CEX) / 2.0}]
     inst CEX cmim [dict create w [umstr $cw(CEX)] l [umstr $cl(CEX)]] $xcex $ycex R0 [dict get [cmim_model $cw(CEX) $cl(CEX)] bbox]
-    rect TopMetal1 [expr {$xcex + $cw(CEX) / 2.0}] [expr {$yq - 1.14 - 0.95}] $xb1 [expr {$yq - 1.14 + 0.95}]
+    rect TopMetal1 [expr {$xcex + $cw(CEX) / 2.0}] [expr {$ydrop - 0.85}] $busright [expr {$ydrop + 0.9}]
+    rect TopMetal1 [expr {$xcex + $cw(CEX) / 2.0}] [expr {$ydrop + 0.8}] [expr {$xb1 + 2.91}] [expr {$yq - 1.14 + 0.95}]
+
+    # LG's LA pin onto CEX's top plate and the bus
+    stack $xb1 [expr {$yq - 1.14}] TopMetal1 TopMetal2 1 1 1 1 3 1
+    spiral_stub $sp(LG) M90 $xlg $ylg LA 3.0
+    path TopMetal2 $wg [list $xb1 $ylg $xb1 [expr {$yq - 1.14}]] [net $q1 B] "LG LA to Q1 base" 0
+    # The bus feeds the instances from its left end, weighted as the emitter bar
+    set length [expr {[lindex $q1x 0] - $xb1}]
+    set count [llength $q1x]
+    foreach left [lrange $q1x 0 end-1] right [lrange $q1x 1 end] {
+        set beyond [llength [lmap x $q1x {expr {$x >= $right ? $x : [continue]}}]]
+        set length [expr {$length + ($right - $left) * ($beyond / double($count)) ** 2}]
+    }
+    rf_wire "Q1 base bus" [net $q1 B] TopMetal1 $length 1.75
+    text [net $q1 B] TopMetal2 $xb1 [expr {$yq + 6.0}]
     set ym5 [expr {$yq - 10.0}]
     set cx [expr {$xcex + $cw(CEX) / 2.0}]
     rect Metal5 [expr {$cx - 0.5}] [expr {$ym5 - 0.5}] [expr {$cx + 0.5}] $ycex
@@ -906,6 +977,7 @@ proc layout::plan {sizing} {
     set allrisers {}
     set xfeed 0.0
     set cbyp {}
+    set gaps {}
     dict for {key spec} $rowcells {
         lassign [cell {*}$spec 0 0 0] width height
         if {$key eq "CBYP"} {
@@ -922,9 +994,29 @@ proc layout::plan {sizing} {
         if {$key eq "CBYP"} {
             set cbyp [list [expr {$x + 0.6}] [expr {$y + 2.8}]]
         }
+        lappend gaps [expr {$x + $width + 1.0}]
         set x [expr {$x + $width + 2.0}]
     }
     set rowright $x
+
+    # RB3 along the top of the row, its P end over the gap after CBYP and its M
+    # end jogged on Metal2 to the nearest gap, so both risers drop between cells
+    set xrb3 [expr {[lindex $gaps 0] + 0.28}]
+    set yrb3 [expr {$rowy0 + $rb3base + $rw(RB3) + 0.2}]
+    inst RB3 rppd [dict create w [umstr $rw(RB3)] l [umstr $rl(RB3)] b 0] $xrb3 $yrb3 R270 \
+        [dict get [rppd_model $rw(RB3) $rl(RB3)] bbox]
+    set yrb3c [expr {$yrb3 - $rw(RB3) / 2.0}]
+    set xrb3m [expr {$xrb3 + $rl(RB3) + 0.28}]
+    set xgap [lindex $gaps 0]
+    foreach gap $gaps {
+        if {abs($gap - $xrb3m) < abs($xgap - $xrb3m)} {
+            set xgap $gap
+        }
+    }
+    stack [lindex $gaps 0] $yrb3c Metal1 Metal2 1 1
+    stack $xrb3m $yrb3c Metal1 Metal2 1 1
+    rect Metal2 [expr {min($xrb3m, $xgap) - 0.15}] [expr {$yrb3c - 0.15}] [expr {max($xrb3m, $xgap) + 0.15}] [expr {$yrb3c + 0.15}]
+    lappend allrisers [riser [net RB3 P] [lindex $gaps 0] $yrb3c] [riser [net RB3 M] $xgap $yrb3c]
 
     # b2 from Q2 into the near corner of CBYP's top plate
     lassign $cbyp xcb ycb
@@ -1051,7 +1143,7 @@ proc layout::plan {sizing} {
     # 5 um from the c2 and RFOUT wires (TM2.bR), rises only under the HBT ties,
     # and takes the full rail height once it is clear of LE.
     rect TopMetal2 $xrail $yrail0 $xright $yrail1
-    rect TopMetal2 $xrail $yrail1 $fx1 [expr {$yq - 4.5}]
+    rect TopMetal2 [expr {max($xrail, $tx0 - 1.5)}] $yrail1 $fx1 [expr {$yq - 4.5}]
     rect TopMetal2 $vr0 [expr {$yrail1 - $rail}] $xright $yrail0
     text $vss TopMetal2 [expr {$xright - 8.0}] [expr {($yrail0 + $yrail1) / 2.0}]
 

@@ -17,10 +17,11 @@ proc ngspice::kit {} {
 }
 
 # Model sections for one corner: a dict with hbt res cap mos and temp
-proc ngspice::corner_lines {corner} {
+proc ngspice::corner_lines {corner {mismatch 0}} {
+    set suffix [expr {$mismatch ? "_mismatch" : ""}]
     set lines {}
     foreach {part file} {hbt cornerHBT.lib res cornerRES.lib cap cornerCAP.lib mos cornerMOShv.lib} {
-        lappend lines ".lib $file ${part}_[dict get $corner $part]"
+        lappend lines ".lib $file ${part}_[dict get $corner $part]$suffix"
     }
     lappend lines ".temp [dict get $corner temp]"
     return [join $lines \n]
@@ -94,4 +95,161 @@ proc ngspice::read_file {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+proc ngspice::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string trimright $text \n]\n
+    close $handle
+}
+
+# Deck of one bench at one corner around a subcircuit, with {vdd} set from the corner
+proc ngspice::deck {bench corner subckt args} {
+    variable root
+    set options [dict merge {-mismatch 0 -seed {}} $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-mismatch -seed}} {
+            error "ngspice::deck: unknown option $key"
+        }
+    }
+    set path [file join $root designs lna9g5 benches $bench.spice]
+    if {![file exists $path]} {
+        error "no bench $path"
+    }
+    set lines [split [string map [list {{vdd}} [dict get $corner vdd]] [read_file $path]] \n]
+    if {[string index [lindex $lines 0] 0] ne "*"} {
+        error "$path does not begin with a title line"
+    }
+
+    # add the seed right under the title, ahead of the models that draw from it
+    set head [list [lindex $lines 0]]
+    set seed [dict get $options -seed]
+    if {$seed ne ""} {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "a seed must be a positive integer, not '$seed'"
+        }
+        lappend head ".option seed=$seed"
+    }
+    lappend head [corner_lines $corner [dict get $options -mismatch]] \
+        ".include [file join $root models inductor.spice]" $subckt
+    return [join [concat $head [lrange $lines 1 end]] \n]
+}
+
+# Figures of finished runs read back from their logs, as key -> figures
+proc ngspice::collect {jobs} {
+    set results [dict create]
+    foreach job $jobs {
+        lassign $job key folder expect
+        set log [file join $folder run.log]
+        if {![file exists $log]} {
+            error "no ngspice log in $folder"
+        }
+        dict set results $key [figures [read_file $log] $expect 0 "" $folder]
+    }
+    return $results
+}
+
+# Run ngspice on each {key folder expect}, at most `parallel` at once, one thread each
+proc ngspice::run_all {jobs {parallel 2} {label ngspice}} {
+    variable state
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![string is integer -strict $parallel] || $parallel < 1} {
+        error "the number of parallel runs must be a positive integer, not '$parallel'"
+    }
+    set init [file join [kit] libs.tech ngspice .spiceinit]
+    foreach job $jobs {
+        if {![file exists [file join [lindex $job 1] deck.sp]]} {
+            error "no deck.sp in [lindex $job 1]"
+        }
+    }
+    array unset state
+    set state(waiting) $jobs
+    set state(running) 0
+    set state(results) {}
+    set state(errors) {}
+    set state(init) $init
+    set state(label) $label
+
+    # ngspice inherits the kit name and one thread from the environment
+    set saved {}
+    foreach {name value} {PDK ihp-sg13g2 OMP_NUM_THREADS 1} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        set ::env($name) $value
+    }
+    try {
+        while {[llength $state(waiting)] || $state(running)} {
+            while {$state(running) < $parallel && [llength $state(waiting)]} {
+                set state(waiting) [lassign $state(waiting) job]
+                start $job
+            }
+            vwait ::ngspice::state(running)
+        }
+    } finally {
+        unset -nocomplain ::env(PDK) ::env(OMP_NUM_THREADS)
+        array set ::env $saved
+    }
+    if {[llength $state(errors)]} {
+        error [join $state(errors) \n]
+    }
+    return $state(results)
+}
+
+proc ngspice::start {job} {
+    variable state
+    lassign $job key folder expect
+    file copy -force $state(init) [file join $folder .spiceinit]
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |[list ngspice -b deck.sp 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0
+    set state(log,$key) ""
+    set state(start,$key) [clock milliseconds]
+    incr state(running)
+    fileevent $channel readable [list ngspice::drain $channel $job]
+}
+
+proc ngspice::drain {channel job} {
+    variable state
+    lassign $job key folder expect
+    append state(log,$key) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set seconds [expr {([clock milliseconds] - $state(start,$key)) / 1000.0}]
+
+    # Count the run as done whatever happens here, so run_all never waits on it
+    try {
+        set log $state(log,$key)
+        unset state(log,$key)
+        write_file [file join $folder run.log] $log
+        set values [figures $log $expect $status $message $folder]
+        dict set state(results) $key $values
+        say [format "%-36s %s (%.1f s)" $key \
+            [join [lmap name $expect {format "%s=%.3f" $name [dict get $values $name]}]] $seconds]
+    } on error {problem} {
+        lappend state(errors) $problem
+        say [format "%-36s failed (%.1f s)" $key $seconds]
+    } finally {
+        incr state(running) -1
+    }
+}
+
+proc ngspice::say {message} {
+    variable state
+    if {$state(label) eq ""} {
+        return
+    }
+    puts "$state(label): $message"
+    flush stdout
 }

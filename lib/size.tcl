@@ -8,6 +8,26 @@ namespace eval size {
     variable rppd_sheet 260.0
     variable rppd_head 70e-6
     variable min_phase_margin 60.0
+    # Q1 and the replica Q3 are drawn as equal instances in parallel, because the
+    # kit varies each npn13G2 instance's area by 10 % whatever its Nx
+    variable q1_count 5
+    variable q3_count 1
+    variable q2_nx 10
+    # RB1 and RB3 degenerate the bias against HBT mismatch through the base
+    # current; CB3 across RB3 keeps Q3's base pole out of the bias loop
+    variable rb1_per_rs 180.0
+    variable cb3 0.5e-12
+    # Four fingers in the reference PMOS keep its VSG near threshold, so that the
+    # MOS corner moves the reference current less
+    variable mirror_fingers 4
+    variable ft_ratio 10.0
+    # The slow hot corner pulls the input resonance down further than the fast
+    # cold one pushes it up, so at typical it sits a little above f0
+    variable input_reactance -6.0
+    variable input_resistance 1.0
+    # The worst corner plus three sigma of mismatch, from fixed-seed samples, aims at 97 % of -icc
+    variable spread_samples 30
+    variable spread_aim 0.97
 }
 
 proc size::help {} {
@@ -18,7 +38,7 @@ proc size::help {} {
         "  -rs OHM       source and load resistance (50)"
         "  -vcc VOLT     supply (2.5)"
         "  -icc AMP      supply current limit at the worst corner, bias included (8m)"
-        "  -nx N         emitter size of Q1 and Q2, 1 to 10 (chosen from the noise optimum)"
+        "  -nx N         emitter size of each of Q1's five instances, 1 to 10 (chosen from the noise optimum)"
         "  -spec FILE    specification with the corners (signoff/lna9g5.limits.toml)"
         "  -o FILE       where the sizing goes (sizing.tcl)"
         "  -kit NAME     process kit (ihp-sg13g2)"
@@ -96,8 +116,12 @@ proc size::run {target nx corners} {
     # Output tank and match
     set sizing [output_match $sizing $target]
 
-    # Map the coils to drawn spirals
+    # Map the coils to drawn spirals, then set the input reactance with C2
     set sizing [spirals $sizing $target]
+    set sizing [centre_input $sizing]
+    set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
+    step "input" "Rbias x C2 = [units::format $tau s]; benches settle for a count of it"
+    dict set sizing report tau $tau
 
     # Compensate the bias loop, then check the whole block
     set sizing [compensation $sizing $corners]
@@ -153,10 +177,13 @@ proc size::initial {target nx} {
     set vcc [dict get $target vcc]
 
     set sizing [dict create f0 $f0 rs $rs vcc $vcc icc_limit [dict get $target icc]]
-    foreach key {q1 q2} {
-        dict set sizing $key [dict create nx $nx]
-    }
-    foreach key {q3 q4 q5 q6} {
+    variable q1_count
+    variable q2_nx
+    variable q3_count
+    dict set sizing q1 [dict create nx $nx count $q1_count]
+    dict set sizing q2 [dict create nx $q2_nx]
+    dict set sizing q3 [dict create nx 1 count $q3_count]
+    foreach key {q4 q5 q6} {
         dict set sizing $key [dict create nx 1]
     }
     set q [spiral_q]
@@ -172,6 +199,8 @@ proc size::initial {target nx} {
     dict set sizing cdec [cap 4e-12]
     dict set sizing cdamp [cap 4e-12]
     dict set sizing ccomp [cap 1e-12]
+    variable cb3
+    dict set sizing cb3 [cap $cb3]
     dict set sizing rdamp [res 10 20e-6]
 
     dict set sizing r2 [res [expr {5 * $rs}] 2e-6]
@@ -179,16 +208,38 @@ proc size::initial {target nx} {
     dict set sizing r1 [res 1600 1e-6]
     dict set sizing r3 [res 1600 1e-6]
 
-    # Base feed at 60 Rs costs about 0.1 dB of noise figure
-    set rb1 [expr {60.0 * $rs}]
-    dict set sizing rb1 [res $rb1 1e-6]
-    dict set sizing rb3 [res [expr {$rb1 * $nx}] 1e-6]
+    variable rb1_per_rs
+    set rb1 [expr {$rb1_per_rs * $rs}]
+    dict set sizing rb1 [res $rb1 0.5e-6]
+    dict set sizing rb3 [res [expr {$rb1 * [replica_ratio $sizing]}] 0.5e-6]
     dict set sizing rref [res 15e3 1e-6]
     dict set sizing rf [res 17e3 1e-6]
-    dict set sizing mp1 [dict create w 10e-6 l 1e-6 ng 1]
-    dict set sizing mp2 [dict create w 120e-6 l 1e-6 ng 12]
+    variable mirror_fingers
+    dict set sizing mp1 [dict create w [expr {$mirror_fingers * 10e-6}] l 1e-6 ng $mirror_fingers]
+    dict set sizing mp2 [dict create w [expr {12 * $mirror_fingers * 10e-6}] l 1e-6 ng [expr {12 * $mirror_fingers}]]
     dict set sizing mf [dict create w 40e-6 l 1e-6 ng 4]
     return $sizing
+}
+
+# Emitter area of a transistor over all its instances, in Nx units
+proc size::area {sizing key} {
+    set params [dict get $sizing $key]
+    set count [expr {[dict exists $params count] ? [dict get $params count] : 1}]
+    return [expr {$count * [dict get $params nx]}]
+}
+
+# Q1 area over the replica's, which the base resistors follow
+proc size::replica_ratio {sizing} {
+    return [expr {double([area $sizing q1]) / [area $sizing q3]}]
+}
+
+# Sum of one operating-point figure over a device's instances
+proc size::summed {sizing name figure} {
+    set parts {}
+    foreach instance [topology::instances $name [dict get $sizing [string tolower $name]]] {
+        lappend parts "@q.xdut.x[string tolower $instance].qnpn13g2\[$figure\]"
+    }
+    return [join $parts " + "]
 }
 
 proc size::spiral_q {} {
@@ -219,15 +270,15 @@ proc size::deck {title sizing corner body {inductors ideal} {vcc ""}} {
 
 # Operating point: currents and voltages that the bias steps need
 proc size::operating_point {sizing corner {vcc ""}} {
-    set body {
+    set body [string map [list @IC1 [summed $sizing Q1 ic] @IC3 [summed $sizing Q3 ic]] {
 rin in 0 50
 rout out 0 50
 .control
 set num_threads=1
 op
 let icc = -i(vcc)
-let ic1 = @q.xdut.xq1.qnpn13g2[ic]
-let ic3 = @q.xdut.xq3.qnpn13g2[ic]
+let ic1 = @IC1
+let ic3 = @IC3
 let ib2 = @q.xdut.xq2.qnpn13g2[ib]
 let idiv = @q.xdut.xq5.qnpn13g2[ic] + @q.xdut.xq5.qnpn13g2[ib]
 let vce1 = v(xdut.x1) - v(xdut.e1)
@@ -235,7 +286,7 @@ let vce2 = v(xdut.c2) - v(xdut.x1)
 let vsg = v(vcc) - v(xdut.pg)
 let vd = v(xdut.d4)
 print icc ic1 ic3 ib2 idiv vce1 vce2 vsg vd
-.endc}
+.endc}]
     return [ngspice::run [deck "operating point" $sizing $corner $body ideal $vcc] {icc ic1 ic3 ib2 idiv vce1 vce2 vsg vd}]
 }
 
@@ -280,9 +331,13 @@ print nf
     return [dict get [ngspice::run [deck "noise" $sizing [ngspice::typical] $body $inductors] {nf}] nf]
 }
 
-# Small-signal figures of one npn13G2 at a collector current
-proc size::transistor {nx ic f0} {
-    set deck [string map [list @NX $nx @IC $ic @F0 $f0 @LOW [expr {$f0 / 100.0}] @CORNER [ngspice::corner_lines [ngspice::typical]]] {* lambdamatch size: npn13G2 at a current
+# Small-signal figures of npn13G2 instances in parallel at a collector current
+proc size::transistor {nx ic f0 {count 1}} {
+    set devices {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend devices "xq$index c b e 0 npn13G2 Nx=$nx"
+    }
+    set deck [string map [list @DEVICES [join $devices \n] @IC $ic @F0 $f0 @LOW [expr {$f0 / 100.0}] @CORNER [ngspice::corner_lines [ngspice::typical]]] {* lambdamatch size: npn13G2 at a current
 @CORNER
 vb bb 0 0.9
 lb bb b 1
@@ -290,7 +345,7 @@ ie e 0 dc @IC
 ce e 0 1
 vc cc 0 1.3
 lc cc c 1
-xq c b e 0 npn13G2 Nx=@NX
+@DEVICES
 cb b p1 1
 cc c p2 1
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -312,21 +367,25 @@ print ropt nfmin_db cin cmu
     return [ngspice::run $deck {ropt nfmin_db gm cin cmu}]
 }
 
-# Step 2: the emitter whose noise optimum lies nearest Rs
+# Step 2: the emitter whose noise optimum lies nearest Rs. Q1's area stays at
+# or under Q2's, because a lower current density costs about 0.7 dB of gain at
+# the slow hot corner.
 proc size::choose_nx {target ic} {
+    variable q1_count
+    variable q2_nx
     set rs [dict get $target rs]
     set best ""
-    foreach nx {2 4 6 8 10} {
-        set figures [transistor $nx $ic [dict get $target f0]]
+    for {set nx 1} {$nx * $q1_count <= $q2_nx} {incr nx} {
+        set figures [transistor $nx $ic [dict get $target f0] $q1_count]
         set distance [expr {abs(log([dict get $figures ropt] / $rs))}]
-        step "emitter" [format "Nx = %2d at %s: NFmin %.2f dB, Ropt %s" $nx [units::format $ic A] \
+        step "emitter" [format "%d x Nx = %d at %s: NFmin %.2f dB, Ropt %s" $q1_count $nx [units::format $ic A] \
             [dict get $figures nfmin_db] [units::format [dict get $figures ropt] \u03a9]]
         if {$best eq "" || $distance < $best_distance} {
             set best $nx
             set best_distance $distance
         }
     }
-    step "emitter" "Nx = $best, area [format %.3f [expr {$best * 0.07 * 0.9}]] \u00b5m\u00b2, Ropt nearest Rs"
+    step "emitter" "$q1_count x Nx = $best, area [format %.3f [expr {$q1_count * $best * 0.07 * 0.9}]] \u00b5m\u00b2, Ropt nearest Rs"
     return $best
 }
 
@@ -348,12 +407,12 @@ proc size::bias {sizing target corners} {
         set next [expr {max(1, int(round($fingers * $aim / $worst)))}]
         set changed [expr {$next != $fingers}]
         dict set sizing mp2 ng $next
-        dict set sizing mp2 w [expr {$next * [dict get $sizing mp1 w]}]
+        dict set sizing mp2 w [expr {$next * [dict get $sizing mp1 w] / [dict get $sizing mp1 ng]}]
 
-        # Divider at ten times the largest base current of Q2
+        # Divider at ten to fifteen times the largest base current of Q2
         set typical [operating_point $sizing [lindex $corners 0]]
         set idiv [dict get $typical idiv]
-        if {$idiv < 10 * $ib2} {
+        if {$idiv < 10 * $ib2 || $idiv > 15 * $ib2} {
             set scale [expr {$idiv / (12.0 * $ib2)}]
             set r [expr {[dict get $sizing r1 r] * $scale}]
             dict set sizing r1 [res $r 1e-6]
@@ -367,9 +426,32 @@ proc size::bias {sizing target corners} {
         }
     }
 
-    # Worst-corner current, and the stress point
-    set rows {}
-    set worst 0
+    # Trim RREF until the worst corner plus three sigma of mismatch sits at the aim
+    variable spread_samples
+    variable spread_aim
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        lassign [worst_current $sizing $corners] worst worst_name
+        foreach corner $corners {
+            if {[dict get $corner name] eq $worst_name} {
+                break
+            }
+        }
+        lassign [current_spread $sizing $corner $spread_samples] mean sigma greatest
+        set bound [expr {$worst + 3 * $sigma}]
+        step "bias" [format "trim %d: RREF %s, worst corner %s at %s, %d mismatch samples there: sigma %s, greatest %s, worst + 3 sigma %s" \
+            $pass [units::format [dict get $sizing rref r] \u03a9] [units::format $worst A] $worst_name $spread_samples \
+            [units::format $sigma A] [units::format $greatest A] [units::format $bound A]]
+        set target [expr {$spread_aim * $limit}]
+        if {abs($bound - $target) < 0.005 * $limit} {
+            break
+        }
+        dict set sizing rref [res [expr {[dict get $sizing rref r] * $bound / $target}] [dict get $sizing rref w]]
+    }
+    if {$bound > $limit || $greatest > $limit} {
+        error "size: the worst corner draws [units::format $worst A] at $worst_name and [units::format $bound A] with three sigma of mismatch, over the [units::format $limit A] limit"
+    }
+
+    # Currents and the stress point at every corner
     set worst_vce 0
     foreach corner $corners {
         set point [operating_point $sizing $corner]
@@ -377,24 +459,81 @@ proc size::bias {sizing target corners} {
         set vce [expr {max([dict get $stress vce1], [dict get $stress vce2])}]
         puts [format "           %-26s Icc %-9s Ic1 %-9s VCE at 2.75 V %.3f V" [dict get $corner name] \
             [units::format [dict get $point icc] A] [units::format [dict get $point ic1] A] $vce]
-        if {[dict get $point icc] > $worst} {
-            set worst [dict get $point icc]
-            set worst_name [dict get $corner name]
-        }
         set worst_vce [expr {max($worst_vce, $vce)}]
     }
-    step "bias" "worst-corner current [units::format $worst A] at $worst_name (limit [units::format $limit A])"
-    if {$worst > $limit} {
-        error "size: the bias alone draws [units::format $worst A] at $worst_name, over the [units::format $limit A] limit"
-    }
+    step "bias" [format "worst-corner current %s at %s, %s with three sigma of mismatch (limit %s)" \
+        [units::format $worst A] $worst_name [units::format $bound A] [units::format $limit A]]
+    dict set sizing report icc_sigma $sigma
+    dict set sizing report icc_bound $bound
     dict set sizing report icc_worst $worst
     dict set sizing report vce_worst $worst_vce
     set typical [operating_point $sizing [lindex $corners 0]]
     dict set sizing report ic1 [dict get $typical ic1]
-    set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
-    step "bias" "Rbias x C2 = [units::format $tau s]; benches settle for a count of it"
-    dict set sizing report tau $tau
     return $sizing
+}
+
+# Greatest supply current over the corners: {current name}
+proc size::worst_current {sizing corners} {
+    set currents {}
+    foreach corner $corners {
+        lappend currents [dict get $corner name] [dict get [operating_point $sizing $corner] icc]
+    }
+    return [greatest $currents]
+}
+
+# Name and value of the greatest in a list of names and values
+proc size::greatest {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "size: no values to compare"
+    }
+    set best {}
+    foreach {name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "size: value '$value' at $name is no number"
+        }
+        if {$best eq {} || $value > [lindex $best 0]} {
+            set best [list $value $name]
+        }
+    }
+    return $best
+}
+
+# Mean, standard deviation (N - 1) and greatest of a list of samples
+proc size::spread {values} {
+    if {[llength $values] < 2} {
+        error "size: a spread needs two samples or more"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "size: sample '$value' is no number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ([llength $values] - 1))}] [tcl::mathfunc::max {*}$values]]
+}
+
+# Supply current with mismatch at one corner over seeds 1 to count: {mean sigma greatest}
+proc size::current_spread {sizing corner count} {
+    variable ::ngspice::root
+    set jobs {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        set folder [file join $::ngspice::root build run size-spread-[pid]-$seed]
+        file delete -force $folder
+        file mkdir $folder
+        ngspice::write_file [file join $folder deck.sp] [join [list "* lambdamatch size: supply current, mismatch sample $seed" \
+            ".option seed=$seed" [ngspice::corner_lines $corner 1] [netlist::spice $sizing ideal] \
+            "vcc vcc 0 [dict get $sizing vcc]" "xdut in out vcc 0 lna9g5" "rin in 0 50" "rout out 0 50" \
+            ".control" "set num_threads=1" "op" "let icc = -i(vcc)" "print icc" ".endc" ".end"] \n]
+        lappend jobs [list $seed $folder {icc}]
+    }
+    set results [ngspice::run_all $jobs 2 ""]
+    return [spread [lmap job $jobs {dict get $results [lindex $job 0] icc}]]
 }
 
 # Cex brings the effective fT down to 10 f0, which widens the input match over corners and keeps Le above the smallest spiral
@@ -402,11 +541,12 @@ proc size::input_capacitance {sizing target} {
     variable pi
     set f0 [dict get $target f0]
     set ic [dict get $sizing report ic1]
-    set figures [transistor [dict get $sizing q1 nx] $ic $f0]
+    set figures [transistor [dict get $sizing q1 nx] $ic $f0 [dict get $sizing q1 count]]
     set gm [dict get $figures gm]
     set cin [dict get $figures cin]
     set ft [expr {$gm / (2 * $pi * $cin)}]
-    set wanted [expr {$gm / (2 * $pi * 10 * $f0) - $cin}]
+    variable ft_ratio
+    set wanted [expr {$gm / (2 * $pi * $ft_ratio * $f0) - $cin}]
     step "input" [format "Q1 at %s: gm %s, Cpi + Cmu %s, fT %s" [units::format $ic A] \
         [units::format $gm S] [units::format $cin F] [units::format $ft Hz]]
     if {$wanted < 20e-15} {
@@ -414,7 +554,7 @@ proc size::input_capacitance {sizing target} {
         dict set sizing cex [cap 20e-15]
     } else {
         dict set sizing cex [cap $wanted]
-        step "input" "Cex [units::format $wanted F] for an effective fT of [units::format [expr {10 * $f0}] Hz]"
+        step "input" "Cex [units::format $wanted F] for an effective fT of [units::format [expr {$ft_ratio * $f0}] Hz]"
     }
     dict set sizing report gm $gm
     dict set sizing report cin $cin
@@ -513,7 +653,8 @@ proc size::input_match {sizing target} {
         set le [intercept_le $rs $intercept $slope]
         set sizing [set_coil $sizing le $le]
         set flat [ports [set_coil $sizing lg 1e-15]]
-        set lg [expr {-[dict get $flat xin] / $w0}]
+        variable input_reactance
+        set lg [expr {($input_reactance - [dict get $flat xin]) / $w0}]
         if {$lg <= 0} {
             error "size: the input is inductive without Lg ([format %.1f [dict get $flat xin]] ohm)"
         }
@@ -608,6 +749,52 @@ proc size::spirals {sizing target} {
         step "spiral" [format "%-3s %s wanted, drawn as w %s s %s d %s with %s turns: %s" [string toupper $key] \
             [units::format $wanted H] [units::format [dict get $entry w] m] [units::format [dict get $entry s] m] \
             [units::format [dict get $entry d] m] [dict get $entry nr_r] [units::format [dict get $entry l] H]]
+    }
+    return $sizing
+}
+
+# The drawn spirals carry less loss than the ideal coils, so Le is picked
+# again from the clean spirals for Re(Zin) = Rs with the spiral model, and C2
+# takes up the reactance
+proc size::centre_input {sizing} {
+    variable pi
+    variable input_reactance
+    variable input_resistance
+    set rs [expr {$input_resistance * [dict get $sizing rs]}]
+    set wanted [dict get $sizing le wanted]
+    set best {}
+    foreach geometry [spiral::geometries] {
+        if {[dict get $geometry L] < 0.8 * $wanted || [dict get $geometry L] > 1.5 * $wanted} {
+            continue
+        }
+        set trial $sizing
+        foreach part {w s d nr_r} {
+            dict set trial le $part [dict get $geometry $part]
+        }
+        dict set trial le l [dict get $geometry L]
+        set rin [dict get [ports $trial model] rin]
+        if {$best eq {} || abs($rin - $rs) < abs([lindex $best 0] - $rs)} {
+            set best [list $rin $trial]
+        }
+    }
+    if {$best eq {}} {
+        error "size: no clean spiral within 0.8 to 1.5 times the wanted Le of [units::format $wanted H]"
+    }
+    lassign $best rin sizing
+    step "input" [format "LE drawn as w %s d %s (%s) for Re(Zin) %.1f \u03a9 with the spiral model" \
+        [units::format [dict get $sizing le w] m] [units::format [dict get $sizing le d] m] [units::format [dict get $sizing le l] H] $rin]
+
+    set w0 [expr {2 * $pi * [dict get $sizing f0]}]
+    for {set pass 1} {$pass <= 3} {incr pass} {
+        set here [ports $sizing model]
+        set xc2 [expr {-1.0 / ($w0 * [dict get $sizing c2 c])}]
+        set target [expr {$xc2 + $input_reactance - [dict get $here xin]}]
+        if {$target >= 0} {
+            error "size: C2 cannot bring the input reactance to [format %.1f $input_reactance] ohm"
+        }
+        step "input" [format "pass %d with the spirals: Zin %.1f %+.1fj \u03a9, C2 %s to %s" $pass \
+            [dict get $here rin] [dict get $here xin] [units::format [dict get $sizing c2 c] F] [units::format [expr {-1.0 / ($w0 * $target)}] F]]
+        dict set sizing c2 [cap [expr {-1.0 / ($w0 * $target)}]]
     }
     return $sizing
 }

@@ -1,63 +1,51 @@
 # Corners and limits from the specification
 
+package require json
+
 namespace eval spec {}
 
-# Read the [[corner]] and [[spec]] tables of a limits file
+# Python that carries tomllib; the Debian one first, so that a pyenv shim is only the fallback
+proc spec::python {} {
+    foreach candidate {/usr/bin/python3 python3} {
+        set path [auto_execok $candidate]
+        if {$path ne "" && ![catch {exec {*}$path -c "import tomllib"}]} {
+            return $path
+        }
+    }
+    error "spec: no python3 with tomllib (Python 3.11 or later) to read the specification"
+}
+
+# The whole file as a Tcl dict, parsed by tomllib and handed over as JSON
 proc spec::read {path} {
     if {![file exists $path]} {
         error "specification '$path' does not exist"
     }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
-
-    set tables {}
-    set current ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {\s+#.*$} $line ""]]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
-            if {$current ne ""} {
-                lappend tables $current
-            }
-            set current [dict create kind $kind]
-            continue
-        }
-        if {[regexp {^\[} $line]} {
-            error "$path:$number: unexpected table '$line'"
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path:$number: cannot read '$line'"
-        }
-        if {[regexp {^"(.*)"$} $value -> inner]} {
-            set value $inner
-        } elseif {[string is double -strict $value] || [regexp {^(true|false)$} $value]} {
-        } elseif {[regexp {^\{.*\}$} $value]} {
-        } else {
-            error "$path:$number: cannot read the value of '$key'"
-        }
-        if {$current eq ""} {
-            continue
-        }
-        dict set current $key $value
+    set script {
+import json, sys, tomllib
+try:
+    with open(sys.argv[1], "rb") as handle:
+        data = tomllib.load(handle)
+except tomllib.TOMLDecodeError as problem:
+    sys.exit(f"{sys.argv[1]}: {problem}")
+json.dump(data, sys.stdout)
+}
+    if {[catch {exec {*}[python] -c $script $path 2>@1} text]} {
+        regsub {\n?child process exited abnormally$} $text "" text
+        error "specification [lindex [split [string trim $text] \n] end]"
     }
-    if {$current ne ""} {
-        lappend tables $current
-    }
-    return $tables
+    return [json::json2dict $text]
 }
 
 # Corners as ngspice model sections and temperatures
 proc spec::corners {path} {
+    set data [read $path]
     set corners {}
-    foreach table [read $path] {
-        if {[dict get $table kind] ne "corner"} {
-            continue
-        }
+    if {[dict exists $data corner]} {
+        set tables [dict get $data corner]
+    } else {
+        set tables {}
+    }
+    foreach table $tables {
         foreach key {name process temp vdd} {
             if {![dict exists $table $key]} {
                 error "$path: a corner has no '$key'"
@@ -76,13 +64,11 @@ proc spec::corners {path} {
     return $corners
 }
 
-# Limit rows: name figure min max
+# Limit rows, each a dict of the row's keys
 proc spec::limits {path} {
-    set rows {}
-    foreach table [read $path] {
-        if {[dict get $table kind] eq "spec"} {
-            lappend rows $table
-        }
+    set data [read $path]
+    if {![dict exists $data spec]} {
+        return {}
     }
-    return $rows
+    return [dict get $data spec]
 }

@@ -24,6 +24,7 @@ proc topology::devices {sizing} {
         CDAMP cap_cmim     {VCC dmp}
         RDAMP rppd         {dmp VSS}
         CCOMP cap_cmim     {c3 VSS}
+        CB3   cap_cmim     {vb b3}
         R1    rppd         {VCC b2}
         R3    rppd         {b2 d4}
         R2    rppd         {VCC c2}
@@ -40,9 +41,28 @@ proc topology::devices {sizing} {
         if {![dict exists $sizing $key]} {
             error "sizing has no entry for $name"
         }
-        lappend devices [list $name $kind $pins [dict get $sizing $key]]
+        set params [dict get $sizing $key]
+        foreach instance [instances $name $params] {
+            lappend devices [list $instance $kind $pins [dict remove $params count]]
+        }
     }
     return $devices
+}
+
+# Names of a device drawn as several equal instances in parallel (Q1A, Q1B, ...)
+proc topology::instances {name params} {
+    if {![dict exists $params count] || [dict get $params count] == 1} {
+        return [list $name]
+    }
+    set count [dict get $params count]
+    if {![string is integer -strict $count] || $count < 1 || $count > 26} {
+        error "$name: instance count '$count' is not a whole number from 1 to 26"
+    }
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names $name[format %c [expr {65 + $index}]]
+    }
+    return $names
 }
 
 # Nets that benches probe and the layout labels in the top cell

@@ -12,18 +12,22 @@ namespace eval wires {
     variable terminals {npn13G2 3 inductor 2 cap_cmim 2 rppd 2}
 
     # Where each wire of the layout template sits: the device pins at its far end,
-    # each as {kind {nets of its terminals} net of the pin that moves}, "*" for a net
-    # with no label. Wires are placed in this order, so a wire nearer the rest of its
-    # net comes before the ones that continue it towards the device. Q2's base moves
-    # off b2 rather than CBYP, because R1, R3 and Q6 reach b2 at CBYP through the channel.
+    # each as {kind {nets of its terminals} net of the pin that moves ?every?}, "*"
+    # for a net with no label. A joint marked "every" moves the pins of all devices
+    # that fit it, for the Q1 instances in parallel, and any other joint must fit
+    # exactly one device. Wires are placed in this order, so a wire nearer the rest
+    # of its net comes before the ones that continue it towards the device. Q2's base
+    # moves off b2 rather than CBYP, because R1, R3 and Q6 reach b2 at CBYP through
+    # the channel.
     variable joints {
         {RFIN to C2}            {{cap_cmim {RFIN *} RFIN}}
         {RFIN jumper to C2}     {{cap_cmim {RFIN *} RFIN}}
         {LG LB to C2}           {{cap_cmim {RFIN *} *}}
         {LG LB jumper to C2}    {{cap_cmim {RFIN *} *}}
         {LG LA to Q1 base}      {{inductor {b1 *} b1}}
-        {Q1 base strap}         {{npn13G2 {x1 b1 e1} b1}}
+        {Q1 base bus}           {{npn13G2 {x1 b1 e1} b1 every}}
         {Q1 emitter to LE}      {{inductor {e1 VSS} e1}}
+        {Q1 emitter bar}        {{npn13G2 {x1 b1 e1} e1 every}}
         {LE LA to VSS rail}     {{inductor {e1 VSS} VSS}}
         {CBYP to VSS rail}      {{cap_cmim {b2 VSS} VSS}}
         {Q2 base to CBYP}       {{npn13G2 {c2 b2 x1} b2}}
@@ -174,10 +178,13 @@ proc wires::permutations {items} {
     return $result
 }
 
-# The one device of a joint, as {line_index pin_position}
+# Devices of a joint, as a list of {line_index pin_position}
 proc wires::locate {logical joint wire} {
     variable terminals
-    lassign $joint kind patterns pin
+    lassign $joint kind patterns pin every
+    if {$every ni {"" every}} {
+        fail "{$wire}: joint {$joint} ends in '$every', not every"
+    }
     if {![dict exists $terminals $kind]} {
         fail "{$wire}: no terminal count for kind $kind"
     }
@@ -210,10 +217,10 @@ proc wires::locate {logical joint wire} {
     if {![llength $matches]} {
         fail "{$wire}: no $described in the netlist"
     }
-    if {[llength $matches] > 1} {
+    if {[llength $matches] > 1 && $every eq ""} {
         fail "{$wire}: [llength $matches] devices are $described ([join [lmap match $matches {lindex $match 2}] {, }])"
     }
-    return [lrange [lindex $matches 0] 0 1]
+    return [lmap match $matches {lrange $match 0 1}]
 }
 
 # Copy of an extracted netlist with each wire's inductance in series at its device end
@@ -288,12 +295,14 @@ proc wires::insert {text wire_list} {
         dict set taken $fresh 1
         set from {}
         foreach joint [dict get $joints $name] {
-            lassign [locate $original $joint $name] index position
-            set words [lindex $logical $index 1]
-            set current [lindex $words [expr {$position + 1}]]
-            lappend from $current
-            lset logical $index 1 [lreplace $words [expr {$position + 1}] [expr {$position + 1}] $fresh]
-            lset logical $index 2 {}
+            foreach device [locate $original $joint $name] {
+                lassign $device index position
+                set words [lindex $logical $index 1]
+                set current [lindex $words [expr {$position + 1}]]
+                lappend from $current
+                lset logical $index 1 [lreplace $words [expr {$position + 1}] [expr {$position + 1}] $fresh]
+                lset logical $index 2 {}
+            }
         }
         if {[llength [lsort -unique $from]] != 1} {
             fail "{$name}: its device pins sit on different nets ([join [lsort -unique $from] {, }]), so one wire cannot join them"
@@ -345,17 +354,10 @@ proc wires::ported {text ports} {
 
 # One ngspice deck: the bench's title, the corner, the models and the block
 proc wires::deck {bench corner subckt} {
-    variable root
-    set path [file join $root designs lna9g5 benches $bench.spice]
-    if {![file exists $path]} {
-        fail "no bench $path"
+    if {[catch {ngspice::deck $bench $corner $subckt} deck]} {
+        fail $deck
     }
-    set lines [split [string map [list {{vdd}} [dict get $corner vdd]] [read_text $path]] \n]
-    if {[string index [lindex $lines 0] 0] ne "*"} {
-        fail "$path does not begin with a title line"
-    }
-    return [join [list [lindex $lines 0] [ngspice::corner_lines $corner] \
-        ".include [file join $root models inductor.spice]" $subckt {*}[lrange $lines 1 end]] \n]
+    return $deck
 }
 
 proc wires::read_text {path} {
@@ -373,93 +375,6 @@ proc wires::write_text {path text} {
     set handle [open $path w]
     puts -nonewline $handle [string trimright $text \n]\n
     close $handle
-}
-
-# Run ngspice on each {key folder expect}, at most `parallel` at once, one thread each
-proc wires::run_all {jobs {parallel 2}} {
-    variable state
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
-    }
-    set init [file join [ngspice::kit] libs.tech ngspice .spiceinit]
-    array unset state
-    set state(waiting) $jobs
-    set state(running) 0
-    set state(results) {}
-    set state(errors) {}
-    set state(init) $init
-
-    # ngspice inherits the kit name and one thread from the environment
-    set saved {}
-    foreach {name value} {PDK ihp-sg13g2 OMP_NUM_THREADS 1} {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        set ::env($name) $value
-    }
-    try {
-        while {[llength $state(waiting)] || $state(running)} {
-            while {$state(running) < $parallel && [llength $state(waiting)]} {
-                set state(waiting) [lassign $state(waiting) job]
-                start $job
-            }
-            vwait ::wires::state(running)
-        }
-    } finally {
-        unset -nocomplain ::env(PDK) ::env(OMP_NUM_THREADS)
-        array set ::env $saved
-    }
-    if {[llength $state(errors)]} {
-        fail [join $state(errors) "\n"]
-    }
-    return $state(results)
-}
-
-proc wires::start {job} {
-    variable state
-    lassign $job key folder expect
-    file copy -force $state(init) [file join $folder .spiceinit]
-    set here [pwd]
-    cd $folder
-    try {
-        set channel [open |[list ngspice -b deck.sp 2>@1] r]
-    } finally {
-        cd $here
-    }
-    fconfigure $channel -blocking 0
-    set state(log,$key) ""
-    set state(start,$key) [clock milliseconds]
-    incr state(running)
-    fileevent $channel readable [list wires::drain $channel $job]
-}
-
-proc wires::drain {channel job} {
-    variable state
-    lassign $job key folder expect
-    append state(log,$key) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set seconds [expr {([clock milliseconds] - $state(start,$key)) / 1000.0}]
-
-    # Count the run as done whatever happens here, so run_all never waits on it
-    try {
-        set log $state(log,$key)
-        write_text [file join $folder run.log] $log
-        if {[catch {ngspice::figures $log $expect $status $message $folder} values]} {
-            fail $values
-        }
-        dict set state(results) $key $values
-        say [format "%-36s %s (%.1f s)" $key \
-            [join [lmap name $expect {format "%s=%.3f" $name [dict get $values $name]}]] $seconds]
-    } on error {problem} {
-        lappend state(errors) $problem
-        say [format "%-36s failed (%.1f s)" $key $seconds]
-    } finally {
-        incr state(running) -1
-    }
 }
 
 # Judged rows of the specification: {name figure bound limit unit}
@@ -497,7 +412,9 @@ proc wires::compare {bare wired corners folder} {
             }
         }
     }
-    set results [run_all $jobs 2]
+    if {[catch {ngspice::run_all $jobs 2 wires} results]} {
+        fail $results
+    }
     set figures [dict create]
     dict for {key values} $results {
         lassign $key variant bench corner

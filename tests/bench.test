@@ -85,14 +85,18 @@ proc draft_tau {} {
 }
 
 # 1 mA of resistor current and 10 uA of 1 GHz sine: 2 % peak to peak
-set rippling {.subckt lna9g5 RFIN RFOUT VCC VSS
+# The HBT nodes that the bench reads for its peak VCE, on a divider
+set hbt_nodes "rn1 VCC x1 1meg\nrn2 x1 e1 1meg\nrn3 e1 VSS 1meg\nrn4 VCC c2 1meg\nrn5 c2 VSS 1meg\nrn6 VCC x3 1meg\nrn7 x3 VSS 1meg\nrn8 VCC d4 1meg\nrn9 d4 d5 1meg\nrn10 d5 VSS 1meg\nrn11 VCC c3 1meg\nrn12 c3 VSS 1meg"
+
+set rippling ".subckt lna9g5 RFIN RFOUT VCC VSS
 r1 VCC VSS 2.5k
 i1 VCC VSS sin(0 10u 1g)
-.ends}
+$hbt_nodes
+.ends"
 
 # 1 mA plus an RC charging current that is still flowing in the window
 proc charging {c} {
-    return ".subckt lna9g5 RFIN RFOUT VCC VSS\nr1 VCC VSS 2.5k\nr2 VCC a 2.5k\nc1 a VSS $c\n.ends"
+    return ".subckt lna9g5 RFIN RFOUT VCC VSS\nr1 VCC VSS 2.5k\nr2 VCC a 2.5k\nc1 a VSS $c\n$::hbt_nodes\n.ends"
 }
 
 # Mean of (V/R) exp(-t/RC) over the window, against the 1 mA of r1

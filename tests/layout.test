@@ -221,12 +221,68 @@ test layout-rf-2 "LE's LA pin meets the VSS rail exactly where its listed stub e
 test layout-rf-3 "Q1's emitter wire is listed as long as the way from LE's LB pin to Q1" -body {
     set wires [layout::rf_wires [size::read $layout_case]]
     lassign [lsearch -inline -regexp $layout::checks {^LE IND.pin LB }] - - - x1 y1 x2 y2
-    set q1 [lsearch -inline -exact -index 0 $layout::insts Q1]
+    set q1 [lsearch -inline -regexp -index 0 $layout::insts {^Q1A?$}]
     set drawn [expr {[lindex $q1 4] - ($y1 + $y2) / 2.0}]
     set listed [layout_wire_length $wires "Q1 emitter to LE"]
     layout_report [format "Q1 emitter to LE: %.2f um drawn, %.1f um listed" $drawn $listed]
     expr {abs($drawn - $listed) < 0.05}
 } -result 1
+
+set layout_design_sizing [file join $root designs lna9g5 sizing.tcl]
+
+test layout-row-1 "the committed sizing puts Q1A to Q1E box to box in the HBT row, left of Q2" -body {
+    layout::plan [size::read $layout_design_sizing]
+    set row [lsearch -all -inline -regexp -index 0 $layout::insts {^Q[12]}]
+    set names [lmap item $row {lindex $item 0}]
+    set gaps {}
+    foreach a [lrange $row 0 end-1] b [lrange $row 1 end] {
+        lappend gaps [format %.3f [expr {[lindex $b 6 0] - [lindex $a 6 2]}]]
+    }
+    set levels [lsort -unique [lmap item $row {lindex $item 4}]]
+    set width [expr {[lindex $row 4 6 2] - [lindex $row 0 6 0]}]
+    layout_report [format "Q1A to Q1E span %.2f um, gaps to the next box %s um" $width $gaps]
+    list $names [lrange $gaps 0 3] [expr {[lindex $gaps 4] >= 3.0}] [llength $levels]
+} -result {{Q1A Q1B Q1C Q1D Q1E Q2} {0.000 0.000 0.000 0.000} 1 1}
+
+# Each of the five instances draws a fifth of the current. The emitter bar is
+# fed in the middle, so its two inner gaps carry 2/5 and its outer gaps 1/5:
+# 2 (0.16 + 0.04) = 0.4 pitch. The base bus is fed from the left, so after the
+# way to the first instance its gaps carry 4/5 to 1/5: (16 + 9 + 4 + 1) / 25 = 1.2 pitch.
+test layout-row-2 "the Q1 base bus and emitter bar are listed at their energy-weighted lengths" -body {
+    set wires [layout::rf_wires [size::read $layout_design_sizing]]
+    set centres [lmap item [lsearch -all -inline -regexp -index 0 $layout::insts {^Q1[A-E]$}] {
+        expr {[lindex $item 3] + 0.925}
+    }]
+    lassign [lsearch -inline -exact -index 0 $layout::texts b1] - - xfeed
+    set pitch [expr {([lindex $centres end] - [lindex $centres 0]) / 4.0}]
+    set bus [expr {[lindex $centres 0] - $xfeed + 1.2 * $pitch}]
+    set bar [expr {0.4 * $pitch}]
+    layout_report [format "base bus %.2f um by hand, %.2f listed; emitter bar %.2f um by hand, %.2f listed" \
+        $bus [layout_wire_length $wires "Q1 base bus"] $bar [layout_wire_length $wires "Q1 emitter bar"]]
+    list [expr {abs($bus - [layout_wire_length $wires "Q1 base bus"]) < 0.05}] \
+        [expr {abs($bar - [layout_wire_length $wires "Q1 emitter bar"]) < 0.05}]
+} -result {1 1}
+
+test layout-row-3 "a single Q1 draws no emitter bar" -body {
+    set wires [layout::rf_wires [size::read $layout_case]]
+    list [lsearch -exact -index 0 $wires "Q1 emitter bar"] [llength [lsearch -all -regexp -index 0 $layout::insts {^Q1}]]
+} -result {-1 1}
+
+test layout-bias-1 "CB3 stands in the bias row and RB3 lies along its top" -body {
+    layout::plan [size::read $layout_design_sizing]
+    set cb3 [lsearch -inline -exact -index 0 $layout::insts CB3]
+    set rb3 [lsearch -inline -exact -index 0 $layout::insts RB3]
+    set ccomp [lsearch -inline -exact -index 0 $layout::insts CCOMP]
+    set tops [lmap item $layout::insts {
+        if {[lindex $item 0] in {RB3 CBYP} || [lindex $item 1] ni {rppd cmim npn13G2 pmosHV nmosHV}
+            || [lindex $item 6 1] > [lindex $rb3 6 1]} continue
+        lindex $item 6 3
+    }]
+    layout_report [format "RB3 from x = %.2f to %.2f um at y = %.2f um, CB3 at y = %.2f um" \
+        [lindex $rb3 6 0] [lindex $rb3 6 2] [lindex $rb3 6 1] [lindex $cb3 6 1]]
+    list [lindex $rb3 5] [expr {abs([lindex $cb3 6 1] - [lindex $ccomp 6 1]) < 3.0}] \
+        [expr {[tcl::mathfunc::max {*}$tops] < [lindex $rb3 6 1]}]
+} -result {R270 1 1}
 
 # Rectangles of a layer that overlap a box
 proc layout_rects_over {layer x1 y1 x2 y2} {

@@ -64,11 +64,26 @@ test spec-2 "a garbled line in the specification fails" -setup {
     close $handle
 } -body {
     spec::corners $path
-} -returnCodes error -match glob -result "*cannot read 'this line is garbled'"
+} -returnCodes error -match glob -result "specification *garbled.toml: *line 3*"
 
 test spec-3 "a missing specification fails" -body {
     spec::corners [file join $root build test none.toml]
 } -returnCodes error -match glob -result "*does not exist"
+
+test spec-5 "arrays and inline tables of the mismatch rows read" -body {
+    foreach row [spec::limits [file join $root signoff lna9g5.limits.toml]] {
+        if {[dict get $row name] eq "vce_mismatch"} {
+            return [list [llength [dict get $row corners]] [lindex [dict get $row corners] 6] [dict get $row at vdd] [dict get $row samples]]
+        }
+    }
+} -result {9 hbt_bcs_res_wcs_cap_bcs 2.75 30}
+
+test spec-6 "an empty specification has no corner" -setup {
+    set path [file join $root build test empty.toml]
+    close [open $path w]
+} -body {
+    spec::corners $path
+} -returnCodes error -match glob -result "*no corner"
 
 test spec-4 "a corner without a temperature fails" -setup {
     set path [file join $root build test notemp.toml]
@@ -78,5 +93,54 @@ test spec-4 "a corner without a temperature fails" -setup {
 } -body {
     spec::corners $path
 } -returnCodes error -match glob -result "*a corner has no 'temp'"
+
+test size-greatest-1 "the greatest current wins with the larger value last" -body {
+    size::greatest {tt 6.1e-3 hot 5.4e-3 cold 7.2e-3}
+} -result {7.2e-3 cold}
+
+test size-greatest-2 "the greatest current wins with the larger value first" -body {
+    size::greatest {cold 7.2e-3 hot 5.4e-3 tt 6.1e-3}
+} -result {7.2e-3 cold}
+
+test size-greatest-3 "a garbled current fails" -body {
+    size::greatest {tt 6.1e-3 hot nan? cold 7.2e-3}
+} -returnCodes error -match glob -result "*'nan?' at hot is no number"
+
+test size-greatest-4 "no currents fail" -body {
+    size::greatest {}
+} -returnCodes error -match glob -result "*no values*"
+
+# 5, 7, 9: mean 7, sample sigma sqrt(((-2)^2 + 0 + 2^2) / 2) = 2, greatest 9
+test size-spread-1 "mean, sigma and greatest against a hand calculation" -body {
+    lmap value [size::spread {5 9 7}] {format %.6g $value}
+} -result {7 2 9}
+
+test size-spread-2 "the greatest sample is found whatever its place" -body {
+    list [lindex [size::spread {9 5 7}] 2] [lindex [size::spread {5 7 9}] 2]
+} -result {9 9}
+
+test size-spread-3 "a single sample has no spread" -body {
+    size::spread {7}
+} -returnCodes error -match glob -result "*two samples or more"
+
+test size-spread-4 "a garbled sample fails" -body {
+    size::spread {5 x 7}
+} -returnCodes error -match glob -result "*'x' is no number"
+
+test size-instances-1 "a device with a count becomes lettered instances" -body {
+    list [topology::instances Q1 {nx 2 count 5}] [topology::instances Q3 {nx 1 count 1}] [topology::instances Q2 {nx 10}]
+} -result {{Q1A Q1B Q1C Q1D Q1E} Q3 Q2}
+
+test size-instances-2 "a count that is no whole number fails" -body {
+    topology::instances Q1 {nx 2 count 2.5}
+} -returnCodes error -match glob -result "*not a whole number*"
+
+test size-instances-3 "five Q1 instances and one Q3 give a replica ratio of ten" -body {
+    size::replica_ratio {q1 {nx 2 count 5} q3 {nx 1 count 1}}
+} -result 10.0
+
+test size-instances-4 "the operating point sums Ic over Q1's instances" -body {
+    size::summed {q1 {nx 2 count 2}} Q1 ic
+} -result {@q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic]}
 
 cleanupTests

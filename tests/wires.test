@@ -22,9 +22,10 @@ proc wires_report {text} {
 set wires_list {}
 foreach {name net layer length width} {
     {Q1 emitter to LE}      e1    TopMetal2  15.5  5.00
+    {Q1 emitter bar}        e1    TopMetal2  17.1  5.00
     {LE LA to VSS rail}     VSS   TopMetal2   3.0  5.00
     {LG LA to Q1 base}      b1    TopMetal2  18.4  8.00
-    {Q1 base strap}         b1    Metal1      6.4  0.24
+    {Q1 base bus}           b1    TopMetal1  42.5  1.75
     {LG LB to C2}           g1    TopMetal2  68.9  8.00
     {LG LB jumper to C2}    g1    Metal5      2.7  2.00
     {RFIN to C2}            RFIN  TopMetal2  49.0  5.00
@@ -137,7 +138,7 @@ test wires-estimate-2 "the emitter return from Q1 through LE to the rail stays u
     set total 0.0
     foreach wire [wires::estimate $sizing] {
         lassign $wire name net layer length width henry
-        if {$name in {{Q1 emitter to LE} {LE LA to VSS rail}}} {
+        if {$name in {{Q1 emitter to LE} {Q1 emitter bar} {LE LA to VSS rail}}} {
             set total [expr {$total + $henry}]
         }
     }
@@ -173,10 +174,11 @@ test wires-insert-1 "each wire joins the moved device pins to the rest of its ne
     }
     set result
 } -result [list \
-    {Q1 emitter to LE} {{X$8.0}} {{X$11.1} {X$6.2}} \
+    {Q1 emitter to LE} {{X$8.0}} {{X$11.1}} \
+    {Q1 emitter bar} {{X$6.2}} {{X$11.1}} \
     {LE LA to VSS rail} {{X$8.1}} {{X$12.0} {X$3.0}} \
     {LG LA to Q1 base} {{X$14.1}} {{X$11.0}} \
-    {Q1 base strap} {{X$6.1}} {{X$11.0}} \
+    {Q1 base bus} {{X$6.1}} {{X$11.0}} \
     {LG LB to C2} {} {{X$14.0}} \
     {LG LB jumper to C2} {{X$10.1}} {} \
     {RFIN to C2} {} {} \
@@ -217,7 +219,7 @@ test wires-insert-2 "LE's return and the bottom plates of CBYP and CDEC each rea
         [wires_chain $wired $sides {X$13} 0] \
         [llength [lsearch -all -regexp [split $wired \n] {^Lwire}]] \
         [llength [lsearch -all -regexp [split $wired \n] {^K}]]
-} -result {{{{LE LA to VSS rail}} VSS} {{{CBYP to VSS rail}} VSS} {{{CDEC to VSS rail}} VSS} {{{L1 LB to CDEC}} VCC} 20 0}
+} -result {{{{LE LA to VSS rail}} VSS} {{{CBYP to VSS rail}} VSS} {{{CDEC to VSS rail}} VSS} {{{L1 LB to CDEC}} VCC} 21 0}
 
 test wires-insert-10 "a strap continues its wire towards the device" -body {
     set wired [wires::insert $wires_case $wires_list]
@@ -243,6 +245,32 @@ test wires-insert-11 "a netlist without CDEC fails on its stub to the rail" -bod
 test wires-insert-5 "a wire the template does not know fails" -body {
     wires::insert $wires_case [list {{LE LA to pad} VSS TopMetal2 10.0 5.00 1e-12}]
 } -returnCodes error -result "wires: {LE LA to pad} on VSS has no joint in the template, so it cannot be placed"
+
+test wires-insert-12 "a joint marked every moves the pins of all five Q1 instances onto one wire" -body {
+    set extra [join [lmap letter {A B C D} {format "X\$6%s x1 b1 e1 sub! npn13G2 le=9e-07 we=7e-08 Nx=2 m=1" $letter}] \n]
+    set five [string map [list ".ENDS" "$extra\n.ENDS"] $wires_case]
+    set wired [wires::insert $five $wires_list]
+    set sides [wires_sides $wired]
+    set result {}
+    foreach name {{Q1 base bus} {Q1 emitter bar}} {
+        lassign [dict get $sides $name] near far
+        lappend result $name [wires_pins $wired $near] $far
+    }
+    wires_report "Q1 base bus and emitter bar each carry [llength [lindex $result 1]] instances"
+    set result
+} -result [list \
+    {Q1 base bus} {{X$6.1} {X$6A.1} {X$6B.1} {X$6C.1} {X$6D.1}} b1 \
+    {Q1 emitter bar} {{X$6.2} {X$6A.2} {X$6B.2} {X$6C.2} {X$6D.2}} e1]
+
+test wires-insert-13 "a joint that ends in an unknown word fails" -body {
+    set saved $wires::joints
+    dict set wires::joints {Q1 base bus} {{npn13G2 {x1 b1 e1} b1 some}}
+    try {
+        wires::insert $wires_case $wires_list
+    } finally {
+        set wires::joints $saved
+    }
+} -returnCodes error -result "wires: {Q1 base bus}: joint {npn13G2 {x1 b1 e1} b1 some} ends in 'some', not every"
 
 test wires-insert-6 "two devices that fit one joint fail" -body {
     wires::insert [string map {".ENDS" "X\$99 e1 VSS sub! inductor w=5u s=2.1u d=37u nr_r=1\n.ENDS"} $wires_case] $wires_list

@@ -19,7 +19,7 @@ from its committed sources, and then you run the tests and the sign-off:
 suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 ends with `make wires`, the own check of the RF wires' inductance.
-`.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 213 s at commit 18a0f9e.
+`.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 213 s at commit 18a0f9e, before the fault le_40pct could be built and the bias time constant grew; the time of the current commit is not measured on two cores yet.
 
 ## The flow
 
@@ -42,7 +42,7 @@ signoff's rebuilt check holds them to that.
 
 ## The block
 
-lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. CDEC, CDAMP and RDAMP decouple VCC on the chip, right at L1's supply pin, because the output tank returns through it.
+lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. Q1 is drawn as five equal Nx = 2 instances (Q1A to Q1E), because the kit varies each npn13G2 instance's area by 10 % whatever its Nx, and five instances average that out. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. RB1 and RB3 feed the two bases at the ratio of their areas and are large (180 Rs and ten times that), so that the base current degenerates the bias against mismatch, and CB3 across RB3 keeps Q3's base pole out of the bias loop. CDEC, CDAMP and RDAMP decouple VCC on the chip, right at L1's supply pin, because the output tank returns through it.
 
 | port | direction | use |
 |---|---|---|
@@ -51,30 +51,35 @@ lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG a
 | VCC | supply | 2.5 V |
 | VSS | supply | ground and substrate |
 
-Every row of the specification is met on the extracted netlist at all nine corners and on 30 mismatch samples, by `signoff run signoff/lna9g5.toml` at commit ea6e33d:
+Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml --only spec` on the work tree of the commit that re-centred the bias for mismatch (parent aa54612):
 
-| row | worst value | limit |
-|---|---|---|
-| S21 at 9.5 GHz | 16.18 dB | at least 15 dB |
-| NF at 9.5 GHz | 1.97 dB | at most 3.5 dB |
-| S11 from 9 to 10 GHz | -11.02 dB | at most -10 dB |
-| S22 at 9.5 GHz | -12.11 dB | at most -10 dB |
-| supply current | 7.02 mA | at most 8 mA |
-| largest VCE at VCC = 2.75 V | 1.375 V | at most 1.5 V |
-| least mu from 0.5 to 30 GHz | 1.095 | at least 1 |
-| S21, mismatch | 17.84 dB | at least 15 dB |
-| S11, mismatch | -11.74 dB | at most -10 dB |
-| supply current, mismatch | 7.35 mA | at most 8 mA |
-| VCE, mismatch | 1.391 V | at most 1.5 V |
-| S12 (stretch) | -45.64 dB | at most -30 dB |
+| row | worst value | where | limit |
+|---|---|---|---|
+| S21 at 9.5 GHz | 15.88 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| NF at 9.5 GHz | 1.92 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| S11 from 9 to 10 GHz | -10.79 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22 at 9.5 GHz | -12.47 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| supply current | 6.32 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| largest VCE at VCC = 2.75 V | 1.379 V | hbt_wcs_res_wcs_cap_wcs | at most 1.5 V |
+| least mu from 0.5 to 30 GHz | 1.095 | hbt_wcs_res_wcs_cap_bcs | at least 1 |
+| S21, mismatch | 15.70 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| S11, mismatch | -10.36 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22, mismatch | -11.50 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| NF, mismatch | 1.96 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| supply current, mismatch | 6.96 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| VCE, mismatch | 1.396 V | hbt_wcs_res_wcs_cap_wcs | at most 1.5 V |
+| S12 (stretch) | -44.51 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
+| peak VCE at start-up (stretch) | 2.66 V, missed | hbt_wcs_res_wcs_cap_wcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, and the bias loop's settling after the supply steps on. All of them pass in the same run. The input P1dB and SET recovery rows have no bench yet. The thinnest margins are those of S11 (1.02 dB) and S21 (1.18 dB).
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, and the bias loop's settling after the supply steps on. All of them pass in the same run. The input P1dB, the peak VCE under drive and the SET recovery rows have no bench yet. The thinnest margins are those of S11 and S21 at the slow hot corners, 0.36 dB and 0.70 dB with mismatch. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, with the sensitivity and crossing runs.
 
-The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. At commit ea6e33d every row still passes with the wires, the thinnest being S11 at -10.55 dB and S22 at -11.00 dB. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line.
+The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -10.24 dB and S21 at 15.70 dB. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line.
 
-`lambdamatch size` also compensates the bias loop. It breaks the loop at the follower's source with Tian's probe and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. At commit ea6e33d that took 8 pF, with the worst margin 68.3 degrees at the cold corner.
+`lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.52 mA, and 7.77 mA with three sigma, on the schematic). It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model and sets C2 for -6 ohm of input reactance at typical, because the slow hot corner and the extracted wiring pull the input resonance down. It also compensates the bias loop: it breaks the loop at the follower's source with Tian's probe and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.4 degrees at worst on the schematic.
 
-The layout is 246,128 um² and passes the kit's KLayout DRC deck and LVS with its three spirals. The run took 57 s on this machine, and its faults check, which rebuilds the block three times, reported 42 s of that.
+The layout is 239,240 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
+
+Two characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread.
 
 ## Sign-off
 
@@ -101,5 +106,6 @@ cell, the benches and the project's own rows.
 
 You need tclsh 8.6 with tcllib, ngspice 45, xschem, KLayout with the kit's
 PCells, Magic and Netgen (used by signoff), the ihp-sg13g2 kit under
-`$PDK_ROOT`, and the Python 3.12 venv with klayout-pex that `make setup` makes
-from pyenv's Python 3.12.
+`$PDK_ROOT`, Python 3.11 or later on PATH (its tomllib reads the specification),
+and the Python 3.12 venv with klayout-pex that `make setup` makes from pyenv's
+Python 3.12.

@@ -16,7 +16,63 @@ Each finding of the design review of the plan is listed here by its number, with
 | R11 | sweep tables had no frequency | nothing yet | not built (issue 3) |
 | R12 | a table written into Verilog-A as arrays does not compile | nothing yet | not built (SET issues) |
 | R13 | the compression bench can eat a third of CI | `size` prints Rbias x C2; the settle bench runs for a count of it | the compression bench is not built |
-| R14 | the kit's LVS deck mis-measures inductor2 beside other devices | signoff's lvs on the drawn block (28 devices and 4 ports match at commit ea6e33d, the three spirals at their schematic sizes); `make extract` first extracts each inductor alone from a copy of the GDS and compares it with the schematic, as a second check; extract.test extract-2.1 to extract-4.1 | passes in signoff, so no 'tool:' row is needed; the mis-measure beside an Nx = 2 npn is kept as the listed miss extract-2.2 |
-| R15 | the Le fault meets the inductor floor | at commit ea6e33d, Le is 81.1 pH wanted and 83.5 pH drawn, so 40 % of the wanted value (32.4 pH) is under size's 33 pH floor and the smallest clean inductor2 (35.1 pH), and the patched `size` refuses | listed miss under lna9g5:faults:le_40pct |
+| R14 | the kit's LVS deck mis-measures inductor2 beside other devices | signoff's lvs on the drawn block (28 devices and 4 ports match at commit ea6e33d, the three spirals at their schematic sizes); `make extract` first extracts each inductor alone from a copy of the GDS and compares it with the schematic, as a second check; extract.test extract-2.1 to extract-4.1 | passes in signoff, so no 'tool:' row is needed. extract-2.2 draws a w = 5 um inductor2 beside an Nx = 2 npn13G2 with its pins reached from outside the IND marker and holds the deck's reading to w = 5 um within 1 %, so it shows that the mis-measure does not occur in that drawing; it passes and is no listed miss |
+| R15 | the Le fault meets the inductor floor | Le is now picked from the clean spirals for Re(Zin) = Rs with the spiral model (93.85 pH drawn), and the le_40pct patch draws the clean spiral nearest 40 % of it (35.1 pH), which builds through layout and extraction; signoff's faults check | caught: the patched block fails spec:s11 (at tt the spiral model reads -8.6 dB at f0 on the schematic), so both le_40pct rows left the pending list |
 | R16 | the own extraction must agree with signoff's reading of an inductor | extract.test extract-1.10 (the schematic's first pin on LB), extract-1.11 (a device named inductor2 is refused), extract-5.1 and extract-5.2 (KLayout-PEX netlist with the isolated sizes, LB first) | done |
-| R17 | a row with samples skips the corners | the spec's corner rows and the four mismatch rows all run | done |
+| R17 | a row with samples skips the corners | the spec's corner rows and the six mismatch rows all run | done |
+| R18 | mismatch was held at typical alone, and fails at the corners | the six mismatch rows run 30 samples at each of the nine corners in `signoff run signoff/lna9g5.toml`; `make sensitivity` shares the spread out by device; `make crossings` runs the slow cold and fast hot crossings; see the section below | met on the extracted netlist (icc_mismatch 6.98 mA, s11_mismatch -10.36 dB worst) |
+
+## Mismatch at the corners (R18)
+
+The kit varies the area of every npn13G2 instance by 10 % (one sigma), whatever its Nx. In the drawn block of commit aa54612, Q1 was one Nx = 10 device and its replica Q3 one Nx = 1 device, so the ratio of their currents carried about 14 % of spread. With 30 samples at each of the nine corners, `signoff run signoff/lna9g5.toml --only spec` read the supply current at 8.61 mA (hbt_bcs_res_bcs_cap_wcs, sample 25) and S11 at -9.91 dB (hbt_bcs_res_wcs_cap_bcs, sample 12).
+
+`make sensitivity` runs the supply and sp benches on the extracted netlist with 60 fixed seeds, first with every device's mismatch on, then with one device group or one HBT at a time, and gives each case's variance as a share of the whole. On the old block it read:
+
+| case | supply current sigma at hbt_bcs_res_bcs_cap_wcs | share | S11 sigma at hbt_bcs_res_wcs_cap_bcs | share |
+|---|---|---|---|---|
+| every device | 0.759 mA | 1 | 1.00 dB | 1 |
+| Q1 alone | 0.440 mA | 0.34 | 0.96 dB | 0.92 |
+| Q3 alone | 0.480 mA | 0.40 | 0.10 dB | 0.01 |
+| rppd, MIM and MOS groups | 0.032 mA at most | 0.002 at most | 0.017 dB at most | 0.000 |
+
+So the current spread came from Q1 and Q3 in about equal parts, and the S11 spread from Q1's own capacitance alone. With 60 samples a share is known to about 25 %.
+
+The block was mended in these steps, each tried on the schematic netlist with 100 to 300 fixed-seed samples before it was drawn.
+
+| step | change | effect on the schematic |
+|---|---|---|
+| 1 | Q1 drawn as five Nx = 2 instances (Q1A to Q1E) | S11 sigma at the fast cold corner 0.84 to 0.38 dB, supply current sigma 0.60 to 0.48 mA |
+| 2 | RB1 and RB3 raised together at their ratio, from 60 Rs to 180 Rs (9 and 90 kohm), with CB3 (0.5 pF) across RB3 | current sigma 0.48 to 0.39 mA; CB3 keeps the bias loop at 86 degrees of phase margin with CCOMP at 1 pF, where RB3 alone left 56 degrees with 16 pF |
+| 3 | MP1 of four fingers, so that its VSG sits near threshold, and the Q2 divider at 10 to 15 times Q2's hot base current | the worst-corner current falls from 6.78 to 6.54 mA while the slow hot corner's current rises by 9 %, which is 0.15 dB of S21 there |
+| 4 | `size` trims RREF until the worst corner plus three sigma of 30 fixed-seed samples sits at 97 % of `-icc` | worst corner 6.52 mA, 7.77 mA with three sigma |
+| 5 | Le picked again from the clean spirals for Re(Zin) = Rs with the spiral model, and C2 trimmed to -6 ohm of input reactance at typical | S11 at the slow hot corner, the thinnest after extraction, from -9.92 to -10.79 dB on the extracted netlist |
+
+Two other steps were tried and not kept. A Q1 of five Nx = 4 instances with a replica of two (the same ratio) halved the current spread, but the lower current density cost 0.7 dB of S21 at the slow hot corner. A lower effective fT (8 or 9 times f0) gained only 0.3 to 0.5 dB of S11 at the slow hot corner for 0.9 to 1.8 dB of gain.
+
+On the extracted netlist of the mended block, `make sensitivity` (60 samples) reads a supply current sigma of 0.396 mA, of which Q3 alone gives 0.351 mA (share 0.79) and each Q1 instance 0.066 mA; S11's sigma is 0.40 dB, each Q1 instance giving 0.20 dB. The rppd, MIM and MOS groups give under 0.03 mA and 0.02 dB. Q3 is now the largest source of current spread, and splitting it would double the replica's current.
+
+`signoff run signoff/lna9g5.toml` on the mended block passes every spec row at all nine corners and on the 270 mismatch samples:
+
+| row | worst | where |
+|---|---|---|
+| icc_mismatch | 6.98 mA (at most 8) | hbt_bcs_res_bcs_cap_wcs |
+| s11_mismatch | -10.36 dB (at most -10) | hbt_wcs_res_wcs_cap_wcs |
+| s21_mismatch | 15.70 dB (at least 15) | hbt_wcs_res_bcs_cap_wcs |
+| s11 | -10.79 dB | hbt_wcs_res_wcs_cap_wcs |
+
+## Crossings
+
+`make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the eight crossings that the specification's ranges allow: slow and cold (hbt wcs, MOS ss, -40 C) and fast and hot (hbt bcs, MOS ff, 125 C), each with res and cap at wcs and bcs, at 2.5 V and the stress bench at 2.75 V. No mismatch is applied there. Every row is met, so no crossing row was added to the configuration.
+
+| row | worst | crossing | limit |
+|---|---|---|---|
+| s21 | 17.49 dB | fast_hot_res_bcs_cap_wcs | at least 15 dB |
+| nf | 1.39 dB | fast_hot_res_bcs_cap_wcs | at most 3.5 dB |
+| s11 | -12.43 dB | fast_hot_res_wcs_cap_bcs | at most -10 dB |
+| s22 | -12.53 dB | slow_cold_res_wcs_cap_wcs | at most -10 dB |
+| icc | 6.69 mA | fast_hot_res_bcs_cap_wcs | at most 8 mA |
+| vce | 1.369 V | slow_cold_res_wcs_cap_wcs | at most 1.5 V |
+| stability | 1.095 | fast_hot_res_wcs_cap_bcs | at least 1 |
+| s12 (stretch) | -44.90 dB | slow_cold_res_wcs_cap_bcs | at most -30 dB |
+
+The figures of this section come from `make crossings`, `make sensitivity` and `signoff run signoff/lna9g5.toml`, run on the work tree that became the commit which adds this section (parent aa54612). The old block's sensitivity table was run with the same `make sensitivity` on the extracted netlist of commit aa54612.
