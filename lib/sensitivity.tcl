@@ -206,22 +206,10 @@ proc sensitivity::samples {jobs} {
 
 # Mean and standard deviation (N - 1) of a list of numbers
 proc sensitivity::spread {values} {
-    if {[llength $values] < 2} {
-        fail "a spread needs 2 or more values, not [llength $values]"
+    if {[catch {size::spread $values} result]} {
+        fail [regsub {^size: } $result ""]
     }
-    set sum 0.0
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            fail "'$value' is not a number"
-        }
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / [llength $values]}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ([llength $values] - 1))}]]
+    return [lrange $result 0 1]
 }
 
 # Per case and figure: {mean sigma share}, the share being sigma^2 over the all-on sigma^2

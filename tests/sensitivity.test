@@ -118,7 +118,7 @@ test sensitivity-logs-4 "good logs give the samples in seed order" -body {
     }]
 } -result {all {icc_ma {9.547941e-01 9.547941e-01}}}
 
-# Shares of two rppd in series (tests/cases/two_rppd.spice), by hand from the kit.
+# Shares of two rppd in series (tests/cases/two_rppd.spice), calculated from the kit's formula.
 # resistors_mod_mismatch.lib runs each rppd's r3_cmc with sw_mman=1, nsmm_* of one
 # sigma each, smm_rsh = 1.5 % um, smm_w = smm_l = 0.01 um^1.5. r3_cmc.va (sw_mmgeo = 0)
 # then gives the relative variance of R as
@@ -150,11 +150,11 @@ test sensitivity-share-1 "shares of two rppd in series agree with the kit's mism
     set result {}
     foreach name {R1 R2} {
         set share [lindex [dict get $summary $name icc_ma] 2]
-        sensitivity_report [format "%s: simulated share %.3f, by hand %.3f" $name $share [dict get $hand $name]]
+        sensitivity_report [format "%s: simulated share %.3f, hand calculation %.3f" $name $share [dict get $hand $name]]
         lappend result $name [expr {abs($share / [dict get $hand $name] - 1) < 0.25}]
     }
     lassign [dict get $summary all icc_ma] mean sigma
-    sensitivity_report [format "all on: icc %.5f mA, sigma %.3f %%, by hand %.3f %%" $mean \
+    sensitivity_report [format "all on: icc %.5f mA, sigma %.3f %%, hand calculation %.3f %%" $mean \
         [expr {100 * $sigma / $mean}] [expr {100 * sqrt($first + $second) / 2}]]
     set result
 } -result {R1 1 R2 1}
