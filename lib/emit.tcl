@@ -1,6 +1,9 @@
 # Schematic, symbol and benches of the block
 
-namespace eval emit {}
+namespace eval emit {
+    # Compression bench: levels in dBm of available power, settling in Rbias x C2
+    variable p1db {points 32 periods 16 settle_taus 4 small_dbm -40 drive_dbm -20 step_db 5 top_dbm 0 bisections 4}
+}
 
 proc emit::help {} {
     return [join {
@@ -47,7 +50,7 @@ proc emit::write {dir sizing from} {
     }
     lappend written [save [file join $dir xschem lna9g5.sch] [xschem::schematic $sizing]]
     lappend written [save [file join $dir xschem lna9g5.sym] [xschem::symbol]]
-    foreach bench {sp noise supply stress sp_wire noise_wire settle} {
+    foreach bench {sp noise supply stress sp_wire noise_wire settle p1db} {
         lappend written [save [file join $dir benches $bench.spice] [bench $bench $sizing]]
     }
     return $written
@@ -148,15 +151,155 @@ print settle_error_pct ripple_pct vce_peak_v
 .endc
 .end}]
         }
+        p1db {
+            return [p1db $sizing]
+        }
     }
     error "no bench named '$name'"
 }
 
+# Compression bench: each level restarts from the operating point and settles
+# for a fixed count of Rbias x C2 before 16 periods are read by Fourier
+proc emit::p1db {sizing} {
+    variable p1db
+    set f0 [dict get $sizing f0]
+    set rs [dict get $sizing rs]
+    set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
+    set points [dict get $p1db points]
+    set first [expr {$points * int(ceil([dict get $p1db settle_taus] * $tau * $f0))}]
+    set last [expr {$first + $points * [dict get $p1db periods] - 1}]
+    set saved [lsort -unique [concat rfout [lmap net [vce_nets] {string cat xdut. $net}]]]
+    return [string map [list @RS $rs @F0 [netlist::number $f0] @POINTS $points @FIRST $first @LAST $last \
+        @SMALL [dict get $p1db small_dbm] @DRIVE [dict get $p1db drive_dbm] @STEP [dict get $p1db step_db] \
+        @TOP [dict get $p1db top_dbm] @BISECT [dict get $p1db bisections] \
+        @SAVE [join [lmap net $saved {string cat v( $net )}]] @VCE [vce_lines peak vce_level_v]] {* lna9g5 input 1 dB compression and peak VCE under drive at f0
+xdut rfin rfout vcc 0 lna9g5
+vcc vcc 0 {vdd}
+* Available power P from the source: EMF amplitude sqrt(8 Rs P)
+vs src 0 dc 0 sin(0 1e-4 @F0)
+rsrc src rfin @RS
+rload rfout 0 @RS
+.control
+set num_threads=1
+save @SAVE
+setplot const
+let rs = @RS
+let f0 = @F0
+let tstep = 1 / (@POINTS * f0)
+let first = @FIRST
+let last = @LAST
+let tstop = (last + 1) * tstep
+* stage 0 small signal, 1 drive level, 2 stepping up, 3 bisecting, 4 done
+let stage = 0
+let level = @SMALL
+let bisections = 0
+let lo = @SMALL
+let hi = 99
+let gain_lo_db = 0
+let gain_hi_db = 0
+let gain_ss_db = 0
+let vout_ss_v = 0
+let vout_lo_v = 0
+let vout_hi_v = 0
+let vce_peak_v = 0
+let p1db_levels = 0
+while stage < 4
+  let emf = sqrt(8 * rs * 1e-3 * 10^(level / 10))
+  alter @vs[sin] = [ 0 $&emf $&f0 ]
+  destroy all
+  tran $&tstep $&tstop 0 $&tstep
+  * linearize writes a second plot, tran2, which the const plot reads below.
+  * A let in tran2 of a name that const holds would overwrite const's vector.
+  linearize
+  let wt = 2 * pi * f0 * time[$&first,$&last]
+  let vo = v(rfout)[$&first,$&last]
+  let cosine = 2 * mean(vo * cos(wt))
+  let sine = 2 * mean(vo * sin(wt))
+  let amplitude = sqrt(cosine^2 + sine^2)
+  let gain = 10 * log10(amplitude^2 / (2 * rs) / (1e-3 * 10^(level / 10)))
+@VCE
+  setplot const
+  let p1db_levels = p1db_levels + 1
+  let g = tran2.gain
+  let vout = tran2.amplitude
+  echo p1db: level $&level dBm output $&vout V gain $&g dB
+  if stage = 0
+    let gain_ss_db = g
+    let vout_ss_v = vout
+    let gain_lo_db = g
+    let vout_lo_v = vout
+    let level = @DRIVE
+    let stage = 1
+  else
+    if stage = 1
+      let vce_peak_v = tran2.vce_level_v
+    end
+    if g > gain_ss_db - 1
+      let lo = level
+      let gain_lo_db = g
+      let vout_lo_v = vout
+    else
+      let hi = level
+      let gain_hi_db = g
+      let vout_hi_v = vout
+    end
+    if stage < 3
+      if hi > 90
+        if level < @TOP
+          let level = level + @STEP
+          let stage = 2
+        else
+          let stage = 4
+        end
+      else
+        let stage = 3
+      end
+    end
+    if stage = 3
+      if bisections < @BISECT
+        let level = (lo + hi) / 2
+        let bisections = bisections + 1
+      else
+        let stage = 4
+      end
+    end
+  end
+end
+* Interpolate in dB between the last level under compression and the first past it
+if hi > 90
+  echo p1db: no compression up to @TOP dBm, ip1db_dbm is printed as @TOP
+  let ip1db_dbm = @TOP
+else
+  let ip1db_dbm = lo + (hi - lo) * (gain_lo_db - (gain_ss_db - 1)) / (gain_lo_db - gain_hi_db)
+end
+let p1db_lo_dbm = lo
+let p1db_hi_dbm = hi
+print gain_ss_db ip1db_dbm vce_peak_v p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v p1db_levels
+.endc
+.end}]
+}
+
+# Collector and emitter net of every npn13G2, 0 for ground
+proc emit::vce_terminals {} {
+    return {q1 x1 e1 q2 c2 x1 q3 x3 0 q4 d4 d5 q5 d5 0 q6 c3 x3}
+}
+
+proc emit::vce_nets {} {
+    set nets {}
+    foreach {device collector emitter} [vce_terminals] {
+        lappend nets $collector
+        if {$emitter ne "0"} {
+            lappend nets $emitter
+        }
+    }
+    return [lsort -unique $nets]
+}
+
 # VCE of every npn13G2 and the largest of them, at an operating point or as
 # the peak over a transient
-proc emit::vce_lines {mode} {
+proc emit::vce_lines {mode {name ""}} {
     set lines {}
-    foreach {device collector emitter} {q1 x1 e1 q2 c2 x1 q3 x3 0 q4 d4 d5 q5 d5 0 q6 c3 x3} {
+    foreach {device collector emitter} [vce_terminals] {
         set vce "v(xdut.$collector)"
         if {$emitter ne "0"} {
             append vce " - v(xdut.$emitter)"
@@ -166,7 +309,9 @@ proc emit::vce_lines {mode} {
         }
         lappend lines "let vce_$device = $vce"
     }
-    set name [expr {$mode eq "peak" ? "vce_peak_v" : "vce_max_v"}]
+    if {$name eq ""} {
+        set name [expr {$mode eq "peak" ? "vce_peak_v" : "vce_max_v"}]
+    }
     lappend lines "let $name = vce_q1"
     foreach device {q2 q3 q4 q5 q6} {
         lappend lines "if vce_$device > $name" "  let $name = vce_$device" "end"

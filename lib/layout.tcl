@@ -582,9 +582,10 @@ proc layout::cell {kind args} {
 # LG sits above the HBT row with its pins down, LE below the Q1 instances with
 # its pins up, L1 to the right of LG, and the bias block under L1 beside LE.
 # L1 turns its LA pin towards Q2 and lands its LB pin on CDEC, which decouples
-# it at the pin. The VSS rail runs between LE and the HBT row, so LE's LA pin
-# lands on it directly; the strip along the bottom edge only ties the
-# substrate and the bias block.
+# it at the pin. RFEED, right of L1, feeds that node (vf) from the VCC rail.
+# The VSS rail runs between LE and the HBT row, so LE's LA pin lands on it
+# directly; the strip along the bottom edge only ties the substrate and the
+# bias block.
 proc layout::plan {sizing} {
     variable clear
     variable mgap
@@ -618,14 +619,20 @@ proc layout::plan {sizing} {
     if {[catch {topology::instances Q1 [dict get $sizing q1]} q1s]} {
         error "layout: $q1s"
     }
+    if {[catch {topology::instances CDEC [dict get $sizing cdec]} cdecs]} {
+        error "layout: $cdecs"
+    }
     set expected {}
     foreach q $q1s {
         dict set expected $q npn13G2
     }
+    foreach c $cdecs {
+        dict set expected $c cap_cmim
+    }
     lappend expected Q2 npn13G2 Q3 npn13G2 Q4 npn13G2 Q5 npn13G2 Q6 npn13G2 \
         LG inductor LE inductor L1 inductor \
-        C2 cap_cmim CEX cap_cmim CBYP cap_cmim C1 cap_cmim CDEC cap_cmim CDAMP cap_cmim CCOMP cap_cmim CB3 cap_cmim \
-        R1 rppd R3 rppd R2 rppd ROUT rppd RDAMP rppd RB1 rppd RB3 rppd RREF rppd RF rppd \
+        C2 cap_cmim CEX cap_cmim CBYP cap_cmim C1 cap_cmim CDAMP cap_cmim CCOMP cap_cmim CB3 cap_cmim \
+        R1 rppd R3 rppd R2 rppd RFEED rppd RBLEED rppd ROUT rppd RDAMP rppd RB1 rppd RB3 rppd RREF rppd RF rppd \
         MP1 sg13_hv_pmos MP2 sg13_hv_pmos MF sg13_hv_nmos
     dict for {name kind} $expected {
         if {![dict exists $kindof $name] || [dict get $kindof $name] ne $kind} {
@@ -652,7 +659,14 @@ proc layout::plan {sizing} {
             error "layout: $c is drawn only from 4 um on a side, not [format %.3f $cw($c)] x [format %.3f $cl($c)] um"
         }
     }
-    foreach r {R1 R3 R2 ROUT RDAMP RB1 RB3 RREF RF} {
+    # CDEC as equal instances in a near-square grid, first at the top left
+    set cdcount [llength $cdecs]
+    set cdcols [expr {int(ceil(sqrt($cdcount)))}]
+    set cdrows [expr {($cdcount + $cdcols - 1) / $cdcols}]
+    set cdgap 3.0
+    set cdw [expr {$cdcols * $cw(CDEC) + ($cdcols - 1) * $cdgap}]
+    set cdh [expr {$cdrows * $cl(CDEC) + ($cdrows - 1) * $cdgap}]
+    foreach r {R1 R3 R2 RFEED RBLEED ROUT RDAMP RB1 RB3 RREF RF} {
         set key [string tolower $r]
         set rw($r) [micron $sizing $key w]
         set rl($r) [micron $sizing $key l]
@@ -699,12 +713,22 @@ proc layout::plan {sizing} {
     joined [net LE p] CEX c1
     joined [net Q2 B] CBYP c0
     joined [net L1 m] Q2 C C1 c0 R2 M
-    joined [net L1 p] R2 P
+    set vf [net L1 p]
+    joined $vf R2 P CDAMP c0 RFEED M
     joined [net C1 c1] ROUT P
     joined [net C2 c0]
     set vss [net LE m]
-    joined $vss CBYP c1 ROUT M Q2 S
-    set vcc [net L1 p]
+    joined $vss CBYP c1 ROUT M Q2 S RDAMP M RBLEED M
+    foreach c $cdecs {
+        joined $vf $c c0
+        joined $vss $c c1
+    }
+    joined [net Q2 E] RBLEED P
+    set vcc [net RFEED P]
+    joined $vcc R1 P MP1 S MP2 S MF D
+    if {$vcc eq $vf} {
+        error "layout: RFEED has both ends on $vcc"
+    }
 
     # columns, left to right; the Q1 instances abut box to box
     set q1m [npn_model $nx(Q1)]
@@ -746,6 +770,11 @@ proc layout::plan {sizing} {
     set xlo [expr {$xvs + 10.0 + $clear + $DO / 2.0}]
     set xolb [expr {$xlo + $pol}]
     set xola [expr {$xlo - $pol}]
+    set xs1 [expr {$xola + $wo / 2.0 + 4.0}]
+    set xc1 [expr {$xs1 + 3.0}]
+    set xc1m [expr {$xc1 + $cw(C1) + 2.8}]
+    set xcd [expr {$xc1m + 3.0}]
+    set xcp [expr {$xcd + $cdw + 3.0}]
 
     # bias row widths decide how tall the row band must be
     set rowcells [list \
@@ -822,9 +851,21 @@ proc layout::plan {sizing} {
         set yg1 [expr {$ylg - $mgap - $wg / 2.0 - 1.0}]
         set c2top [expr {$yg1 - $wg / 2.0 - 2.7}]
     }
+
+    # raise the row until the CDEC grid under L1's LB pin clears the bottom strip
+    set cdbottom [expr {$ylg - $mgap + 1.0 - $cdh - 0.6}]
+    if {$cdbottom < $rail + $mgap} {
+        set yq [expr {$yq + $rail + $mgap - $cdbottom}]
+        set ylg [expr {max($yq + 5.78 + $clear, $yq + 4.1 + $r2h + $clear, $yq + 1.135 + $c1half + $clear)}]
+        set yg1 [expr {$ylg - $mgap - $wg / 2.0 - 1.0}]
+        set c2top [expr {$yg1 - $wg / 2.0 - 2.7}]
+    }
     set yle [expr {$yq - 15.5}]
     set rowy1 [expr {$yq - 8.0}]
     set ytop [expr {$ylg + max($DG, $DO) + $mgap}]
+    set ycdtop [expr {$ylg - $mgap + 1.0}]
+    set ycd [expr {$ycdtop - $cdh}]
+    set ycp [expr {$ycdtop - $cl(CDAMP)}]
 
     # spirals, with p on the PCell's LB pin and LB first in the kit deck's order
     place_spiral LG $sp(LG) $xlg $ylg M90
@@ -864,6 +905,31 @@ proc layout::plan {sizing} {
     stack $xj $yq Metal1 Metal2 2 3
     rect Metal2 [expr {$xj - 0.35}] [expr {$yq - 0.555}] [expr {$xq2 - 0.4}] [expr {$yq + 0.555}]
     text [net $q1 C] Metal2 [expr {$xj + 1.0}] $yq
+
+    # RBLEED lies along the row above its top ties, with its x1 end over the
+    # joint so the stub to x1 stays a few um of Metal2. Its VSS end drops on
+    # Metal1 into the tie strip, over Q1 unless the strip is longer towards Q2.
+    set ybl [expr {$yq + 7.0 + $rw(RBLEED) / 2.0}]
+    set params [dict create w [umstr $rw(RBLEED)] l [umstr $rl(RBLEED)] b 0]
+    set bbox [dict get [rppd_model $rw(RBLEED) $rl(RBLEED)] bbox]
+    set reach [expr {$rl(RBLEED) + 0.56 + 0.15}]
+    if {$xj - $reach >= $fx0 + 0.23 || $xj - $fx0 >= $fx1 - $xj} {
+        set xbm [expr {$xj - $rl(RBLEED) - 0.56}]
+        set xland [expr {max($xbm, $fx0 + 0.5)}]
+        inst RBLEED rppd $params [expr {$xj - 0.28}] [expr {$ybl - $rw(RBLEED) / 2.0}] R90 $bbox
+    } else {
+        set xbm [expr {$xj + $rl(RBLEED) + 0.56}]
+        set xland [expr {min($xbm, $fx1 - 0.5)}]
+        inst RBLEED rppd $params [expr {$xj + 0.28}] [expr {$ybl + $rw(RBLEED) / 2.0}] R270 $bbox
+    }
+    stack $xj $ybl Metal1 Metal2 1 1
+    rect Metal2 [expr {$xj - 0.15}] $yq [expr {$xj + 0.15}] $ybl
+    rect Metal1 [expr {$xbm - 0.15}] [expr {$yq + 5.2}] [expr {$xbm + 0.15}] $ybl
+
+    # A row shorter than RBLEED takes the drop back along the strip's edge
+    if {$xland != $xbm} {
+        rect Metal1 [expr {min($xbm, $xland) - 0.15}] [expr {$yq + 5.2}] [expr {max($xbm, $xland) + 0.15}] [expr {$yq + 5.5}]
+    }
 
     # Q1 emitters onto a TopMetal2 bar, and the bar down to LE
     set ecols [columns [expr {1.85 * $nx(Q1) - 0.3}]]
@@ -978,12 +1044,26 @@ proc layout::plan {sizing} {
     set xfeed 0.0
     set cbyp {}
     set gaps {}
+    set under {}
+    set cdleft [expr {$xcd - 2.6}]
+    set cdright [expr {$xcd + $cdw + 2.6}]
     dict for {key spec} $rowcells {
         lassign [cell {*}$spec 0 0 0] width height
         if {$key eq "CBYP"} {
             set y [expr {$rowy1 - $height}]
         } else {
             set y $rowy0
+        }
+
+        # A tall CDEC reaches down into the row. Resistors may lie under it as
+        # RB3 does, and the other cells go on beyond its right edge.
+        set kind [lindex $spec 0]
+        if {$kind ne "rppd" && $x + $width > $cdleft && $x < $cdright && $y + $height > $ycd - 0.6} {
+            set under [list [expr {$x - 1.0}] [expr {$cdright - 1.0}]]
+            set x $cdright
+        }
+        if {$kind ne "rppd" && $x + $width > $xcp - 2.6 && $x < $xcp + $cw(CDAMP) + 2.6 && $y + $height > $ycp - 2.6} {
+            error [format "layout: %s is %.2f um tall and does not fit under CDAMP" $key $height]
         }
         if {$key eq "FEED"} {
             set xfeed [expr {$x + 1.5}]
@@ -1012,6 +1092,9 @@ proc layout::plan {sizing} {
         if {abs($gap - $xrb3m) < abs($xgap - $xrb3m)} {
             set xgap $gap
         }
+    }
+    if {[llength $under] && $xrb3m > [lindex $under 0] + 1.0 && $xrb3m < [lindex $under 1] - 1.0} {
+        set xgap $xrb3m
     }
     stack [lindex $gaps 0] $yrb3c Metal1 Metal2 1 1
     stack $xrb3m $yrb3c Metal1 Metal2 1 1
@@ -1044,14 +1127,13 @@ proc layout::plan {sizing} {
     stack $xr2c $yc2l Metal2 TopMetal2 1 1
     set yr2t [expr {$yr2 + $rl(R2) + 0.28}]
     set yvcc [expr {$ylg - $mgap - 2.5}]
+    set yc1 [expr {$yc2l - $cl(C1) / 2.0}]
+    set ybr [expr {$yc1 + $cl(C1) + 1.8}]
     stack $xr2c $yr2t Metal1 Metal2 1 1
     rect Metal2 [expr {$xr2c - 0.15}] [expr {$yr2t - 0.15}] [expr {$xr2j + 0.15}] [expr {$yr2t + 0.15}]
-    rect Metal2 [expr {$xr2j - 0.15}] [expr {$yr2t - 0.15}] [expr {$xr2j + 0.15}] $yvcc
-    stack $xr2j $yvcc Metal2 TopMetal2 1 1
+    rect Metal2 [expr {$xr2j - 0.15}] [expr {$yr2t - 0.15}] [expr {$xr2j + 0.15}] [expr {$ybr + 2.0}]
+    stack $xr2j [expr {$ybr + 2.0}] Metal2 TopMetal1 1 1
 
-    set xs1 [expr {$xola + $wo / 2.0 + 4.0}]
-    set xc1 [expr {$xs1 + 3.0}]
-    set yc1 [expr {$yc2l - $cl(C1) / 2.0}]
     path TopMetal2 $wo [list $xc2s $yc2l $xola $yc2l] [net Q2 C] "Q2 collector to L1 LA"
     spiral_stub $sp(L1) R0 $xlo $ylg LA 3.0
     path TopMetal2 $wo [list $xola $ylg $xola $yc2l] [net L1 m] "L1 LA to c2" 0
@@ -1061,27 +1143,49 @@ proc layout::plan {sizing} {
     inst C1 cmim [dict create w [umstr $cw(C1)] l [umstr $cl(C1)]] $xc1 $yc1 R0 [dict get [cmim_model $cw(C1) $cl(C1)] bbox]
     rect TopMetal1 [expr {$xs1 - 0.95}] [expr {$yc2l - 0.95}] [expr {$xc1 + $cw(C1) / 2.0}] [expr {$yc2l + 0.95}]
     rf_wire "c2 jumper to C1" [net C1 c0] TopMetal1 [expr {$xc1 - $xs1}] 1.9
-    set xc1m [expr {$xc1 + $cw(C1) + 2.8}]
     rect Metal5 [expr {$xc1 + $cw(C1)}] [expr {$yc2l - 1.0}] [expr {$xc1m + 0.5}] [expr {$yc2l + 1.0}]
     stack $xc1m $yc2l Metal5 TopMetal2 1 1 1 1 1 1
     rf_wire "RFOUT jumper to C1" [net C1 c1] Metal5 [expr {$xc1m - ($xc1 + $cw(C1) + 0.6)}] 2.0
 
     # CDEC under L1's LB pin, with its bottom plate stacked up into the VSS rail
     # at its left edge. RFOUT and the rail run over CDEC and CDAMP on TopMetal2.
-    set xcd [expr {$xc1m + 3.0}]
-    set ycdtop [expr {$ylg - $mgap + 1.0}]
-    set ycd [expr {$ycdtop - $cl(CDEC)}]
-    inst CDEC cmim [dict create w [umstr $cw(CDEC)] l [umstr $cl(CDEC)]] $xcd $ycd R0 [dict get [cmim_model $cw(CDEC) $cl(CDEC)] bbox]
+    set params [dict create w [umstr $cw(CDEC)] l [umstr $cl(CDEC)]]
+    set bbox [dict get [cmim_model $cw(CDEC) $cl(CDEC)] bbox]
+    set index 0
+    foreach c $cdecs {
+        set x [expr {$xcd + ($index % $cdcols) * ($cw(CDEC) + $cdgap)}]
+        set y [expr {$ycdtop - ($index / $cdcols + 1) * $cl(CDEC) - ($index / $cdcols) * $cdgap}]
+        inst $c cmim $params $x $y R0 $bbox
+        incr index
+    }
+
+    # join the instances' bottom plates along every gap, their top plates across it
+    set inset [expr {min(10.0, $cl(CDEC) / 4.0, $cw(CDEC) / 4.0)}]
+    for {set col 1} {$col < $cdcols} {incr col} {
+        set x [expr {$xcd + $col * ($cw(CDEC) + $cdgap)}]
+        rect Metal5 [expr {$x - $cdgap - 0.1}] [expr {$ycd - 0.6}] [expr {$x + 0.1}] [expr {$ycdtop + 0.6}]
+        for {set row 0} {$row < $cdrows} {incr row} {
+            set y [expr {$ycdtop - $row * ($cl(CDEC) + $cdgap)}]
+            rect TopMetal1 [expr {$x - $cdgap - 4.0}] [expr {$y - $cl(CDEC) + $inset}] [expr {$x + 4.0}] [expr {$y - $inset}]
+        }
+    }
+    for {set row 1} {$row < $cdrows} {incr row} {
+        set y [expr {$ycdtop - $row * ($cl(CDEC) + $cdgap) + $cdgap}]
+        rect Metal5 [expr {$xcd - 0.6}] [expr {$y - $cdgap - 0.1}] [expr {$xcd + $cdw + 0.6}] [expr {$y + 0.1}]
+        for {set col 0} {$col < $cdcols} {incr col} {
+            set x [expr {$xcd + $col * ($cw(CDEC) + $cdgap)}]
+            rect TopMetal1 [expr {$x + $inset}] [expr {$y - $cdgap - 4.0}] [expr {$x + $cw(CDEC) - $inset}] [expr {$y + 4.0}]
+        }
+    }
     spiral_stub $sp(L1) R0 $xlo $ylg LB $mgap
-    set ybr [expr {$yc1 + $cl(C1) + 1.8}]
     rect TopMetal1 [expr {$xolb - $wo / 2.0}] $ybr [expr {$xolb + $wo / 2.0}] [expr {$ylg - $mgap}]
 
     # A spiral with its pins close together leaves no room for C1 between them,
-    # so its LB pin comes down to the VCC bridge and along it to CDEC.
+    # so its LB pin comes down to the vf bridge and along it to CDEC.
     if {$xolb - $wo / 2.0 >= $xcd + 1.0} {
-        rf_wire "L1 LB to CDEC" $vcc TopMetal1 $mgap $wo
+        rf_wire "L1 LB to CDEC" $vf TopMetal1 $mgap $wo
     } else {
-        rf_wire "L1 LB to CDEC" $vcc TopMetal1 [expr {$ylg - $ybr - 2.0 + $xcd + 1.0 - $xolb}] 4.0
+        rf_wire "L1 LB to CDEC" $vf TopMetal1 [expr {$ylg - $ybr - 2.0 + $xcd + 1.0 - $xolb}] 4.0
     }
     set yrailc [expr {$yrail1 - $rail / 2.0}]
     set xcdg [expr {$xcd - 0.6 - 3.5}]
@@ -1089,10 +1193,9 @@ proc layout::plan {sizing} {
     stack $xcdg $yrailc Metal5 TopMetal2 1 1 4 12 2 5
     rf_wire "CDEC to VSS rail" $vss Metal5 [expr {$xcd - $xcdg}] 10.0
 
-    # place CDAMP and RDAMP beside CDEC
-    set xcp [expr {$xcd + $cw(CDEC) + 3.0}]
-    inst CDAMP cmim [dict create w [umstr $cw(CDAMP)] l [umstr $cl(CDAMP)]] $xcp $ycd R0 [dict get [cmim_model $cw(CDAMP) $cl(CDAMP)] bbox]
-    rect TopMetal1 [expr {$xcd + $cw(CDEC) - 4.0}] [expr {$ycd + 10.0}] [expr {$xcp + 4.0}] [expr {$ycdtop - 10.0}]
+    # place CDAMP and RDAMP beside CDEC, CDAMP level with its top
+    inst CDAMP cmim [dict create w [umstr $cw(CDAMP)] l [umstr $cl(CDAMP)]] $xcp $ycp R0 [dict get [cmim_model $cw(CDAMP) $cl(CDAMP)] bbox]
+    rect TopMetal1 [expr {$xcd + $cdw - 4.0}] [expr {max($ycdtop - $cl(CDEC), $ycp) + 10.0}] [expr {$xcp + 4.0}] [expr {$ycdtop - 10.0}]
     set xrd [expr {$xcp + $cw(CDAMP) + 0.6 + 3.2}]
     set yrd [expr {$yrailc - $rl(RDAMP) / 2.0}]
     inst RDAMP rppd [dict create w [umstr $rw(RDAMP)] l [umstr $rl(RDAMP)] b 0] $xrd $yrd R0 [dict get [rppd_model $rw(RDAMP) $rl(RDAMP)] bbox]
@@ -1110,8 +1213,29 @@ proc layout::plan {sizing} {
     set xroc [expr {$xrout + $rw(ROUT) / 2.0}]
     stack $xroc [expr {$yrout + $rl(ROUT) + 0.28}] Metal1 TopMetal2 2 1
 
-    # right edge, with its VSS strap for ROUT
-    set xright [expr {max($rowright + 12.0, $xrout + $rw(ROUT) + 18.0, $xlo + $DO / 2.0 + $mgap + $edge)}]
+    # RFEED right of L1, just above the plates. Its vf end drops on TopMetal1
+    # onto the plate below, its VCC end is strapped up to the rail, and both
+    # ends take a via row across the full width for Q2's collector current.
+    set xfe [expr {$xlo + $DO / 2.0 + $clear}]
+    set xfc [expr {$xfe + 0.2 + $rw(RFEED) / 2.0}]
+    set yfm [expr {$ycdtop + 3.0}]
+    set yfp [expr {$yfm + $rl(RFEED) + 0.56}]
+    if {$xfc + $rw(RFEED) / 2.0 > $xcp + $cw(CDAMP) - 1.0 || $xfc - $rw(RFEED) / 2.0 < $xcd + 1.0} {
+        error "layout: RFEED right of L1 is over neither CDEC nor CDAMP"
+    }
+    inst RFEED rppd [dict create w [umstr $rw(RFEED)] l [umstr $rl(RFEED)] b 0] \
+        [expr {$xfc + $rw(RFEED) / 2.0}] [expr {$yfm + $rl(RFEED) + 0.28}] R180 \
+        [dict get [rppd_model $rw(RFEED) $rl(RFEED)] bbox]
+    set fcols [columns [expr {$rw(RFEED) - 0.1}]]
+    set ft1 [columns [expr {$rw(RFEED) - 0.5}] 0.42 0.42 0.1]
+    set ft2 [columns [expr {$rw(RFEED) - 0.5}] 0.9 1.06 0.5]
+    stack $xfc $yfm Metal1 TopMetal1 $fcols 1 $ft1 1
+    rect TopMetal1 [expr {$xfc - $rw(RFEED) / 2.0}] [expr {$ycdtop - 4.0}] [expr {$xfc + $rw(RFEED) / 2.0}] $yfm
+    stack $xfc $yfp Metal1 TopMetal2 $fcols 1 $ft1 1 $ft2 1
+
+    # right edge, with its VSS strap for ROUT clear of the bias row
+    set xright [expr {max($rowright + $edge + 10.0, $xrout + $rw(ROUT) + 18.0, $xlo + $DO / 2.0 + $mgap + $edge,
+        $xfe + $rw(RFEED) + 0.4 + $edge)}]
     set xvv [expr {$xright - $edge - 10.0}]
     set yvvtop [expr {$yrout + 1.0}]
     rect TopMetal2 $xvv 0 [expr {$xvv + 10.0}] $yvvtop
@@ -1123,21 +1247,26 @@ proc layout::plan {sizing} {
     rf_wire "C1 to RFOUT" [net C1 c1] TopMetal2 [expr {$xright + 2.5 - $xc1m}] 10.0
     text [net C1 c1] TopMetal2 [expr {$xright - 1.5}] $yc2l
 
-    # VCC: rail on top, strap between the spirals, bar under L1 to R2, and a
-    # TopMetal1 bridge under the c2 wire on to CDEC's top plate
+    # VCC: rail on top, strap down to RFEED, and a second strap between the
+    # spirals with a short bar to the bias feed
     set yvtop [expr {$ytop + 10.0}]
     rect TopMetal2 0 $ytop $xright $yvtop
     text $vcc TopMetal2 [expr {$xright / 2.0}] [expr {$ytop + 5.0}]
+    rect TopMetal2 [expr {$xfc - 5.0}] $yfp [expr {$xfc + 5.0}] $ytop
     rect TopMetal2 $xvs [expr {$yvcc - 2.5}] [expr {$xvs + 10.0}] $ytop
-    set xv0 [expr {min($xvs, $xfeed - 1.5)}]
-    rect TopMetal2 $xv0 [expr {$yvcc - 2.5}] [expr {$xr2j + 1.0}] [expr {$yvcc + 2.5}]
-    rect TopMetal1 [expr {$xr2j - 8.0}] $ybr [expr {$xcd + 4.0}] [expr {$ybr + 4.0}]
-    stack [expr {$xr2j - 4.0}] [expr {$ybr + 2.4}] TopMetal1 TopMetal2 1 1 1 1 3 1
+    set xv0 [expr {min($xvs, $xfeed - 2.5)}]
+    set xv1 [expr {max($xvs + 10.0, $xfeed + 2.5)}]
+    rect TopMetal2 $xv0 [expr {$yvcc - 2.5}] $xv1 [expr {$yvcc + 2.5}]
     stack $xfeed $yvcc TopMetal1 TopMetal2 1 1 1 1 1 1
     set yfeed [expr {$rowy0 + 0.5}]
     rect TopMetal1 [expr {$xfeed - 1.0}] $yfeed [expr {$xfeed + 1.0}] $yvcc
     stack $xfeed $yfeed Metal2 TopMetal1 1 1
     lappend allrisers [riser $vcc $xfeed $yfeed]
+
+    # vf: TopMetal1 bridge under the c2 wire from R2's top on to CDEC's top
+    # plate. The label lets the RF wire check find vf in the extracted netlist.
+    rect TopMetal1 [expr {$xr2j - 1.5}] $ybr [expr {$xcd + 4.0}] [expr {$ybr + 4.0}]
+    text $vf TopMetal1 [expr {$xr2j + 3.0}] [expr {$ybr + 2.0}]
 
     # VSS rail under the HBT row, from LE's LA pin to the right edge. It keeps
     # 5 um from the c2 and RFOUT wires (TM2.bR), rises only under the HBT ties,

@@ -16,6 +16,14 @@ namespace eval size {
     # RB1 and RB3 degenerate the bias against HBT mismatch through the base
     # current; CB3 across RB3 keeps Q3's base pole out of the bias loop
     variable rb1_per_rs 180.0
+    # Q2's collector is fed through RFEED and decoupled at vf, which lowers its
+    # VCE and slows its rise when VCC steps on. RBLEED holds the cascode node
+    # down while Q1's base is still charging C2 through RB1.
+    variable rfeed_per_rs 2.0
+    variable rbleed_per_rs 120.0
+    # CDEC is drawn as four instances, because the kit allows at most 5625 um2 a MIM device
+    variable cdec 28e-12
+    variable cdec_count 4
     variable cb3 0.5e-12
     # Four fingers in the reference PMOS keep its VSG near threshold, so that the
     # MOS corner moves the reference current less
@@ -196,7 +204,9 @@ proc size::initial {target nx} {
     dict set sizing cbyp [cap 4e-12]
     dict set sizing c1 [cap 200e-15]
     dict set sizing cex [cap 50e-15]
-    dict set sizing cdec [cap 4e-12]
+    variable cdec
+    variable cdec_count
+    dict set sizing cdec [dict merge [cap [expr {$cdec / $cdec_count}]] [dict create count $cdec_count]]
     dict set sizing cdamp [cap 4e-12]
     dict set sizing ccomp [cap 1e-12]
     variable cb3
@@ -204,6 +214,10 @@ proc size::initial {target nx} {
     dict set sizing rdamp [res 10 20e-6]
 
     dict set sizing r2 [res [expr {5 * $rs}] 2e-6]
+    variable rfeed_per_rs
+    variable rbleed_per_rs
+    dict set sizing rfeed [res [expr {$rfeed_per_rs * $rs}] 20e-6]
+    dict set sizing rbleed [res [expr {$rbleed_per_rs * $rs}] 1e-6]
     dict set sizing rout [res [expr {20 * $rs}] 1e-6]
     dict set sizing r1 [res 1600 1e-6]
     dict set sizing r3 [res 1600 1e-6]

@@ -15,19 +15,21 @@ proc topology::devices {sizing} {
         Q5    npn13G2      {d5 d5 VSS VSS}
         LG    inductor     {g1 b1 VSS}
         LE    inductor     {e1 VSS VSS}
-        L1    inductor     {VCC c2 VSS}
+        L1    inductor     {vf c2 VSS}
         C2    cap_cmim     {RFIN g1}
         CEX   cap_cmim     {b1 e1}
         CBYP  cap_cmim     {b2 VSS}
         C1    cap_cmim     {c2 RFOUT}
-        CDEC  cap_cmim     {VCC VSS}
-        CDAMP cap_cmim     {VCC dmp}
+        CDEC  cap_cmim     {vf VSS}
+        CDAMP cap_cmim     {vf dmp}
         RDAMP rppd         {dmp VSS}
         CCOMP cap_cmim     {c3 VSS}
         CB3   cap_cmim     {vb b3}
         R1    rppd         {VCC b2}
         R3    rppd         {b2 d4}
-        R2    rppd         {VCC c2}
+        R2    rppd         {vf c2}
+        RFEED rppd         {VCC vf}
+        RBLEED rppd        {x1 VSS}
         ROUT  rppd         {RFOUT VSS}
         RB1   rppd         {vb g1}
         RB3   rppd         {vb b3}

@@ -34,13 +34,13 @@ namespace eval wires {
         {Q2 base strap}         {{npn13G2 {c2 b2 x1} b2}}
         {Q2 collector to L1 LA} {{npn13G2 {c2 b2 x1} c2}}
         {Q2 collector strap}    {{npn13G2 {c2 b2 x1} c2}}
-        {L1 LA to c2}           {{inductor {VCC c2} c2}}
+        {L1 LA to c2}           {{inductor {vf c2} c2}}
         {c2 to C1}              {{cap_cmim {c2 RFOUT} c2}}
         {c2 jumper to C1}       {{cap_cmim {c2 RFOUT} c2}}
         {C1 to RFOUT}           {{cap_cmim {c2 RFOUT} RFOUT} {rppd {RFOUT VSS} RFOUT}}
         {RFOUT jumper to C1}    {{cap_cmim {c2 RFOUT} RFOUT}}
-        {L1 LB to CDEC}         {{inductor {VCC c2} VCC}}
-        {CDEC to VSS rail}      {{cap_cmim {VCC VSS} VSS}}
+        {L1 LB to CDEC}         {{inductor {vf c2} vf}}
+        {CDEC to VSS rail}      {{cap_cmim {vf VSS} VSS every}}
     }
 
     # Specification rows the check judges

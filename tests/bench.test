@@ -132,4 +132,155 @@ test bench-grid-2 "f0 of 9.5 GHz is index 90" -body {
     regexp {s21db\[90\]} [emit::sp_measures 9.5e9]
 } -result 1
 
+# Compression bench around a made-up two-port, at the draft sizing's short settling
+proc p1db_on {dut} {
+    set sizing [size::read [file join $::root tests cases sizing_draft.tcl]]
+    set lines [split [string map {{{vdd}} 2.5} [emit::bench p1db $sizing]] \n]
+    set deck [join [linsert $lines 1 $dut] \n]
+    return [ngspice::run $deck {gain_ss_db ip1db_dbm vce_peak_v p1db_lo_dbm p1db_hi_dbm vout_lo_v vout_hi_v vout_ss_v}]
+}
+
+# Gain in dB of an output amplitude into 50 ohm over an available power in dBm
+proc power_gain {amplitude level} {
+    return [expr {10 * log10($amplitude ** 2 / 100.0 / (1e-3 * 10 ** ($level / 10.0)))}]
+}
+
+# Fundamental of A tanh(k x sin t) by the trapezoid rule over one period
+proc tanh_fundamental {gain k x} {
+    set steps 4096
+    set sum 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set t [expr {2 * 3.141592653589793 * $i / $steps}]
+        set sum [expr {$sum + tanh($k * $x * sin($t)) * sin($t)}]
+    }
+    return [expr {$gain * 2 * $sum / $steps}]
+}
+
+# Input amplitude at RFIN where the tanh stage is 1 dB under its small-signal gain, by bisection
+proc tanh_p1db_dbm {gain k} {
+    set low 1e-4
+    set high 1.0
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set x [expr {sqrt($low * $high)}]
+        set ratio [expr {20 * log10([tanh_fundamental $gain $k $x] / ($gain * $k * $x))}]
+        if {$ratio > -1} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    # 50 ohm into 50 ohm: EMF twice the amplitude at RFIN, P = EMF^2 / (8 Rs)
+    set emf [expr {2 * $x}]
+    return [expr {10 * log10($emf ** 2 / 400.0 / 1e-3)}]
+}
+
+# Matched input and a tanh output stage, small-signal gain 20 dB into 50 ohm
+set tanh_stage ".subckt lna9g5 RFIN RFOUT VCC VSS
+rin RFIN VSS 50
+bout RFOUT VSS V = tanh(10 * v(RFIN))
+$hbt_nodes
+.ends"
+
+# Linear interpolation between the transient's own timepoints reads a sine about
+# 0.04 dB low at 32 points a period, so the gain is held to 0.05 dB
+test bench-p1db-1 "the 1 dB point of a tanh stage matches its hand-computed fundamental within 0.1 dB" -constraints full -body {
+    set figures [p1db_on $tanh_stage]
+    set hand [tanh_p1db_dbm 1.0 10]
+    puts [format "bench.test: tanh stage: gain %.3f dB (hand 20.000), ip1db %.3f dBm, hand %.3f dBm" \
+        [dict get $figures gain_ss_db] [dict get $figures ip1db_dbm] $hand]
+    list [expr {abs([dict get $figures gain_ss_db] - 20.0) < 0.05}] [expr {abs([dict get $figures ip1db_dbm] - $hand) < 0.1}]
+} -result {1 1}
+
+# ip1db by hand from the amplitudes that the run printed at its two bracketing levels
+proc hand_ip1db {figures} {
+    set small [power_gain [dict get $figures vout_ss_v] -40]
+    set lo [dict get $figures p1db_lo_dbm]
+    set hi [dict get $figures p1db_hi_dbm]
+    set gain_lo [power_gain [dict get $figures vout_lo_v] $lo]
+    set gain_hi [power_gain [dict get $figures vout_hi_v] $hi]
+    return [expr {$lo + ($hi - $lo) * ($gain_lo - ($small - 1)) / ($gain_lo - $gain_hi)}]
+}
+
+# Block at tt from the committed sizing, spirals by the project's model
+proc block_run {bench expect} {
+    set sizing [size::read [file join $::root designs lna9g5 sizing.tcl]]
+    set deck [ngspice::deck $bench [ngspice::typical] [netlist::spice $sizing model]]
+    return [ngspice::run $deck $expect]
+}
+
+test bench-p1db-2 "gain_ss_db of the block at tt is S21 of the sp bench within 0.3 dB" -constraints full -body {
+    set p1db [block_run p1db {gain_ss_db ip1db_dbm p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
+    set sp [block_run sp {s21_db}]
+    set ::block_p1db $p1db
+    puts [format "bench.test: block at tt: gain_ss %.3f dB, S21 %.3f dB" [dict get $p1db gain_ss_db] [dict get $sp s21_db]]
+    expr {abs([dict get $p1db gain_ss_db] - [dict get $sp s21_db]) < 0.3}
+} -result 1
+
+test bench-p1db-3 "ip1db of the block at tt is the hand interpolation of its two bracketing amplitudes" -constraints full -body {
+    if {![info exists ::block_p1db]} {
+        set ::block_p1db [block_run p1db {gain_ss_db ip1db_dbm p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
+    }
+    set figures $::block_p1db
+    set hand [hand_ip1db $figures]
+    puts [format "bench.test: block at tt: ip1db %.3f dBm between %.3f and %.3f dBm, hand %.3f dBm" \
+        [dict get $figures ip1db_dbm] [dict get $figures p1db_lo_dbm] [dict get $figures p1db_hi_dbm] $hand]
+    list [expr {abs([dict get $figures ip1db_dbm] - $hand) < 0.01}] \
+        [expr {[dict get $figures p1db_lo_dbm] < [dict get $figures ip1db_dbm] && [dict get $figures ip1db_dbm] < [dict get $figures p1db_hi_dbm]}]
+} -result {1 1}
+
+test bench-p1db-4 "a stage that never compresses reads the top level, 0 dBm" -constraints full -body {
+    set linear ".subckt lna9g5 RFIN RFOUT VCC VSS\nrin RFIN VSS 50\nein RFOUT VSS RFIN VSS 10\n$::hbt_nodes\n.ends"
+    set figures [p1db_on $linear]
+    list [expr {abs([dict get $figures gain_ss_db] - 20.0) < 0.05}] [format %.2f [dict get $figures ip1db_dbm]]
+} -result {1 0.00}
+
+# Peak VCE: Q1's nodes follow the input ten times over, so each drive level gives its own peak
+set scaled_q1 ".subckt lna9g5 RFIN RFOUT VCC VSS
+rin RFIN VSS 50
+eout RFOUT VSS RFIN VSS 10
+ex1 x1 VSS RFIN VSS 10
+ec2 c2 VSS RFIN VSS 10
+re1 e1 VSS 1k
+rx3 x3 VSS 1k
+rd4 d4 VSS 1k
+rd5 d5 VSS 1k
+rc3 c3 VSS 1k
+.ends"
+
+test bench-vce-1 "the p1db bench reads peak VCE at -20 dBm, not at the last level it ran" -constraints full -body {
+    set figures [p1db_on $scaled_q1]
+    # EMF sqrt(8 x 50 ohm x 10 uW), half of it at RFIN, ten times at x1
+    set hand [expr {10 * sqrt(8 * 50 * 1e-5) / 2}]
+    puts [format "bench.test: scaled Q1 nodes: vce_peak %.4f V, hand %.4f V" [dict get $figures vce_peak_v] $hand]
+    expr {abs([dict get $figures vce_peak_v] - $hand) < 0.002}
+} -result 1
+
+# Nodes held by sources: VCE of Q1 and of Q6 set apart, every other device at 0.5 V
+proc held_nodes {q1 q6} {
+    return [join [list "vx1 x1 VSS $q1" "ve1 e1 VSS 0" "vc2 c2 x1 0.5" "vx3 x3 VSS 0.5" \
+        "vd4 d4 d5 0.5" "vd5 d5 VSS 0.5" "vc3 c3 x3 $q6"] \n]
+}
+
+proc settle_peak {q1 q6} {
+    set dut ".subckt lna9g5 RFIN RFOUT VCC VSS\nr1 VCC VSS 2.5k\n[held_nodes $q1 $q6]\n.ends"
+    set figures [settle_on $dut]
+    return [format %.3f [dict get $figures vce_peak_v]]
+}
+
+test bench-vce-2 "the settle bench picks the greater of Q1 and Q6 whichever holds it" -constraints full -body {
+    list [settle_peak 1.7 1.2] [settle_peak 1.2 1.7]
+} -result {1.700 1.700}
+
+test bench-vce-3 "a VCE peak in the first period of the p1db run is read" -constraints full -body {
+    # Q1's collector rises to 1.6 V at 26.3 ps, on the bench's grid, and falls back to 1 V
+    set dut ".subckt lna9g5 RFIN RFOUT VCC VSS\nrin RFIN VSS 50\nein RFOUT VSS RFIN VSS 10\nvx1 x1 VSS pwl(0 1 26.3158p 1.6 52.6316p 1 1 1)\n[join [lrange [split [held_nodes 0 0.5] \n] 1 end] \n]\n.ends"
+    set figures [p1db_on $dut]
+    format %.3f [dict get $figures vce_peak_v]
+} -result 1.600
+
+test bench-vce-4 "a bench whose HBT node is missing from the block fails" -constraints full -body {
+    set dut ".subckt lna9g5 RFIN RFOUT VCC VSS\nr1 VCC VSS 2.5k\n[join [lsearch -all -inline -not -regexp [split [held_nodes 1.0 1.0] \n] {^v(x3|c3) }] \n]\n.ends"
+    settle_on $dut
+} -returnCodes error -match glob -result "*ngspice*"
+
 cleanupTests

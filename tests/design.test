@@ -24,7 +24,8 @@ proc bench_on {name sizing expect {without {}}} {
 
 # A supply fed through 0.5 nH of bond wire detunes the output without on-chip decoupling
 test design-supply-1 "S22 through the supply wire fails without CDEC and CDAMP" -constraints full -body {
-    set bare [dict get [bench_on sp_wire $sizing s22_db {XCDEC XCDAMP XRDAMP}] s22_db]
+    set decoupling [lmap name [concat [topology::instances CDEC [dict get $sizing cdec]] CDAMP RDAMP] {string cat X $name}]
+    set bare [dict get [bench_on sp_wire $sizing s22_db $decoupling] s22_db]
     puts [format "design.test: S22 at 9.5 GHz with 0.5 nH of supply wire and no decoupling: %.2f dB" $bare]
     expr {$bare > -10}
 } -result 1

@@ -7,12 +7,28 @@ foreach part {units cli spec ngspice topology netlist size layout} {
     source [file join $root lib $part.tcl]
 }
 set layout_scratch [file join $root build test layout]
-set layout_case [file join $root tests cases sizing_draft.tcl]
 
 proc layout_report {text} {
     puts "layout.test: $text"
     flush stdout
 }
+
+# The draft predates RFEED and RBLEED, so its copy takes the fresh sizing's values for them
+set layout_draft [size::read [file join $root tests cases sizing_draft.tcl]]
+foreach {key value} {rfeed {r 100 w 20e-6 l 7.425e-6 b 0} rbleed {r 6000 w 1e-6 l 22.945e-6 b 0}} {
+    if {![dict exists $layout_draft $key]} {
+        dict set layout_draft $key $value
+    }
+}
+file mkdir $layout_scratch
+set layout_case [file join $layout_scratch sizing_draft.tcl]
+set handle [open $layout_case w]
+puts $handle "# layout.test: tests/cases/sizing_draft.tcl with RFEED and RBLEED"
+dict for {key value} $layout_draft {
+    puts $handle [list $key $value]
+}
+close $handle
+layout_report "draft sizing with RFEED and RBLEED in [file tail $layout_scratch]/[file tail $layout_case]"
 
 # Run lambdamatch and return its exit code and output lines
 proc layout_tool {args} {
@@ -126,12 +142,12 @@ test layout-script-3 "every device is drawn by its kit PCell with the sizing's v
     set wrong
 } -result {}
 
-test layout-script-4 "the nine probed nets and four ports are labelled on metal" -body {
+test layout-script-4 "the nine probed nets, vf and the four ports are labelled on metal" -body {
     layout::plan [size::read $layout_case]
     set names [lsort [lmap text $layout::texts {lindex $text 0}]]
     set layers [lsort -unique [lmap text $layout::texts {lindex $text 1}]]
     list $names [expr {[llength $layers] > 0 && [llength [lsearch -all -not -regexp $layers {^(Metal[1-5]|TopMetal[12])$}]] == 0}]
-} -result [list [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 RFIN RFOUT VCC VSS}] 1]
+} -result [list [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vf RFIN RFOUT VCC VSS}] 1]
 
 test layout-sizing-1 "a sizing without an entry fails with one clear line" -body {
     set dir [layout_design no-cex {dict unset sizing cex}]
@@ -182,7 +198,7 @@ test layout-rf-1 "the RF wires are listed with their lengths and widths" -body {
         set wire
     }]
     list [expr {[llength $wires] >= 8}] [lsort -unique [lmap wire $wires {lindex $wire 1}]] $bad
-} -result {1 {RFIN RFOUT VCC VSS b1 b2 c2 e1 g1} {}}
+} -result {1 {RFIN RFOUT VSS b1 b2 c2 e1 g1 vf} {}}
 
 # Length of a listed RF wire, or an error naming it
 proc layout_wire_length {wires name} {
@@ -273,8 +289,10 @@ test layout-bias-1 "CB3 stands in the bias row and RB3 lies along its top" -body
     set cb3 [lsearch -inline -exact -index 0 $layout::insts CB3]
     set rb3 [lsearch -inline -exact -index 0 $layout::insts RB3]
     set ccomp [lsearch -inline -exact -index 0 $layout::insts CCOMP]
+    # CDEC hangs from L1's LB pin down past the row band and is no row cell
     set tops [lmap item $layout::insts {
-        if {[lindex $item 0] in {RB3 CBYP} || [lindex $item 1] ni {rppd cmim npn13G2 pmosHV nmosHV}
+        if {[lindex $item 0] in {RB3 CBYP} || [string match CDEC* [lindex $item 0]]
+            || [lindex $item 1] ni {rppd cmim npn13G2 pmosHV nmosHV}
             || [lindex $item 6 1] > [lindex $rb3 6 1]} continue
         lindex $item 6 3
     }]
@@ -326,7 +344,79 @@ test layout-rf-5 "CDEC's bottom plate reaches a via stack on the VSS rail within
     list [llength $found] [expr {[llength [layout_rects_over Metal5 $sx [expr {$sy - 1.0}] $edge [expr {$sy + 1.0}]]] > 0}]
 } -result {1 1}
 
-test layout-gds-1 "the full GDS holds the nine probe labels and four port labels" -constraints drc -body {
+test layout-feed-1 "RFEED stands right of L1, its vf end dropped on TopMetal1 to a plate and its VCC end strapped to the rail" -body {
+    layout::plan [size::read $layout_case]
+    lassign [lindex [lsearch -inline -exact -index 0 $layout::insts RFEED] 6] fx1 fy1 fx2 fy2
+    set l1 [lindex [lsearch -inline -exact -index 0 $layout::insts L1] 6]
+    set top [expr {[tcl::mathfunc::max {*}[lmap item $layout::insts {
+        if {![string match CD* [lindex $item 0]]} continue
+        lindex $item 6 3
+    }]] - 0.6}]
+    set drops [lmap rect [layout_rects_over TopMetal1 $fx1 [expr {$top - 1.0}] $fx2 $fy1] {
+        if {[lindex $rect 4] < $fy1} continue
+        set rect
+    }]
+    set rail [lindex $layout::extent 3]
+    set straps [lmap rect [layout_rects_over TopMetal2 $fx1 $fy2 $fx2 [expr {$rail - 1.0}]] {
+        lassign $rect - x1 y1 x2 y2
+        if {$y1 > $fy2 || $y2 < $rail - 10.5} continue
+        set rect
+    }]
+    layout_report [format "RFEED from x = %.2f to %.2f um and y = %.2f to %.2f um, L1 ends at x = %.2f um, plates up to y = %.2f um" \
+        $fx1 $fx2 $fy1 $fy2 [lindex $l1 2] $top]
+    list [expr {$fx1 >= [lindex $l1 2]}] [llength $drops] [llength $straps]
+} -result {1 1 1}
+
+test layout-feed-2 "RBLEED's x1 end reaches the Q1 collector joint through a Metal2 stub under 10 um" -body {
+    layout::plan [size::read $layout_design_sizing]
+    lassign [lindex [lsearch -inline -exact -index 0 $layout::insts RBLEED] 6] bx1 by1 bx2 by2
+    lassign [lsearch -inline -exact -index 0 $layout::texts x1] - - tx ty
+    set stubs [lmap rect [layout_rects_over Metal2 $bx1 $by1 $bx2 $by2] {
+        if {[lindex $rect 2] > $ty + 0.6} continue
+        set rect
+    }]
+    lassign [lindex $stubs 0] - x1 y1 x2 y2
+    layout_report [format "RBLEED from x = %.2f to %.2f um, stub of %.2f um at x = %.2f um to x1 at y = %.2f um" \
+        $bx1 $bx2 [expr {$y2 - $y1}] [expr {($x1 + $x2) / 2.0}] $ty]
+    list [llength $stubs] [expr {$y2 - $y1 < 10.0}] [expr {abs(($x1 + $x2) / 2.0 - ($tx - 1.0)) < 0.01}]
+} -result {1 1 1}
+
+# Four instances of 68.26 um stay under the kit's 5625 um2 per MIM (MIM.g)
+test layout-cdec-1 "a CDEC of four instances is drawn two by two under L1's LB pin with its plates joined" -body {
+    set sizing [size::read $layout_design_sizing]
+    dict set sizing cdec {c 7e-12 w 68.26e-6 l 68.26e-6 count 4}
+    layout::plan $sizing
+    set boxes [lmap name {CDECA CDECB CDECC CDECD} {lindex [lsearch -inline -exact -index 0 $layout::insts $name] 6}]
+    lassign $boxes a b c d
+    lassign [lsearch -inline -regexp $layout::checks {^L1 IND.pin LB }] - - - px1 py1 px2 py2
+    set px [expr {($px1 + $px2) / 2.0}]
+    set gapx [expr {([lindex $a 2] + [lindex $b 0]) / 2.0}]
+    set gapy [expr {([lindex $a 1] + [lindex $c 3]) / 2.0}]
+    set mid [expr {([lindex $a 1] + [lindex $a 3]) / 2.0}]
+    layout_report [format "CDECA from x = %.2f um, L1 LB at x = %.2f um, gaps at x = %.2f and y = %.2f um" [lindex $a 0] $px $gapx $gapy]
+    list [expr {$px > [lindex $a 0] && $px < [lindex $a 2]}] \
+        [expr {[lindex $a 0] == [lindex $c 0] && [lindex $a 3] == [lindex $b 3] && [lindex $d 0] == [lindex $b 0]}] \
+        [expr {[llength [layout_rects_over Metal5 [expr {$gapx - 0.1}] $mid [expr {$gapx + 0.1}] [expr {$mid + 0.1}]]] > 0}] \
+        [expr {[llength [layout_rects_over TopMetal1 [expr {$gapx - 0.1}] $mid [expr {$gapx + 0.1}] [expr {$mid + 0.1}]]] > 0}] \
+        [expr {[llength [layout_rects_over Metal5 $px [expr {$gapy - 0.1}] [expr {$px + 0.1}] [expr {$gapy + 0.1}]]] > 0}]
+} -result {1 1 1 1 1}
+
+# The le_40pct fault draws a 16.48 um LE, which lowers the row until CDEC once hung
+# under the block's bottom edge and shorted vf to the VSS strip
+test layout-cdec-2 "with the smallest LE the CDEC grid still clears the bottom strip" -body {
+    set sizing [size::read $layout_design_sizing]
+    dict set sizing le {l 35.1e-12 w 2e-6 s 2.1e-6 d 16.48e-6 nr_r 1}
+    layout::plan $sizing
+    set bottoms [lmap name [topology::instances CDEC [dict get $sizing cdec]] {
+        lindex [lsearch -inline -exact -index 0 $layout::insts $name] 6 1
+    }]
+    set lowest [tcl::mathfunc::min {*}$bottoms]
+    layout_report [format "CDEC's lowest edge at y = %.2f um with a 16.48 um LE, strip and gap up to %.1f um" \
+        $lowest [expr {$layout::rail + $layout::mgap}]]
+    expr {$lowest >= $layout::rail + $layout::mgap - 0.6}
+} -result 1
+
+test layout-gds-1 "the full GDS holds the nine probe labels, vf and four port labels" -constraints drc -body {
     set dir [layout_design gds]
     set gds [file join $dir lna9g5.gds]
     file delete $gds
@@ -354,6 +444,6 @@ test layout-gds-1 "the full GDS holds the nine probe labels and four port labels
     }
     layout_report "labels: [lsort $labels]"
     list [expr {$seconds < 60}] [lsort $labels] $off
-} -result [list 1 [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 RFIN RFOUT VCC VSS}] {}]
+} -result [list 1 [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vf RFIN RFOUT VCC VSS}] {}]
 
 cleanupTests

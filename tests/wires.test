@@ -10,13 +10,22 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     testConstraint full [expr {[info exists env(LAMBDAMATCH_FULL)] && $env(LAMBDAMATCH_FULL) eq "1"}]
     testConstraint knownMiss [expr {"misses" in $argv}]
 }
-set wires_case [wires::read_text [file join $wires_root tests cases wires_extracted.spice]]
 set wires_scratch [file join $wires_root build test wires]
 
 proc wires_report {text} {
     puts "wires.test: $text"
     flush stdout
 }
+
+# The case predates the vf feed, so CDEC, R2 and L1 move from VCC onto the
+# labelled vf here and RFEED joins vf to VCC as X$16
+set wires_case [wires::read_text [file join $wires_root tests cases wires_extracted.spice]]
+set wires_case [regsub -line {^(\.SUBCKT .* sub!) x1$} $wires_case {\1 vf x1}]
+foreach device {X$2 X$5 X$13} {
+    set wires_case [regsub -line "^([string map {$ \\$} $device] .*)\\yVCC\\y" $wires_case {\1vf}]
+}
+set wires_case [string map {".ENDS" "X\$16 VCC vf sub! rppd w=2e-05 l=7.425e-06 ps=0 b=0 m=1\n.ENDS"} $wires_case]
+wires_report "case netlist with vf: [llength [regexp -all -inline -line {^X\S+ .*\yvf\y} $wires_case]] devices on vf"
 
 # Template wires in drawing order, sized as on the committed layout
 set wires_list {}
@@ -39,7 +48,7 @@ foreach {name net layer length width} {
     {c2 to C1}              c2    TopMetal2   6.5  5.00
     {c2 jumper to C1}       c2    TopMetal1   3.0  1.90
     {RFOUT jumper to C1}    RFOUT Metal5      2.2  2.00
-    {L1 LB to CDEC}         VCC   TopMetal1   3.0  5.00
+    {L1 LB to CDEC}         vf    TopMetal1   3.0  5.00
     {CDEC to VSS rail}      VSS   Metal5      4.1 10.00
     {C1 to RFOUT}           RFOUT TopMetal2 158.7 10.00
 } {
@@ -192,7 +201,7 @@ test wires-insert-1 "each wire joins the moved device pins to the rest of its ne
     {c2 to C1} {} {{X$5.0}} \
     {c2 jumper to C1} {{X$4.0}} {} \
     {RFOUT jumper to C1} {{X$4.1}} {{X$3.1}} \
-    {L1 LB to CDEC} {{X$13.0}} {{X$15.0} {X$2.0} {X$5.1} {X$9.0}} \
+    {L1 LB to CDEC} {{X$13.0}} {{X$16.1} {X$2.0} {X$5.1}} \
     {CDEC to VSS rail} {{X$2.1}} {{X$12.0} {X$3.0}} \
     {C1 to RFOUT} {{X$3.1}} {}]
 
@@ -219,7 +228,7 @@ test wires-insert-2 "LE's return and the bottom plates of CBYP and CDEC each rea
         [wires_chain $wired $sides {X$13} 0] \
         [llength [lsearch -all -regexp [split $wired \n] {^Lwire}]] \
         [llength [lsearch -all -regexp [split $wired \n] {^K}]]
-} -result {{{{LE LA to VSS rail}} VSS} {{{CBYP to VSS rail}} VSS} {{{CDEC to VSS rail}} VSS} {{{L1 LB to CDEC}} VCC} 21 0}
+} -result {{{{LE LA to VSS rail}} VSS} {{{CBYP to VSS rail}} VSS} {{{CDEC to VSS rail}} VSS} {{{L1 LB to CDEC}} vf} 21 0}
 
 test wires-insert-10 "a strap continues its wire towards the device" -body {
     set wired [wires::insert $wires_case $wires_list]
@@ -232,7 +241,7 @@ test wires-insert-3 "lines without a moved pin are kept as written" -body {
     list [lsearch -inline [split $wired \n] {.SUBCKT *}] \
         [expr {[string first "X\$15 VCC b2 \\\$190 sub! sg13_hv_nmos w=1e-05 l=1e-06 as=3.4e-12 ad=1.9e-12\n+ ps=2.068e-05 pd=1.038e-05" $wired] >= 0}] \
         [lsearch -inline [split $wired \n] {Cext_1 *}]
-} -result {{.SUBCKT lna9g5 RFIN RFOUT VCC VSS b1 b2 c2 e1 sub! x1} 1 {Cext_1 b2 VSS 10.6169f}}
+} -result {{.SUBCKT lna9g5 RFIN RFOUT VCC VSS b1 b2 c2 e1 sub! vf x1} 1 {Cext_1 b2 VSS 10.6169f}}
 
 test wires-insert-4 "a wire whose device is not in the netlist fails" -body {
     wires::insert [regsub -line {^X\$1 .*$} $wires_case "*"] $wires_list
@@ -240,7 +249,7 @@ test wires-insert-4 "a wire whose device is not in the netlist fails" -body {
 
 test wires-insert-11 "a netlist without CDEC fails on its stub to the rail" -body {
     wires::insert [regsub -line {^X\$2 .*$} $wires_case "*"] $wires_list
-} -returnCodes error -result "wires: {CDEC to VSS rail}: no cap_cmim on VCC and VSS in the netlist"
+} -returnCodes error -result "wires: {CDEC to VSS rail}: no cap_cmim on vf and VSS in the netlist"
 
 test wires-insert-5 "a wire the template does not know fails" -body {
     wires::insert $wires_case [list {{LE LA to pad} VSS TopMetal2 10.0 5.00 1e-12}]
@@ -261,6 +270,15 @@ test wires-insert-12 "a joint marked every moves the pins of all five Q1 instanc
 } -result [list \
     {Q1 base bus} {{X$6.1} {X$6A.1} {X$6B.1} {X$6C.1} {X$6D.1}} b1 \
     {Q1 emitter bar} {{X$6.2} {X$6A.2} {X$6B.2} {X$6C.2} {X$6D.2}} e1]
+
+test wires-insert-14 "a CDEC drawn as four instances takes all four bottom plates behind its stub" -body {
+    set extra [join [lmap letter {A B C} {format "X\$2%s vf VSS cap_cmim w=6.826e-05 l=6.826e-05 m=1" $letter}] \n]
+    set four [string map [list ".ENDS" "$extra\n.ENDS"] $wires_case]
+    set wired [wires::insert $four $wires_list]
+    lassign [dict get [wires_sides $wired] {CDEC to VSS rail}] near far
+    wires_report "CDEC to VSS rail carries [llength [wires_pins $wired $near]] instances"
+    list [wires_pins $wired $near] $far
+} -result {{{X$2.1} {X$2A.1} {X$2B.1} {X$2C.1}} VSS}
 
 test wires-insert-13 "a joint that ends in an unknown word fails" -body {
     set saved $wires::joints

@@ -21,6 +21,8 @@ Each finding of the design review of the plan is listed here by its number, with
 | R16 | the own extraction must agree with signoff's reading of an inductor | extract.test extract-1.10 (the schematic's first pin on LB), extract-1.11 (a device named inductor2 is refused), extract-5.1 and extract-5.2 (KLayout-PEX netlist with the isolated sizes, LB first) | done |
 | R17 | a row with samples skips the corners | the spec's corner rows and the six mismatch rows all run | done |
 | R18 | mismatch was held at typical alone, and fails at the corners | the six mismatch rows run 30 samples at each of the nine corners in `signoff run signoff/lna9g5.toml`; `make sensitivity` shares the spread out by device; `make crossings` runs the slow cold and fast hot crossings; see the section below | met on the extracted netlist (icc_mismatch 6.98 mA, s11_mismatch -10.36 dB worst) |
+| R19 | the cascode device passes 1.5 V of VCE under drive | the p1db bench prints vce_peak_v at -20 dBm, and signoff's stretch row vce_drive judges it at 2.75 V at every corner; bench.test bench-vce-1 to bench-vce-4; see the section below | met on the extracted netlist, 1.495 V at worst |
+| R20 | start-up overstresses the cascode | the settle bench prints vce_peak_v while VCC steps on in 1 ns, judged by the stretch row vce_startup at every corner; see the section below | met on the extracted netlist, 1.495 V at worst. Q1 is still biased after Q2, because Rbias x C2 sets it; the cascode node is held down instead |
 
 ## Mismatch at the corners (R18)
 
@@ -60,19 +62,49 @@ On the extracted netlist of the mended block, `make sensitivity` (60 samples) re
 | s21_mismatch | 15.70 dB (at least 15) | hbt_wcs_res_bcs_cap_wcs |
 | s11 | -10.79 dB | hbt_wcs_res_wcs_cap_wcs |
 
+## Drive and start-up (R19, R20)
+
+The p1db bench drives RFIN from a 50 ohm source at 9.5 GHz. Each drive level restarts from the operating point and settles for four Rbias x C2 before 16 periods are read by Fourier at 32 points a period. The bench takes the small-signal gain at -40 dBm and the peak VCE of every HBT at -20 dBm, then steps up by 5 dB to the first level 1 dB under gain, bisects four times, and interpolates in dB. A run takes 7 or 8 levels, about 110 to 180 s on the extracted netlist with eight runs sharing eight cores. The same bench gives the stretch row ip1db at 2.5 V and vce_drive at 2.75 V.
+
+Before the mend, Q2 sat at 1.36 V of DC VCE at 2.75 V and its collector swung by about 0.5 V at -20 dBm. When VCC stepped on, Q2's collector followed VCC through L1 within 1 ns while its emitter was still near ground, and later Q1 stood off with the cascode node floating up to Q2's base less a small VBE. The mend has two parts:
+
+| change | what it does |
+|---|---|
+| RFEED (2 Rs, 20 um wide) from VCC to vf, with L1, R2, CDEC and CDAMP on vf and CDEC raised from 4 pF to 28 pF (four instances, because the kit allows at most 5625 um2 a MIM device) | drops about 0.55 V, so Q2's DC VCE at 2.75 V falls from 1.36 V to 0.81 V (0.77 V at 2.5 V, schematic at tt) and its swing at -20 dBm stays under 1.5 V. RFEED and the 32 pF of CDEC and CDAMP on vf slow Q2's collector to a time constant of about 3.2 ns when VCC steps on |
+| RBLEED (120 Rs) from the cascode node x1 to VSS | carries about 0.2 mA through Q2, so the cascode node sits at Q2's base less the VBE of that current while Q1's base is still charging C2 |
+
+The issue asked for Q1 to be biased no later than Q2. That order was not reached. Q1's base charges C2 through RB1 with Rbias x C2 (20.5 ns now), so it is biased 30 to 45 ns after the step, and Q2's base must follow VCC within a few nanoseconds, or Q2's VCE is the whole supply. A slower Q2 base was tried on the schematic (CBYP at 40 pF, with RFEED and RBLEED): Q2's VCE peaked at 2.70 V and Q6's at 2.74 V at tt. A capacitive divider that lifts Q2's base with VCC (CBYP split between VCC and VSS) held Q2 at the step but raised the replica Q3 to 1.52 V at the fast cold corner. It was not kept, because RFEED's time constant does the same for Q2. A bleeder on the replica's cascode node was tried too and not kept, because the bias loop senses Q6's collector current, which then holds the bleed too, so Q1's current fell and S21 lost 0.13 dB at the slow hot corner on the schematic.
+
+The schematic trials above were run at single corners with exploration decks built around this commit's sizing by `netlist::spice`, and those decks are not committed. The figures below are from the extracted netlists. The before column was run with `signoff sim signoff/lna9g5.toml p1db` and `signoff sim signoff/lna9g5.toml settle` on a work tree of commit a9aa2b5 that held this commit's lib/emit.tcl and p1db bench entry. The after column is `signoff run signoff/lna9g5.toml` on the work tree of the commit that adds this section.
+
+| row | before, worst | after, worst | limit |
+|---|---|---|---|
+| vce_drive (stretch) | 2.047 V at hbt_bcs_res_wcs_cap_bcs | 1.495 V at hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
+| vce_startup (stretch) | 2.658 V at hbt_wcs_res_wcs_cap_wcs | 1.495 V at hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
+| ip1db (stretch) | -17.64 dBm at hbt_wcs_res_wcs_cap_bcs | -19.76 dBm at hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
+| s21 | 15.88 dB | 15.84 dB at hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| s21_mismatch | 15.70 dB | 15.70 dB | at least 15 dB |
+| s11_mismatch | -10.36 dB | -10.30 dB at hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| icc_mismatch | 6.96 mA | 7.26 mA at hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| vce | 1.379 V | 1.359 V at hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
+
+Every binding row still holds. The three stretch rows are met with little room: the fast cold corner with res wcs and cap bcs has the most gain, so it both swings furthest and compresses first, and RFEED trades ip1db there against vce_drive. On the schematic, RFEED at 80 ohm left vce_drive at 1.58 V and at 100 ohm ip1db at -19.9 dBm at that corner. The slow hot corners hold vce_startup at 1.49 V, where RBLEED's 0.2 mA leaves the cascode node floating highest. The before figures of the issue (commit aa54612, Q2 at 1.86 V at -20 dBm, typ) were not run again.
+
 ## Crossings
 
 `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the eight crossings that the specification's ranges allow: slow and cold (hbt wcs, MOS ss, -40 C) and fast and hot (hbt bcs, MOS ff, 125 C), each with res and cap at wcs and bcs, at 2.5 V and the stress bench at 2.75 V. No mismatch is applied there. Every row is met, so no crossing row was added to the configuration.
 
 | row | worst | crossing | limit |
 |---|---|---|---|
-| s21 | 17.49 dB | fast_hot_res_bcs_cap_wcs | at least 15 dB |
-| nf | 1.39 dB | fast_hot_res_bcs_cap_wcs | at most 3.5 dB |
-| s11 | -12.43 dB | fast_hot_res_wcs_cap_bcs | at most -10 dB |
-| s22 | -12.53 dB | slow_cold_res_wcs_cap_wcs | at most -10 dB |
+| s21 | 17.46 dB | fast_hot_res_bcs_cap_wcs | at least 15 dB |
+| nf | 1.37 dB | fast_hot_res_bcs_cap_wcs | at most 3.5 dB |
+| s11 | -12.53 dB | fast_hot_res_wcs_cap_bcs | at most -10 dB |
+| s22 | -12.18 dB | slow_cold_res_bcs_cap_bcs | at most -10 dB |
 | icc | 6.69 mA | fast_hot_res_bcs_cap_wcs | at most 8 mA |
-| vce | 1.369 V | slow_cold_res_wcs_cap_wcs | at most 1.5 V |
+| vce | 1.357 V | fast_hot_res_wcs_cap_wcs | at most 1.5 V |
 | stability | 1.095 | fast_hot_res_wcs_cap_bcs | at least 1 |
-| s12 (stretch) | -44.90 dB | slow_cold_res_wcs_cap_bcs | at most -30 dB |
+| s12 (stretch) | -45.65 dB | slow_cold_res_wcs_cap_bcs | at most -30 dB |
+
+This table was run again with `make crossings` on the work tree of the commit that added RFEED and RBLEED. The p1db and settle benches, which carry the stretch rows of drive and start-up, were not run at the crossings.
 
 The figures of this section come from `make crossings`, `make sensitivity` and `signoff run signoff/lna9g5.toml`, run on the work tree that became the commit which adds this section (parent aa54612). The old block's sensitivity table was run with the same `make sensitivity` on the extracted netlist of commit aa54612.
