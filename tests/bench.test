@@ -183,7 +183,7 @@ $hbt_nodes
 
 # Linear interpolation between the transient's own timepoints reads a sine about
 # 0.04 dB low at 32 points a period, so the gain is held to 0.05 dB
-test bench-p1db-1 "the 1 dB point of a tanh stage matches its hand-computed fundamental within 0.1 dB" -constraints full -body {
+test bench-p1db-1 "the 1 dB point of a tanh stage matches its fundamental computed in Tcl within 0.1 dB" -constraints full -body {
     set figures [p1db_on $tanh_stage]
     set hand [tanh_p1db_dbm 1.0 10]
     puts [format "bench.test: tanh stage: gain %.3f dB (hand 20.000), ip1db %.3f dBm, hand %.3f dBm" \
@@ -191,8 +191,8 @@ test bench-p1db-1 "the 1 dB point of a tanh stage matches its hand-computed fund
     list [expr {abs([dict get $figures gain_ss_db] - 20.0) < 0.05}] [expr {abs([dict get $figures ip1db_dbm] - $hand) < 0.1}]
 } -result {1 1}
 
-# ip1db by hand from the amplitudes that the run printed at its two bracketing levels
-proc hand_ip1db {figures} {
+# ip1db recomputed in Tcl from the amplitudes that the run printed at its two bracketing levels
+proc recomputed_ip1db {figures} {
     set small [power_gain [dict get $figures vout_ss_v] -40]
     set lo [dict get $figures p1db_lo_dbm]
     set hi [dict get $figures p1db_hi_dbm]
@@ -216,12 +216,12 @@ test bench-p1db-2 "gain_ss_db of the block at tt is S21 of the sp bench within 0
     expr {abs([dict get $p1db gain_ss_db] - [dict get $sp s21_db]) < 0.3}
 } -result 1
 
-test bench-p1db-3 "ip1db of the block at tt is the hand interpolation of its two bracketing amplitudes" -constraints full -body {
+test bench-p1db-3 "ip1db of the block at tt equals the interpolation recomputed from its two bracketing amplitudes" -constraints full -body {
     if {![info exists ::block_p1db]} {
         set ::block_p1db [block_run p1db {gain_ss_db ip1db_dbm p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
     }
     set figures $::block_p1db
-    set hand [hand_ip1db $figures]
+    set hand [recomputed_ip1db $figures]
     puts [format "bench.test: block at tt: ip1db %.3f dBm between %.3f and %.3f dBm, hand %.3f dBm" \
         [dict get $figures ip1db_dbm] [dict get $figures p1db_lo_dbm] [dict get $figures p1db_hi_dbm] $hand]
     list [expr {abs([dict get $figures ip1db_dbm] - $hand) < 0.01}] \
