@@ -6,10 +6,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 DESIGN := designs/lna9g5
 FRESH := build/lna9g5
-SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m
+SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract wires crossings sensitivity check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics wires crossings sensitivity check misses signoff test clean
 
 all: netlist gds extract
 
@@ -18,7 +18,9 @@ setup:
 
 # Sizing and views, fresh in build/ for the rebuilt check
 size: $(FRESH)/sizing.tcl
-$(FRESH)/sizing.tcl: $(LIB) models/inductor.spice
+# The committed wiring capacitance is read, never the current extraction, so that
+# make has no cycle from the extraction back to the sizing
+$(FRESH)/sizing.tcl: $(LIB) models/inductor.spice $(DESIGN)/parasitics.tcl
 	@mkdir -p $(FRESH)
 	./lambdamatch size $(SPEC) -o $@
 
@@ -29,7 +31,7 @@ $(FRESH)/xschem/lna9g5.sch: $(FRESH)/sizing.tcl $(LIB)
 
 # Copy the fresh views over the committed design
 design: emit
-	rsync -a --delete --exclude '*.log' $(FRESH)/ $(DESIGN)/
+	rsync -a --delete --exclude '*.log' --exclude parasitics.tcl $(FRESH)/ $(DESIGN)/
 
 netlist: build/netlist/lna9g5.spice
 build/netlist/lna9g5.spice: $(DESIGN)/xschem/lna9g5.sch $(DESIGN)/xschem/lna9g5.sym
@@ -44,6 +46,12 @@ build/gds/lna9g5.gds: $(DESIGN)/layout/lna9g5.py
 extract: build/extracted/lna9g5.spice
 build/extracted/lna9g5.spice: build/gds/lna9g5.gds build/netlist/lna9g5.spice
 	tclsh lib/extract.tcl build/gds/lna9g5.gds lna9g5 build/netlist/lna9g5.spice $@
+
+# Wiring capacitance of the tuned nets from the current extraction, written over the
+# committed file; make design then sizes with it. A test in make check fails when the
+# committed file is stale.
+parasitics: build/extracted/lna9g5.spice
+	tclsh lib/parasitics.tcl write $< $(DESIGN)/parasitics.tcl
 
 # Own check of sp and noise with the RF wires' inductance in series
 wires: build/extracted/lna9g5.spice

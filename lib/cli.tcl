@@ -6,6 +6,7 @@ namespace eval cli {
         size   {built 1 about "size the LNA from a specification"}
         emit   {built 1 about "write the schematic, symbol and benches"}
         layout {built 1 about "write the KLayout script and, with -run, the GDS"}
+        loop   {built 1 about "phase margin of the bias loop in a netlist, by Tian's probe"}
         set    {built 0 about "single-event transient study"}
     }
 }

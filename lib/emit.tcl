@@ -327,7 +327,8 @@ proc emit::supply_feed {inductance} {
     return "* Bond wire of [units::format $inductance H] from the board supply\nvcc vsupply 0 {vdd}\nlwire vsupply vcc $inductance"
 }
 
-# Figures of an sp run on 0.5 to 30 GHz in 0.1 GHz steps: f0 and 9 to 10 GHz by index
+# Figures of an sp run on 0.5 to 30 GHz in 0.1 GHz steps: f0 and 9 to 10 GHz by
+# index, and the whole sweep written to sweep.txt in the run's folder
 proc emit::sp_measures {f0} {
     set index [expr {round(($f0 - 0.5e9) / 0.1e9)}]
     if {abs($index * 0.1e9 + 0.5e9 - $f0) > 1e3} {
@@ -348,5 +349,9 @@ let s11_max_db = vecmax(band)
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
 let mu_min = vecmin(mu)
-print s21_db s11_max_db s22_db s12_db mu_min}]
+print s21_db s11_max_db s22_db s12_db mu_min
+* The whole sweep in dB, for the tests that read where S22 is least
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt s11db s21db s22db s12db}]
 }

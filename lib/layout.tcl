@@ -1012,6 +1012,8 @@ proc layout::plan {sizing} {
     stack $xc2c $yg1s Metal5 TopMetal2 1 1 2 2 1 1
     spiral_stub $sp(LG) M90 $xlg $ylg LB 3.0
     path TopMetal2 $wg [list $xlb $ylg $xlb $yg1 $xc2c $yg1] [net C2 c1] "LG LB to C2" 0
+    # The label names g1 in the extracted netlist, for the wiring capacitance that size reads
+    text [net C2 c1] TopMetal2 $xc2c $yg1
     rf_wire "LG LB jumper to C2" [net C2 c1] Metal5 [expr {$yg1s - $c2top}] 2.0
     set yrf [expr {$yc2 + $cl(C2) / 2.0}]
     set xrfs [expr {$xc2 - 3.0}]

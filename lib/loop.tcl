@@ -85,3 +85,178 @@ proc loop::measure {deck x y fstart fstop} {
     ngspice::run $text {loop_points} $folder
     return [margin [read_table [file join $folder loop.txt]]]
 }
+
+# Pins and model of an instance line: the model is the last word before the first
+# name=value, or the last word when there is none
+proc loop::instance_parts {words} {
+    set model_at [expr {[llength $words] - 1}]
+    for {set i 1} {$i < [llength $words]} {incr i} {
+        if {[string first = [lindex $words $i]] >= 0} {
+            set model_at [expr {$i - 1}]
+            break
+        }
+    }
+    return [list [lrange $words 1 [expr {$model_at - 1}]] [lindex $words $model_at]]
+}
+
+# The cell's netlist with the loop broken at the follower's output. Every instance
+# of MODEL (pins drain, gate, source, bulk) whose gate is on GATE is a finger of the
+# follower; its drain or source, whichever is on OUT, moves to PROBE. The words of
+# the text are kept as they are written (an extracted net can be named \$198).
+# Returns the text, the cell's ports with OUT and PROBE added, and the count of
+# broken fingers.
+proc loop::break_follower {text cell gate out probe {model sg13_hv_nmos}} {
+    set result {}
+    set ports {}
+    set inside 0
+    set found 0
+    set fingers 0
+    set nets {}
+    set problems {}
+    foreach line [ngspice::joined_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
+            if {$found} {
+                error "loop: $cell is defined twice"
+            }
+            set found 1
+            set inside 1
+            set ports [lrange $words 2 end]
+            foreach port $ports {
+                if {[string first = $port] >= 0} {
+                    error "loop: the ports of $cell carry a parameter ('$port')"
+                }
+            }
+            foreach net [list $out $probe] {
+                if {$net ni $ports} {
+                    lappend ports $net
+                }
+            }
+            lappend result ".subckt $cell [join $ports]"
+            continue
+        }
+        if {$inside && [string match .ends* $head]} {
+            set inside 0
+            lappend result $line
+            continue
+        }
+        if {!$inside || ![string match {x*} $head]} {
+            lappend result $line
+            continue
+        }
+        lassign [instance_parts $words] pins kind
+        lappend nets {*}$pins
+        if {[string tolower $kind] ne [string tolower $model] || [lindex $pins 1] ne $gate} {
+            lappend result $line
+            continue
+        }
+        if {[llength $pins] != 4} {
+            error "loop: [lindex $words 0] is $kind with [llength $pins] pins, not drain, gate, source and bulk"
+        }
+        set drain [expr {[lindex $pins 0] eq $out}]
+        set source [expr {[lindex $pins 2] eq $out}]
+        if {$drain == $source} {
+            lappend problems "loop: [lindex $words 0] has its gate on $gate but [expr {$drain ? "both" : "neither"}] of drain and source on $out"
+            lappend result $line
+            continue
+        }
+        set at [expr {$drain ? 1 : 3}]
+        lappend result [join [lreplace $words $at $at $probe]]
+        incr fingers
+    }
+    if {!$found} {
+        error "loop: the netlist defines no subcircuit $cell"
+    }
+    if {$inside} {
+        error "loop: the subcircuit $cell has no .ends"
+    }
+    if {$out ni $nets} {
+        error "loop: no device of $cell is on the net $out (is it labelled in the top cell?)"
+    }
+    if {[llength $problems]} {
+        error [lindex $problems 0]
+    }
+    if {$fingers == 0} {
+        error "loop: no $model in $cell has its gate on $gate"
+    }
+    return [list [join $result \n] $ports $fingers]
+}
+
+# A deck of the bias loop broken at the follower's output vb, with the RF ports
+# terminated in RS and VCC at VDD. HEADER holds the models and temperature.
+# Returns the deck and the count of broken fingers.
+proc loop::bias_deck {header text cell vdd rs} {
+    lassign [break_follower $text $cell c3 vb vb_probe] broken ports fingers
+    foreach port {RFIN RFOUT VCC VSS} {
+        if {$port ni $ports} {
+            error "loop: $cell has no port $port"
+        }
+    }
+    set lines [list "* lambdamatch: bias loop of $cell broken at the follower's output" $header $broken \
+        "xdut [join $ports] $cell" "vss VSS 0 0" "vsupply VCC VSS $vdd" "rin RFIN VSS $rs" "rout RFOUT VSS $rs" \
+        "vprobe vb vb_probe dc 0 ac 1" "iprobe VSS vb_probe dc 0 ac 0"]
+    return [list [join $lines \n] $fingers]
+}
+
+# Loop gain of the bias loop in a netlist: unity-gain frequency, phase margin,
+# gain at the lowest frequency and the count of broken fingers
+proc loop::bias_margin {header text cell vdd rs {folder ""}} {
+    lassign [bias_deck $header $text $cell $vdd $rs] deck fingers
+    if {$folder eq ""} {
+        return [dict merge [measure $deck vb_probe vb 1e3 100e9] [dict create fingers $fingers]]
+    }
+    ngspice::run "$deck\n[control vb_probe vb 1e3 100e9 loop.txt]\n.end" {loop_points} $folder
+    return [dict merge [margin [read_table [file join $folder loop.txt]]] [dict create fingers $fingers]]
+}
+
+proc loop::help {} {
+    return [join {
+        "usage: lambdamatch loop ?options?"
+        ""
+        "Breaks the bias loop of a netlist at the follower's output vb (every sg13_hv_nmos"
+        "finger whose gate is on c3), injects Tian's voltage and current probes, and prints"
+        "the phase margin, the unity-gain frequency and the count of broken fingers. Run as a"
+        "signoff command bench, it reads the netlist, header and supply that signoff hands it."
+        ""
+        "  -netlist FILE  netlist with the cell (\$SIGNOFF_NETLIST)"
+        "  -header FILE   models, corner and temperature, included (\$SIGNOFF_HEADER)"
+        "  -vdd VOLT      supply (\$SIGNOFF_VDD, else 2.5)"
+        "  -cell NAME     the block (lna9g5)"
+        "  -rs OHM        RF terminations (50)"
+        "  -dir DIR       run folder (\$SIGNOFF_DIR/loop, else build/run/loop)"
+    } \n]
+}
+
+proc loop::main {argv} {
+    if {"-help" in $argv} {
+        cli::help [help]
+    }
+    set defaults [dict create cell lna9g5 rs 50]
+    foreach {key variable fallback} {netlist SIGNOFF_NETLIST "" header SIGNOFF_HEADER "" vdd SIGNOFF_VDD 2.5} {
+        dict set defaults $key [expr {[info exists ::env($variable)] ? $::env($variable) : $fallback}]
+    }
+    dict set defaults dir [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) loop] \
+        : [file join $::ngspice::root build run loop]}]
+    set options [cli::options loop $argv $defaults]
+    foreach key {netlist header} {
+        set path [dict get $options $key]
+        if {$path eq ""} {
+            error "loop: no -$key given and SIGNOFF_[string toupper $key] is not set"
+        }
+        if {![file readable $path]} {
+            error "loop: cannot read the $key $path"
+        }
+    }
+    set vdd [dict get $options vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "loop: supply '$vdd' is no positive number"
+    }
+    set header ".include \"[file normalize [dict get $options header]]\""
+    set margin [bias_margin $header [ngspice::read_file [dict get $options netlist]] [dict get $options cell] \
+        $vdd [dict get $options rs] [file normalize [dict get $options dir]]]
+    puts [format "loop_pm_deg = %.4f" [dict get $margin pm]]
+    puts [format "loop_ugf_hz = %.6g" [dict get $margin ugf]]
+    puts [format "loop_dc_gain = %.6g" [dict get $margin dc_gain]]
+    puts "loop_fingers = [dict get $margin fingers]"
+}

@@ -39,12 +39,21 @@ proc netlist::device_line {name kind pins params {inductors model}} {
     }
 }
 
-# The block as a subcircuit
-proc netlist::spice {sizing {inductors model}} {
+# The block as a subcircuit. With wiring set, the sizing's wiring capacitance (from
+# size -parasitics) is added, for the sizing's own decks: a capacitor from a net to
+# VSS, or between two nets.
+proc netlist::spice {sizing {inductors model} {wiring 0}} {
     set lines [list ".subckt lna9g5 [join [topology::ports]]"]
     foreach device [topology::devices $sizing] {
         lassign $device name kind pins params
         lappend lines [device_line $name $kind $pins $params $inductors]
+    }
+    if {$wiring && [dict exists $sizing wiring]} {
+        set index 0
+        foreach {nets c} [dict get $sizing wiring] {
+            set pins [expr {[llength $nets] == 1 ? [list {*}$nets VSS] : $nets}]
+            lappend lines "CW[incr index] [join $pins] [number $c]"
+        }
     }
     lappend lines ".ends lna9g5"
     return [join $lines \n]

@@ -253,3 +253,16 @@ proc ngspice::say {message} {
     puts "$state(label): $message"
     flush stdout
 }
+
+# The lines of a SPICE text with "+" continuations joined onto their first line
+proc ngspice::joined_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" [string trimleft $line]] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}

@@ -20,6 +20,9 @@ namespace eval size {
     # VCE and slows its rise when VCC steps on. RBLEED holds the cascode node
     # down while Q1's base is still charging C2 through RB1.
     variable rfeed_per_rs 2.0
+    # R2 across the output tank sets its loaded Q and, with C1's tap, the gain;
+    # at 6 Rs the slow hot corner keeps 1 dB of S21 over the limit after extraction
+    variable r2_per_rs 6.0
     variable rbleed_per_rs 120.0
     # CDEC is drawn as four instances, because the kit allows at most 5625 um2 a MIM device
     variable cdec 28e-12
@@ -30,8 +33,10 @@ namespace eval size {
     variable mirror_fingers 4
     variable ft_ratio 10.0
     # The slow hot corner pulls the input resonance down further than the fast
-    # cold one pushes it up, so at typical it sits a little above f0
-    variable input_reactance -6.0
+    # cold one pushes it up, so at typical it sits a little above f0. The wiring
+    # capacitance from -parasitics is in the sizing's decks, so the aim holds the
+    # corners alone (it was -6 ohm before the wiring was counted).
+    variable input_reactance -3.0
     variable input_resistance 1.0
     # The worst corner plus three sigma of mismatch, from fixed-seed samples, aims at 97 % of -icc
     variable spread_samples 30
@@ -48,6 +53,10 @@ proc size::help {} {
         "  -icc AMP      supply current limit at the worst corner, bias included (8m)"
         "  -nx N         emitter size of each of Q1's five instances, 1 to 10 (chosen from the noise optimum)"
         "  -spec FILE    specification with the corners (signoff/lna9g5.limits.toml)"
+        "  -parasitics FILE"
+        "                wiring capacitance of the tuned nets from an extraction"
+        "                (designs/lna9g5/parasitics.tcl, written by make parasitics);"
+        "                LG, L1 and C1 are centred with it"
         "  -o FILE       where the sizing goes (sizing.tcl)"
         "  -kit NAME     process kit (ihp-sg13g2)"
     } \n]
@@ -57,7 +66,7 @@ proc size::main {argv} {
     if {"-help" in $argv} {
         cli::help [help]
     }
-    set options [cli::options size $argv {f0 "" rs 50 vcc 2.5 icc 8m nx auto spec signoff/lna9g5.limits.toml o sizing.tcl kit ihp-sg13g2}]
+    set options [cli::options size $argv {f0 "" rs 50 vcc 2.5 icc 8m nx auto spec signoff/lna9g5.limits.toml o sizing.tcl kit ihp-sg13g2 parasitics ""}]
     if {[dict get $options kit] ne "ihp-sg13g2"} {
         error "size: unknown kit '[dict get $options kit]' (only ihp-sg13g2 is installed)"
     }
@@ -80,8 +89,12 @@ proc size::main {argv} {
         error "size: -nx must be an integer from 1 to 10"
     }
     set corners [spec::corners [dict get $options spec]]
+    set wiring {}
+    if {[dict get $options parasitics] ne ""} {
+        set wiring [wiring [dict get $options parasitics]]
+    }
 
-    set sizing [run $target $nx $corners]
+    set sizing [run $target $nx $corners $wiring]
     # Record the command without its output path so that rebuilt copies compare equal
     set recorded {}
     foreach {option value} $argv {
@@ -95,13 +108,36 @@ proc size::main {argv} {
     puts "next: lambdamatch emit -dir designs/lna9g5 -from [dict get $options o]"
 }
 
+# Wiring capacitance from a parasitics file, as a flat list of nets and farads;
+# a net that the block does not have fails
+proc size::wiring {path} {
+    set nets [topology::nets]
+    set wiring {}
+    dict for {key c} [parasitics::load $path] {
+        foreach net $key {
+            if {$net ni $nets} {
+                error "size: $path names the net $net, which lna9g5 does not have"
+            }
+        }
+        lappend wiring $key $c
+    }
+    return $wiring
+}
+
 # Steps of the sizing
-proc size::run {target nx corners} {
+proc size::run {target nx corners {wiring {}}} {
     variable pi
     set f0 [dict get $target f0]
     set w0 [expr {2 * $pi * $f0}]
     set rs [dict get $target rs]
     report_header $target
+    if {[llength $wiring]} {
+        foreach {nets c} $wiring {
+            step "wiring" [format "%-12s %s" [join $nets " to "] [units::format $c F]]
+        }
+    } else {
+        step "wiring" "none: the tuned nets carry the devices' capacitance alone"
+    }
 
     # Choose the emitter from the noise optimum
     set ic_target [expr {0.66 * [dict get $target icc]}]
@@ -111,6 +147,9 @@ proc size::run {target nx corners} {
         step "emitter" "Nx = $nx given"
     }
     set sizing [initial $target $nx]
+    if {[llength $wiring]} {
+        dict set sizing wiring $wiring
+    }
 
     # Set the bias so that the worst corner keeps within the current limit
     set sizing [bias $sizing $target $corners]
@@ -213,7 +252,8 @@ proc size::initial {target nx} {
     dict set sizing cb3 [cap $cb3]
     dict set sizing rdamp [res 10 20e-6]
 
-    dict set sizing r2 [res [expr {5 * $rs}] 2e-6]
+    variable r2_per_rs
+    dict set sizing r2 [res [expr {$r2_per_rs * $rs}] 2e-6]
     variable rfeed_per_rs
     variable rbleed_per_rs
     dict set sizing rfeed [res [expr {$rfeed_per_rs * $rs}] 20e-6]
@@ -277,7 +317,7 @@ proc size::deck {title sizing corner body {inductors ideal} {vcc ""}} {
     if {$inductors eq "model"} {
         lappend lines ".include [file join $::ngspice::root models inductor.spice]"
     }
-    lappend lines [netlist::spice $sizing $inductors]
+    lappend lines [netlist::spice $sizing $inductors 1]
     lappend lines "vcc vcc 0 $vcc" "xdut in out vcc 0 lna9g5" $body ".end"
     return [join $lines \n]
 }
@@ -582,23 +622,12 @@ proc size::set_coil {sizing key l} {
     return $sizing
 }
 
-# Bias loop broken at the follower's source, with the RF ports terminated
-proc size::loop_deck {sizing corner} {
-    set lines [list "* lambdamatch size: bias loop gain" [ngspice::corner_lines $corner] \
-        ".include [file join $::ngspice::root models inductor.spice]"]
-    foreach line [split [netlist::spice $sizing model] \n] {
-        if {[string match .subckt* $line] || [string match .ends* $line]} {
-            continue
-        }
-        if {[lindex $line 0] eq "XMF"} {
-            set line [lreplace $line 3 3 vb_probe]
-        }
-        lappend lines $line
-    }
-    lappend lines "vss VSS 0 0" "vsupply VCC VSS [dict get $corner vdd]" \
-        "rin RFIN VSS [dict get $sizing rs]" "rout RFOUT VSS [dict get $sizing rs]" \
-        "vprobe vb vb_probe dc 0 ac 1" "iprobe VSS vb_probe dc 0 ac 0"
-    return [join $lines \n]
+# Bias loop broken at the follower's output, with the RF ports terminated: the
+# code that the loop bench runs on the netlist that signoff hands over
+proc size::bias_loop {sizing corner} {
+    set header [join [list [ngspice::corner_lines $corner] \
+        ".include [file join $::ngspice::root models inductor.spice]"] \n]
+    return [loop::bias_margin $header [netlist::spice $sizing model] lna9g5 [dict get $corner vdd] [dict get $sizing rs]]
 }
 
 # Corner and margin of the least phase margin in a list of corner names and margins
@@ -627,7 +656,7 @@ proc size::compensation {sizing corners} {
         set margins {}
         set lines {}
         foreach corner $corners {
-            set loop [loop::measure [loop_deck $sizing $corner] vb_probe vb 1e3 100e9]
+            set loop [bias_loop $sizing $corner]
             lappend lines [format "           %-26s T at DC %6.1f, unity at %s, phase margin %.1f deg" \
                 [dict get $corner name] [dict get $loop dc_gain] [units::format [dict get $loop ugf] Hz] [dict get $loop pm]]
             lappend margins [dict get $corner name] [dict get $loop pm]
@@ -673,6 +702,24 @@ proc size::input_match {sizing target} {
             error "size: the input is inductive without Lg ([format %.1f [dict get $flat xin]] ohm)"
         }
         set sizing [set_coil $sizing lg $lg]
+        # Wiring capacitance at g1 and b1 shunts the coil, so Im(Zin) is not a straight
+        # line in Lg: Newton steps with a 2 % difference bring it to the aim
+        for {set step 1} {$step <= 6} {incr step} {
+            set xin [dict get [ports $sizing] xin]
+            if {abs($xin - $input_reactance) < 0.2} {
+                break
+            }
+            set along [dict get [ports [set_coil $sizing lg [expr {1.02 * $lg}]]] xin]
+            set slope [expr {($along - $xin) / (0.02 * $lg)}]
+            if {$slope <= 0} {
+                error "size: Im(Zin) does not rise with Lg"
+            }
+            set lg [expr {$lg + ($input_reactance - $xin) / $slope}]
+            if {$lg <= 0} {
+                error "size: no Lg brings Im(Zin) to [format %.1f $input_reactance] ohm"
+            }
+            set sizing [set_coil $sizing lg $lg]
+        }
         set probe $le
         step "input" [format "pass %d: Re(Zin) at Le = 0 is %.1f \u03a9, slope %.3g \u03a9/pH, Le %s, Lg %s" \
             $pass $intercept [expr {$slope * 1e-12}] [units::format $le H] [units::format $lg H]]
@@ -751,7 +798,12 @@ proc size::spirals {sizing target} {
     }
     foreach key {lg le l1} {
         set wanted [dict get $sizing $key l]
-        if {[catch {spiral::pick $wanted} geometry]} {
+        # LG is drawn at or under the wanted value and C2 grows to take up the
+        # rest. The nearest pick could flip between the 2-turn and the 3-turn
+        # families with a few fF of wiring at g1, and with it the drawn wiring, so
+        # that the sizing and its extraction never agreed.
+        set pick [expr {$key eq "lg" ? "spiral::pick_under" : "spiral::pick"}]
+        if {[catch {$pick $wanted} geometry]} {
             error "size: [string toupper $key] $geometry"
         }
         set entry [dict create l [dict get $geometry L]]

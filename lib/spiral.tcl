@@ -225,6 +225,32 @@ proc spiral::describe {geometry} {
 }
 
 # Clean geometry nearest to a wanted inductance in H
+# The largest clean geometry at or under the wanted inductance, or the smallest
+# when every one is over it
+proc spiral::pick_under {wanted} {
+    if {![string is double -strict $wanted] || $wanted <= 0} {
+        error "spiral: wanted inductance must be a positive number in H, got '$wanted'"
+    }
+    set list [geometries]
+    if {[llength $list] == 0} {
+        error "spiral: the clean geometry list is empty"
+    }
+    set largest [lindex $list end]
+    if {$wanted > [dict get $largest L]} {
+        error "spiral: [henry $wanted] is above the largest DRC-clean inductor2 ([describe $largest])"
+    }
+    set best {}
+    foreach geometry $list {
+        if {[dict get $geometry L] <= $wanted && ($best eq {} || [dict get $geometry L] > [dict get $best L])} {
+            set best $geometry
+        }
+    }
+    if {$best eq {}} {
+        error "spiral: [henry $wanted] is under the smallest inductor2 ([describe [lindex $list 0]])"
+    }
+    return $best
+}
+
 proc spiral::pick {wanted} {
     if {![string is double -strict $wanted] || $wanted <= 0} {
         error "spiral: wanted inductance must be a positive number in H, got '$wanted'"

@@ -1,12 +1,9 @@
 # lna9g5 device list
 
-namespace eval topology {}
-
-# Each entry: name kind pins params. Pins follow the xschem symbol order,
-# kind is the kit's PCell or model name. Values come from the sizing dict.
-proc topology::devices {sizing} {
-    set devices {}
-    foreach {name kind pins} {
+# Each entry: name kind pins. Pins follow the xschem symbol order,
+# kind is the kit's PCell or model name.
+namespace eval topology {
+    variable table {
         Q1    npn13G2      {x1 b1 e1 VSS}
         Q2    npn13G2      {c2 b2 x1 VSS}
         Q3    npn13G2      {x3 b3 VSS VSS}
@@ -38,7 +35,14 @@ proc topology::devices {sizing} {
         MP1   sg13_hv_pmos {pg pg VCC VCC}
         MP2   sg13_hv_pmos {c3 pg VCC VCC}
         MF    sg13_hv_nmos {VCC c3 vb VSS}
-    } {
+    }
+}
+
+# Each device: name kind pins params, with values from the sizing dict
+proc topology::devices {sizing} {
+    variable table
+    set devices {}
+    foreach {name kind pins} $table {
         set key [string tolower $name]
         if {![dict exists $sizing $key]} {
             error "sizing has no entry for $name"
@@ -67,9 +71,24 @@ proc topology::instances {name params} {
     return $names
 }
 
-# Nets that benches probe and the layout labels in the top cell
+# Every net of the block, in the order the table first names them
+proc topology::nets {} {
+    variable table
+    set nets {}
+    foreach {name kind pins} $table {
+        foreach pin $pins {
+            if {$pin ni $nets} {
+                lappend nets $pin
+            }
+        }
+    }
+    return $nets
+}
+
+# Nets that benches probe and the layout labels in the top cell: vb for the loop
+# bench, g1 for the wiring capacitance that size reads
 proc topology::probed_nets {} {
-    return {x1 b1 e1 c2 b2 x3 c3 d4 d5}
+    return {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1}
 }
 
 proc topology::ports {} {

@@ -107,4 +107,86 @@ test loop-12 "an empty list of margins fails" -body {
     size::least_margin {}
 } -returnCodes error -match glob -result "*no phase margins*"
 
+# The follower broken by connectivity: a hand netlist with two fingers, one of them
+# with drain and source swapped, and a third NMOS whose gate is elsewhere
+set fingers_cell {* hand cell
+.subckt blk RFIN RFOUT VCC VSS
+X1 VCC c3 vb VSS sg13_hv_nmos w=1e-05 l=1e-06
+X2 vb c3 VCC VSS sg13_hv_nmos w=1e-05
++ l=1e-06
+X3 vb other VCC VSS sg13_hv_nmos w=1e-05 l=1e-06
+R1 vb VSS 10k
+.ends blk}
+
+test loop-13 "every finger with its gate on c3 is broken on its vb pin, whichever of drain and source it is" -body {
+    lassign [loop::break_follower $fingers_cell blk c3 vb vb_probe] text ports count
+    set lines [lsearch -all -inline -regexp [split $text \n] {^X}]
+    list $count $ports $lines
+} -result {2 {RFIN RFOUT VCC VSS vb vb_probe} {{X1 VCC c3 vb_probe VSS sg13_hv_nmos w=1e-05 l=1e-06} {X2 vb_probe c3 VCC VSS sg13_hv_nmos w=1e-05 l=1e-06} {X3 vb other VCC VSS sg13_hv_nmos w=1e-05 l=1e-06}}}
+
+test loop-14 "a finger on c3 with neither drain nor source on vb fails" -body {
+    loop::break_follower [string map {"X1 VCC c3 vb VSS" "X1 VCC c3 vx VSS"} $fingers_cell] blk c3 vb vb_probe
+} -returnCodes error -match glob -result "*X1 has its gate on c3 but neither of drain and source on vb*"
+
+test loop-15 "a netlist without the follower's output net fails" -body {
+    loop::break_follower [string map {vb vq} $fingers_cell] blk c3 vb vb_probe
+} -returnCodes error -match glob -result "*no device of blk is on the net vb*"
+
+test loop-16 "a netlist without the cell fails" -body {
+    loop::break_follower $fingers_cell lna9g5 c3 vb vb_probe
+} -returnCodes error -match glob -result "*defines no subcircuit lna9g5*"
+
+test loop-17 "a netlist where no NMOS has its gate on c3 fails" -body {
+    loop::break_follower [string map {" c3 " " c4 "} $fingers_cell] blk c3 vb vb_probe
+} -returnCodes error -match glob -result "*no sg13_hv_nmos in blk has its gate on c3*"
+
+# On the extracted block: MF is four fingers, two of them with drain and source swapped
+test loop-18 "the four fingers of MF are broken in the extracted netlist" -constraints full -body {
+    set text [ngspice::read_file [file join $root build extracted lna9g5.spice]]
+    lassign [loop::break_follower $text lna9g5 c3 vb vb_probe] broken ports count
+    set drains 0
+    set sources 0
+    foreach line [ngspice::joined_lines $broken] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 5] eq "sg13_hv_nmos" && [lindex $words 2] eq "c3"} {
+            incr drains [expr {[lindex $words 1] eq "vb_probe"}]
+            incr sources [expr {[lindex $words 3] eq "vb_probe"}]
+            if {"vb" in [lrange $words 1 4]} {
+                error "a finger is still on vb: $line"
+            }
+        }
+    }
+    list $count $drains $sources
+} -result {4 2 2}
+
+# The schematic through signoff's own header against the figure that size printed
+test loop-19 "the loop bench on the schematic gives size's least phase margin" -constraints full -body {
+    set sizing [size::read [file join $root designs lna9g5 sizing.tcl]]
+    set printed [dict get $sizing report loop_pm]
+    set here [pwd]
+    cd $root
+    set log [exec signoff sim signoff/lna9g5.toml loop --schematic 2>@1]
+    cd $here
+    set margins {}
+    foreach {- corner pm} [regexp -all -inline -line {^loop (\S+): loop_pm_deg=(\S+),} $log] {
+        lappend margins $corner $pm
+    }
+    if {[llength $margins] != 18} {
+        error "signoff sim printed [expr {[llength $margins] / 2}] corners, not 9:\n$log"
+    }
+    lassign [size::least_margin $margins] corner least
+    puts [format "loop.test: signoff sim on the schematic %.3f deg at %s, size printed %.3f deg" $least $corner $printed]
+    expr {abs($least - $printed) < 0.01}
+} -result 1
+
+test loop-20 "lambdamatch loop without a netlist fails" -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {loop::main {-header /dev/null}} message]
+    array set ::env $saved
+    list $code $message
+} -result {1 {loop: no -netlist given and SIGNOFF_NETLIST is not set}}
+
 cleanupTests

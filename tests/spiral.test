@@ -257,6 +257,27 @@ test spiral-3.4 {between two neighbours the nearer one is picked, from below and
     set wrong
 } -result {}
 
+test spiral-3.4.1 {pick_under takes the largest geometry at or under the wanted value} -body {
+    set list [spiral::geometries]
+    set a [lindex $list 10]
+    set b [lindex $list 11]
+    set wrong {}
+    foreach {wanted expected} [list [dict get $a L] $a [expr {0.999 * [dict get $b L]}] $a [dict get $b L] $b \
+        [expr {[dict get $a L] + 0.9 * ([dict get $b L] - [dict get $a L])}] $a] {
+        if {[spiral::pick_under $wanted] ne $expected} {
+            lappend wrong $wanted
+        }
+    }
+    set wrong
+} -result {}
+
+test spiral-3.4.2 {pick_under refuses a value under the smallest or over the largest geometry} -body {
+    set list [spiral::geometries]
+    list [catch {spiral::pick_under [expr {0.99 * [dict get [lindex $list 0] L]}]} first] \
+        [catch {spiral::pick_under [expr {1.01 * [dict get [lindex $list end] L]}]} second] \
+        [string match "*under the smallest*" $first] [string match "*above the largest*" $second]
+} -result {1 1 1 1}
+
 test spiral-3.5 {pick returns w s d nr_r L, with L from the model} -body {
     set picked [spiral::pick 1e-9]
     report "1 nH: [spiral::describe $picked]"

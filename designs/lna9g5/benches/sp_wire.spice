@@ -22,5 +22,9 @@ let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * conj(s_1_1)) + mag(s_1_2 * s_2_1))
 let mu_min = vecmin(mu)
 print s21_db s11_max_db s22_db s12_db mu_min
+* The whole sweep in dB, for the tests that read where S22 is least
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt s11db s21db s22db s12db
 .endc
 .end

@@ -58,15 +58,15 @@ C {sg13g2_pr/inductor.sym} 800 200 0 0 {name=LG m=1 value=1.5118e-09 footprint=1
 C {lab_pin.sym} 800 170 0 0 {name=p_LG_p sig_type=std_logic lab=g1}
 C {lab_pin.sym} 800 230 0 0 {name=p_LG_m sig_type=std_logic lab=b1}
 C {lab_pin.sym} 830 230 0 0 {name=p_LG_XXX sig_type=std_logic lab=VSS}
-C {sg13g2_pr/inductor.sym} 1000 200 0 0 {name=LE m=1 value=9.38486e-11 footprint=1206 device=inductor spiceprefix=X w=5e-06 s=2.1e-06 d=4.1e-05 nr_r=1}
+C {sg13g2_pr/inductor.sym} 1000 200 0 0 {name=LE m=1 value=1.10087e-10 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=5e-05 nr_r=1}
 C {lab_pin.sym} 1000 170 0 0 {name=p_LE_p sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1000 230 0 0 {name=p_LE_m sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1030 230 0 0 {name=p_LE_XXX sig_type=std_logic lab=VSS}
-C {sg13g2_pr/inductor.sym} 0 400 0 0 {name=L1 m=1 value=1.68923e-09 footprint=1206 device=inductor spiceprefix=X w=5e-06 s=2.1e-06 d=8.9e-05 nr_r=3}
+C {sg13g2_pr/inductor.sym} 0 400 0 0 {name=L1 m=1 value=1.3025e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000143 nr_r=2}
 C {lab_pin.sym} 0 370 0 0 {name=p_L1_p sig_type=std_logic lab=vf}
 C {lab_pin.sym} 0 430 0 0 {name=p_L1_m sig_type=std_logic lab=c2}
 C {lab_pin.sym} 30 430 0 0 {name=p_L1_XXX sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C2 model=cap_cmim w=3.956e-05 l=3.956e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C2 model=cap_cmim w=4.0045e-05 l=4.0045e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=p_C2_c0 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 200 430 0 0 {name=p_C2_c1 sig_type=std_logic lab=g1}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CEX model=cap_cmim w=8.335e-06 l=8.335e-06 m=1 spiceprefix=X}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 400 430 0 0 {name=p_CEX_c1 sig_type=std_logic lab=e1}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CBYP model=cap_cmim w=5.1585e-05 l=5.1585e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=p_CBYP_c0 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 600 430 0 0 {name=p_CBYP_c1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C1 model=cap_cmim w=1.1195e-05 l=1.1195e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C1 model=cap_cmim w=1.1565e-05 l=1.1565e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=p_C1_c0 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 800 430 0 0 {name=p_C1_c1 sig_type=std_logic lab=RFOUT}
 C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CDECA model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 200 830 0 0 {name=p_R1_M sig_type=std_logic lab=b2}
 C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R3 w=1e-06 l=4.88e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=p_R3_P sig_type=std_logic lab=b2}
 C {lab_pin.sym} 400 830 0 0 {name=p_R3_M sig_type=std_logic lab=d4}
-C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=R2 w=2e-06 l=1.66e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=R2 w=2e-06 l=2.045e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 770 0 0 {name=p_R2_P sig_type=std_logic lab=vf}
 C {lab_pin.sym} 600 830 0 0 {name=p_R2_M sig_type=std_logic lab=c2}
 C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RFEED w=2e-05 l=7.425e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -25,10 +25,12 @@ ends with `make wires`, the own check of the RF wires' inductance.
 
 | step | command | writes |
 |---|---|---|
-| size | `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m` | a printed sizing table and `sizing.tcl` (or `-o FILE`) |
+| size | `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl` | a printed sizing table and `sizing.tcl` (or `-o FILE`) |
 | emit | `lambdamatch emit -dir designs/lna9g5 -from sizing.tcl` | the xschem schematic and symbol, the benches, a copy of the sizing |
 | layout | `lambdamatch layout designs/lna9g5 ?-run?` | `designs/lna9g5/layout/lna9g5.py`, and with `-run` `build/gds/lna9g5.gds` |
 | extract | `make extract` | `build/extracted/lna9g5.spice`, KLayout-PEX's netlist with the inductors |
+| parasitics | `make parasitics` | `designs/lna9g5/parasitics.tcl`, the wiring capacitance of the tuned nets from the current extraction |
+| loop | `lambdamatch loop -netlist FILE -header FILE` | the bias loop's phase margin and unity-gain frequency in a netlist; signoff runs it as the loop bench |
 | wires | `make wires` | the sp and noise figures with the RF wires' inductance, against the limits |
 | sweep | `lambdamatch sweep ...` | not built yet |
 | set | `lambdamatch set ...` | not built yet |
@@ -40,9 +42,16 @@ A capital `M` is refused, because SPICE reads it as milli: write `m` or `meg`.
 result over `designs/lna9g5`. The committed views must equal fresh ones, and
 signoff's rebuilt check holds them to that.
 
+`make size` always reads the committed `designs/lna9g5/parasitics.tcl`, never the
+current extraction, so make has no cycle from the extraction back to the sizing.
+After a layout change, run `make all parasitics design all` and repeat until
+tests/parasitics.test's staleness case (parasitics-15, in `make test`) passes: it
+fails when a committed capacitance is more than 10 % (or 2 fF) off the current
+extraction.
+
 ## The block
 
-lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. Q1 is drawn as five equal Nx = 2 instances (Q1A to Q1E), because the kit varies each npn13G2 instance's area by 10 % whatever its Nx, and five instances average that out. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. RB1 and RB3 feed the two bases at the ratio of their areas and are large (180 Rs and ten times that), so that the base current degenerates the bias against mismatch, and CB3 across RB3 keeps Q3's base pole out of the bias loop. Q2's collector is fed from VCC through RFEED (2 Rs) onto the net vf, which CDEC (28 pF), CDAMP and RDAMP decouple right at L1's supply pin, because the output tank returns through it. RFEED drops about 0.5 V, which lowers Q2's VCE so that the output swing under drive stays within the VCE limit, and with the capacitance on vf it slows Q2's collector when VCC steps on. RBLEED (120 Rs) from the cascode node x1 to VSS holds that node down while Q1's base is still charging C2 through RB1 at start-up.
+lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. Q1 is drawn as five equal Nx = 2 instances (Q1A to Q1E), because the kit varies each npn13G2 instance's area by 10 % whatever its Nx, and five instances average that out. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. RB1 and RB3 feed the two bases at the ratio of their areas and are large (180 Rs and ten times that), so that the base current degenerates the bias against mismatch, and CB3 across RB3 keeps Q3's base pole out of the bias loop. R2 (6 Rs) across the tank sets its loaded Q. Q2's collector is fed from VCC through RFEED (2 Rs) onto the net vf, which CDEC (28 pF), CDAMP and RDAMP decouple right at L1's supply pin, because the output tank returns through it. RFEED drops about 0.5 V, which lowers Q2's VCE so that the output swing under drive stays within the VCE limit, and with the capacitance on vf it slows Q2's collector when VCC steps on. RBLEED (120 Rs) from the cascode node x1 to VSS holds that node down while Q1's base is still charging C2 through RB1 at start-up.
 
 | port | direction | use |
 |---|---|---|
@@ -51,35 +60,35 @@ lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG a
 | VCC | supply | 2.5 V |
 | VSS | supply | ground and substrate |
 
-Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` on the work tree of the commit that added RFEED and RBLEED (parent a9aa2b5):
+Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` on the work tree of the commit that re-centred the block on its extraction (parent 7d1d7ec):
 
 | row | worst value | where | limit |
 |---|---|---|---|
-| S21 at 9.5 GHz | 15.84 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| NF at 9.5 GHz | 1.89 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| S11 from 9 to 10 GHz | -10.81 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22 at 9.5 GHz | -12.25 dB | hbt_wcs_res_bcs_cap_bcs | at most -10 dB |
-| supply current | 6.33 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| S21 at 9.5 GHz | 16.25 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| NF at 9.5 GHz | 1.87 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| S11 from 9 to 10 GHz | -12.14 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22 at 9.5 GHz | -18.29 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| supply current | 6.41 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
 | largest VCE at VCC = 2.75 V | 1.359 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
 | least mu from 0.5 to 30 GHz | 1.095 | hbt_wcs_res_wcs_cap_bcs | at least 1 |
-| S21, mismatch | 15.70 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| S11, mismatch | -10.30 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22, mismatch | -11.35 dB | hbt_wcs_res_bcs_cap_bcs | at most -10 dB |
-| NF, mismatch | 1.93 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| supply current, mismatch | 7.26 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
-| VCE, mismatch | 1.377 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
-| S12 (stretch) | -45.37 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
-| input P1dB (stretch) | -19.76 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
-| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.495 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
+| S21, mismatch | 16.13 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| S11, mismatch | -11.34 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22, mismatch | -17.49 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| NF, mismatch | 1.91 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| supply current, mismatch | 7.02 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| VCE, mismatch | 1.370 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
+| S12 (stretch) | -43.82 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
+| input P1dB (stretch) | -18.90 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
+| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.480 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
 | peak VCE at start-up, VCC = 2.75 V (stretch) | 1.495 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, and the bias loop's settling after the supply steps on. All of them pass in the same run. The SET recovery row has no bench yet. The thinnest margins of the binding rows are those of S11 and S21 at the slow hot corners, 0.30 dB and 0.70 dB with mismatch, and the three stretch rows of drive and start-up are met by under 0.25 dB and 6 mV. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, and how the collector feed and the bleeder were added for drive and start-up, with the sensitivity and crossing runs.
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (70.16 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run. The SET recovery row has no bench yet. The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.34 dB and 1.13 dB with mismatch. Of the stretch rows, vce_startup is met by 5 mV and vce_drive by 20 mV. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, and how the block was re-centred on its extraction, with the sensitivity and crossing runs.
 
-The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -10.30 dB, S22 at -10.75 dB and S21 at 15.65 dB. S22 lost most, because the wider block lengthens the RFOUT wire from C1 to the edge to about 260 um. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line.
+The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.29 dB, S22 at -11.94 dB and S21 at 16.05 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line.
 
-`lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.53 mA, and 7.80 mA with three sigma, on the schematic). It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model and sets C2 for -6 ohm of input reactance at typical, because the slow hot corner and the extracted wiring pull the input resonance down. It also compensates the bias loop: it breaks the loop at the follower's source with Tian's probe and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.4 degrees at worst on the schematic.
+`lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.53 mA, and 7.80 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model, draws LG at or under the wanted value and sets C2 for -3 ohm of input reactance at typical, because the slow hot corner pulls the input resonance down further than the fast cold one pushes it up. It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.4 degrees at worst on the schematic.
 
-The layout is 284,190 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
+The layout is 303,820 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
 
 Two characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread.
 

@@ -23,6 +23,8 @@ Each finding of the design review of the plan is listed here by its number, with
 | R18 | mismatch was held at typical alone, and fails at the corners | the six mismatch rows run 30 samples at each of the nine corners in `signoff run signoff/lna9g5.toml`; `make sensitivity` shares the spread out by device; `make crossings` runs the slow cold and fast hot crossings; see the section below | met on the extracted netlist (icc_mismatch 6.98 mA, s11_mismatch -10.36 dB worst) |
 | R19 | the cascode device passes 1.5 V of VCE under drive | the p1db bench prints vce_peak_v at -20 dBm, and signoff's stretch row vce_drive judges it at 2.75 V at every corner; bench.test bench-vce-1 to bench-vce-4; see the section below | met on the extracted netlist, 1.495 V at worst |
 | R20 | start-up overstresses the cascode | the settle bench prints vce_peak_v while VCC steps on in 1 ns, judged by the stretch row vce_startup at every corner; see the section below | met on the extracted netlist, 1.495 V at worst. Q1 is still biased after Q2, because Rbias x C2 sets it; the cascode node is held down instead |
+| R21, R24, R25 | the bias loop's phase margin was checked on the schematic alone, and the loop probe could not find the follower's fingers in the extracted netlist | the loop bench (`lambdamatch loop`, a command bench) breaks every sg13_hv_nmos finger whose gate is on c3 at its pin on vb, which the layout now labels, in the netlist that signoff hands over, and the row bias_phase_margin judges it at every corner; `size` runs the same code on its own schematic netlist; loop.test loop-13 to loop-20 (loop-18 counts the four broken fingers of the extracted MF, two by drain and two by source; loop-19 holds signoff's figure on the schematic to size's printed one) | met on the extracted netlist, 70.16 degrees at worst; see the section below |
+| R22, R23 | extraction detuned the output tank by about 1 GHz, and a two-pass sizing could not pass the rebuilt check | `make parasitics` writes the wiring capacitance of the tuned nets to the committed designs/lna9g5/parasitics.tcl, `make size` sizes with it (`size -parasitics`), and tests/parasitics.test parasitics-15 fails when it is stale against the extraction; tuning.test tuning-7 reads where the extracted S22 is least at tt | re-centred: S22 is least at 9.50 GHz at tt, against 8.79 GHz before; see the section below |
 
 ## Mismatch at the corners (R18)
 
@@ -89,6 +91,38 @@ The schematic trials above were run at single corners with exploration decks bui
 | vce | 1.379 V | 1.359 V at hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
 
 Every binding row still holds. The three stretch rows are met with little room: the fast cold corner with res wcs and cap bcs has the most gain, so it both swings furthest and compresses first, and RFEED trades ip1db there against vce_drive. On the schematic, RFEED at 80 ohm left vce_drive at 1.58 V and at 100 ohm ip1db at -19.9 dBm at that corner. The slow hot corners hold vce_startup at 1.49 V, where RBLEED's 0.2 mA leaves the cascode node floating highest. The before figures of the issue (commit aa54612, Q2 at 1.86 V at -20 dBm, typ) were not run again.
+
+## Re-centred on the extraction, and the bias loop there (R21, R22)
+
+### The bias loop
+
+The loop bench is `lambdamatch loop`, run by signoff as the command bench named loop. It reads $SIGNOFF_NETLIST, adds vb and vb_probe to the cell's ports, moves the pin on vb of every sg13_hv_nmos finger whose gate is on c3 to vb_probe, and puts Tian's voltage and current probes between the two. The layout labels vb, so the extracted netlist names the follower's output. `size` measures its own schematic netlist with the same procedure (loop::bias_margin), so the two figures agree on the schematic: loop.test loop-19 runs `signoff sim signoff/lna9g5.toml loop --schematic` and reads 86.389 degrees at hbt_bcs_res_wcs_cap_bcs, the figure that size printed. loop.test loop-1 holds the probe to a two-pole loop worked out by hand within 0.5 degree.
+
+R21's figures (68.3 degrees on the schematic, 54.5 extracted) were read before CB3 (0.5 pF across RB3) was added for mismatch, in the commit that drew Q1 as five instances (d4d0471). CB3 is the mend at the cause that the issue names: it carries Q3's base past RB3's pole, and CCOMP stays at 1 pF. No other loop change was made here, so RB1 and RB3 were not lowered and their noise cost was not measured. On the extracted netlist of commit 7d1d7ec with only the vb label added, the bench read 69.68 degrees at hbt_bcs_res_wcs_cap_bcs. After the re-centring below, `signoff run signoff/lna9g5.toml` reads 70.16 degrees there, 75.60 at best, with the unity-gain frequency between 0.45 and 0.91 GHz. The 16 degrees that the extraction takes off the schematic's 86.4 were not traced to a net.
+
+### The tuned nets
+
+`tclsh lib/parasitics.tcl write` (`make parasitics`) sums, from the extracted top cell, every capacitor between a tuned net (RFIN, g1, b1, e1, c2, RFOUT) and any other net, and keeps a capacitor between two tuned nets as a pair. The layout now labels g1, which the extraction called LB before. `size -parasitics FILE` adds these as capacitors to VSS, or between the pair, in every deck of the sizing except the loop's, and centres LG, L1 and C1 with them. The largest figures are on RFOUT (66 fF, of which about 44 fF couple to vf where the RFOUT wire runs over CDEC) and c2 (46 fF). Three more changes came with it:
+
+| change | why |
+|---|---|
+| LG found by Newton steps on Im(Zin), not by one straight-line step | the wiring at g1 shunts the coil, so one step left Im(Zin) at -22 ohm, not at the aim |
+| LG drawn at or under the wanted value (`spiral::pick_under`), C2 taking up the rest | the nearest pick flipped between the 2-turn and the 3-turn families with a few fF at g1, and the sizing and its extraction never agreed |
+| the input aim from -6 to -3 ohm at typical, and R2 from 5 Rs to 6 Rs | the wiring is now counted, so the aim holds the corners alone; R2 raises the tank's resistance that the slow hot corner's S21 depends on |
+
+The trials were run with an exploration script that sized, drew and extracted a variant in its own folder and ran `signoff sim` on it (not committed). Each row is the worst over the nine corners of the extracted netlist, with the 270 mismatch samples in brackets:
+
+| variant | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | ip1db (dBm) | vce_drive (V) |
+|---|---|---|---|---|---|---|
+| before (7d1d7ec, labels added) | 15.84 (15.70) | -10.81 (-10.30) | -12.25 (-11.35) | 1.89 (1.93) | -19.76 | 1.495 |
+| re-centred, -6 ohm, R2 5 Rs | 15.63 (15.45) | -11.35 (-10.80) | -17.38 (-16.51) | 1.88 (1.91) | -18.21 | 1.408 |
+| -3 ohm, R2 5 Rs | 15.59 (15.41) | -12.10 (-11.48) | -17.50 (-16.62) | 1.89 (1.91) | -18.22 | 1.408 |
+| 0 ohm, R2 5 Rs (LG drawn as the 3-turn 1.603 nH) | 15.89 (15.72) | -11.18 (-10.46) | -18.10 (-17.21) | 1.97 (2.01) | not run | not run |
+| -3 ohm, R2 6 Rs (kept) | 16.25 (16.13) | -12.14 (-11.34) | -18.29 (-17.49) | 1.87 (1.91) | -18.90 | 1.480 |
+
+The before row's S21, S11 and S22 were run again with `signoff sim` on the extraction of commit 7d1d7ec with the vb and g1 labels added; its mismatch, NF and stretch figures are those of `signoff run signoff/lna9g5.toml` on the work tree of 64cd381, whose design 7d1d7ec holds unchanged. The 0 ohm trial was not iterated with its own extraction, because its LG changed family. The kept row is `signoff run signoff/lna9g5.toml` on the work tree of the commit that adds this section, which passed every row (SIGNOFF PASS, 22 of 22 spec items). There the worst corner of S21 and NF is hbt_wcs_res_bcs_cap_wcs, of S11 and S22 hbt_wcs_res_wcs_cap_wcs, and S22 at tt is least at 9.504 GHz (tuning.test tuning-7), against 8.79 GHz before. vce_startup stays at 1.495 V at hbt_wcs_res_bcs_cap_bcs.
+
+The committed parasitics file came from the second extraction of the kept variant; the third extraction is within 10 % (or 2 fF) of it on every net and pair. L1 is now a 2-turn spiral (w 8 um, d 143 um, 1.302 nH) and LE w 8 um, d 50 um. Its LB pin lands 18 um left of CDEC and reaches it along the vf bridge, about 15 pH of wire, so layout.test layout-cdec-1 and wires.test wires-estimate-3 are listed misses; `make wires` passes every row with that wire counted (S22 -11.94 dB worst). The block grew from 284,190 to 303,820 um2.
 
 ## Crossings
 
