@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics wires crossings sensitivity check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png wires crossings sensitivity check misses signoff test clean
 
 all: netlist gds extract
 
@@ -52,6 +52,11 @@ build/extracted/lna9g5.spice: build/gds/lna9g5.gds build/netlist/lna9g5.spice
 # committed file is stale.
 parasitics: build/extracted/lna9g5.spice
 	tclsh lib/parasitics.tcl write $< $(DESIGN)/parasitics.tcl
+
+# Picture of the committed schematic, drawn by xschem under Xvfb (needs xvfb-run)
+schematic-png: docs/lna9g5_schematic.png
+docs/lna9g5_schematic.png: $(DESIGN)/xschem/lna9g5.sch lib/schematic_png.sh
+	bash lib/schematic_png.sh $< $@
 
 # Own check of sp and noise with the RF wires' inductance in series
 wires: build/extracted/lna9g5.spice

@@ -50,6 +50,15 @@ proc cli::options {command argv defaults {flags {}}} {
     return $result
 }
 
+# The cell that a design folder holds takes the folder's name
+proc cli::cell_name {dir} {
+    set name [file tail [file normalize $dir]]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "the design folder's name '$name' is no valid cell name (a letter, then letters, digits or _)"
+    }
+    return $name
+}
+
 proc cli::help {text} {
     return -code error -errorcode {LAMBDAMATCH HELP} $text
 }

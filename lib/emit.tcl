@@ -9,7 +9,7 @@ proc emit::help {} {
     return [join {
         "usage: lambdamatch emit -dir DIR ?-from FILE?"
         ""
-        "  -dir DIR     design folder (designs/lna9g5)"
+        "  -dir DIR     design folder, required; the cell takes its name (designs/lna7g0 makes lna7g0)"
         "  -from FILE   sizing to emit (sizing.tcl)"
     } \n]
 }
@@ -23,8 +23,9 @@ proc emit::main {argv} {
     if {$dir eq ""} {
         error "emit: -dir is required"
     }
+    set cell [cli::cell_name $dir]
     set sizing [size::read [dict get $options from]]
-    set written [write $dir $sizing [dict get $options from]]
+    set written [write $dir $sizing [dict get $options from] $cell]
     foreach path $written {
         puts "wrote $path"
     }
@@ -42,30 +43,35 @@ proc emit::save {path text} {
     return $path
 }
 
-proc emit::write {dir sizing from} {
+proc emit::write {dir sizing from {cell lna9g5}} {
     set written {}
     set from_text [ngspice::read_file $from]
     if {[file normalize $from] ne [file normalize [file join $dir sizing.tcl]]} {
         lappend written [save [file join $dir sizing.tcl] $from_text]
     }
-    lappend written [save [file join $dir xschem lna9g5.sch] [xschem::schematic $sizing]]
-    lappend written [save [file join $dir xschem lna9g5.sym] [xschem::symbol]]
+    lappend written [save [file join $dir xschem $cell.sch] [xschem::schematic $sizing $cell]]
+    lappend written [save [file join $dir xschem $cell.sym] [xschem::symbol $cell]]
     foreach bench {sp noise supply stress sp_wire noise_wire settle p1db} {
-        lappend written [save [file join $dir benches $bench.spice] [bench $bench $sizing]]
+        lappend written [save [file join $dir benches $bench.spice] [bench $bench $sizing $cell]]
     }
     return $written
 }
 
 # Plain ngspice decks in the form signoff reads
-proc emit::bench {name sizing} {
+proc emit::bench {name sizing {cell lna9g5}} {
+    return [string map [list @CELL $cell] [bench_text $name $sizing]]
+}
+
+# Bench text with @CELL for the block's name
+proc emit::bench_text {name sizing} {
     set f0 [dict get $sizing f0]
     set rs [dict get $sizing rs]
     set wire 0.5e-9
     switch -- $name {
         sp - sp_wire {
             set feed [supply_feed [expr {$name eq "sp_wire" ? $wire : 0}]]
-            return [string map [list @FEED $feed @RS $rs @MEASURES [sp_measures $f0]] {* lna9g5 S parameters from 0.5 to 30 GHz
-xdut rfin rfout vcc 0 lna9g5
+            return [string map [list @FEED $feed @RS $rs @MEASURES [sp_measures $f0 [band $sizing]]] {* @CELL S parameters from 0.5 to 30 GHz
+xdut rfin rfout vcc 0 @CELL
 @FEED
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 @RS
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 @RS
@@ -78,8 +84,8 @@ sp lin 296 0.5e9 30e9
         }
         noise - noise_wire {
             set feed [supply_feed [expr {$name eq "noise_wire" ? $wire : 0}]]
-            return [string map [list @FEED $feed @RS $rs @F0 $f0] {* lna9g5 noise figure at f0
-xdut rfin rfout vcc 0 lna9g5
+            return [string map [list @FEED $feed @RS $rs @F0 $f0] {* @CELL noise figure at f0
+xdut rfin rfout vcc 0 @CELL
 @FEED
 * Noiseless source and load: NF is referred to a 290 K source, whatever the circuit temperature
 vs src 0 dc 0 ac 1
@@ -95,8 +101,8 @@ print nf_db
 .end}]
         }
         supply {
-            return [string map [list @RS $rs] {* lna9g5 supply current
-xdut rfin rfout vcc 0 lna9g5
+            return [string map [list @RS $rs] {* @CELL supply current
+xdut rfin rfout vcc 0 @CELL
 vcc vcc 0 {vdd}
 rin rfin 0 @RS
 rout rfout 0 @RS
@@ -109,8 +115,8 @@ print icc_ma
 .end}]
         }
         stress {
-            return [string map [list @RS $rs @VCE [vce_lines point]] {* lna9g5 collector-emitter voltage of every npn13G2
-xdut rfin rfout vcc 0 lna9g5
+            return [string map [list @RS $rs @VCE [vce_lines point]] {* @CELL collector-emitter voltage of every npn13G2
+xdut rfin rfout vcc 0 @CELL
 vcc vcc 0 {vdd}
 rin rfin 0 @RS
 rout rfout 0 @RS
@@ -129,8 +135,8 @@ print vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_max_v
             set from [expr {30 * $tau}]
             set steps [expr {int(round($stop / 20e-12))}]
             set first [expr {int(round($from / 20e-12))}]
-            return [string map [list @RS $rs @STOP [netlist::number $stop] @FIRST $first @LAST $steps @VCE [vce_lines peak]] {* lna9g5 bias settling after the supply steps on
-xdut rfin rfout vcc 0 lna9g5
+            return [string map [list @RS $rs @STOP [netlist::number $stop] @FIRST $first @LAST $steps @VCE [vce_lines peak]] {* @CELL bias settling after the supply steps on
+xdut rfin rfout vcc 0 @CELL
 vcc vcc 0 dc {vdd} pwl(0 0 1n 0 2n {vdd})
 rin rfin 0 @RS
 rout rfout 0 @RS
@@ -172,8 +178,8 @@ proc emit::p1db {sizing} {
     return [string map [list @RS $rs @F0 [netlist::number $f0] @POINTS $points @FIRST $first @LAST $last \
         @SMALL [dict get $p1db small_dbm] @DRIVE [dict get $p1db drive_dbm] @STEP [dict get $p1db step_db] \
         @TOP [dict get $p1db top_dbm] @BISECT [dict get $p1db bisections] \
-        @SAVE [join [lmap net $saved {string cat v( $net )}]] @VCE [vce_lines peak vce_level_v]] {* lna9g5 input 1 dB compression and peak VCE under drive at f0
-xdut rfin rfout vcc 0 lna9g5
+        @SAVE [join [lmap net $saved {string cat v( $net )}]] @VCE [vce_lines peak vce_level_v]] {* @CELL input 1 dB compression and peak VCE under drive at f0
+xdut rfin rfout vcc 0 @CELL
 vcc vcc 0 {vdd}
 * Available power P from the source: EMF amplitude sqrt(8 Rs P)
 vs src 0 dc 0 sin(0 1e-4 @F0)
@@ -319,6 +325,14 @@ proc emit::vce_lines {mode {name ""}} {
     return [join $lines \n]
 }
 
+# S11 band of a sizing; a sizing written before -band takes the default
+proc emit::band {sizing} {
+    if {[dict exists $sizing band]} {
+        return [dict get $sizing band]
+    }
+    return [size::default_band [dict get $sizing f0]]
+}
+
 # VCC straight from the source, or through a bond wire
 proc emit::supply_feed {inductance} {
     if {$inductance == 0} {
@@ -327,15 +341,19 @@ proc emit::supply_feed {inductance} {
     return "* Bond wire of [units::format $inductance H] from the board supply\nvcc vsupply 0 {vdd}\nlwire vsupply vcc $inductance"
 }
 
-# Figures of an sp run on 0.5 to 30 GHz in 0.1 GHz steps: f0 and 9 to 10 GHz by
+# Figures of an sp run on 0.5 to 30 GHz in 0.1 GHz steps: f0 and the S11 band by
 # index, and the whole sweep written to sweep.txt in the run's folder
-proc emit::sp_measures {f0} {
+proc emit::sp_measures {f0 band} {
     set index [expr {round(($f0 - 0.5e9) / 0.1e9)}]
     if {abs($index * 0.1e9 + 0.5e9 - $f0) > 1e3} {
         error "f0 [units::format $f0 Hz] is not on the 0.1 GHz grid of the sp bench"
     }
-    set low [expr {round((9.0e9 - 0.5e9) / 0.1e9)}]
-    set high [expr {round((10.0e9 - 0.5e9) / 0.1e9)}]
+    lassign $band from to
+    set low [expr {round(($from - 0.5e9) / 0.1e9)}]
+    set high [expr {round(($to - 0.5e9) / 0.1e9)}]
+    if {$low < 0 || $high > 295 || $low >= $high} {
+        error "the S11 band [units::format $from Hz] to [units::format $to Hz] does not fit the sp bench's 0.5 to 30 GHz grid"
+    }
     return [string map [list @I $index @LOW $low @HIGH $high] {let s11db = db(s_1_1)
 let s21db = db(s_2_1)
 let s22db = db(s_2_2)

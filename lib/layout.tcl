@@ -1491,7 +1491,7 @@ proc layout::help {} {
         ""
         "  DIR         design folder holding sizing.tcl; the script goes to DIR/layout"
         "  -run        run the script in KLayout and write the GDS"
-        "  -gds FILE   GDS to write with -run (build/gds/lna9g5.gds)"
+        "  -gds FILE   GDS to write, only with -run (build/gds/CELL.gds, CELL being DIR's name)"
     } \n]
 }
 
@@ -1504,7 +1504,14 @@ proc layout::main {argv} {
     if {$dir eq "" || [string match -* $dir]} {
         error "layout: give the design folder first (lambdamatch layout DIR)"
     }
-    set options [cli::options layout [lrange $argv 1 end] [list gds build/gds/$cell.gds] {run}]
+    set cell [cli::cell_name $dir]
+    set options [cli::options layout [lrange $argv 1 end] [list gds ""] {run}]
+    if {[dict get $options gds] ne "" && ![dict get $options run]} {
+        error "layout: -gds names the GDS that -run writes, and -run is not given"
+    }
+    if {[dict get $options gds] eq ""} {
+        dict set options gds [file join build gds $cell.gds]
+    }
     set sizing [size::read [file join $dir sizing.tcl]]
     set script [write $dir $sizing]
     puts "wrote $script"

@@ -44,29 +44,118 @@ namespace eval size {
 }
 
 proc size::help {} {
-    return [join {
-        "usage: lambdamatch size -f0 FREQ ?options?"
-        ""
-        "  -f0 FREQ      centre frequency (9.5G)"
-        "  -rs OHM       source and load resistance (50)"
-        "  -vcc VOLT     supply (2.5)"
-        "  -icc AMP      supply current limit at the worst corner, bias included (8m)"
-        "  -nx N         emitter size of each of Q1's five instances, 1 to 10 (chosen from the noise optimum)"
-        "  -spec FILE    specification with the corners (signoff/lna9g5.limits.toml)"
-        "  -parasitics FILE"
-        "                wiring capacitance of the tuned nets from an extraction"
-        "                (designs/lna9g5/parasitics.tcl, written by make parasitics);"
-        "                LG, L1 and C1 are centred with it"
-        "  -o FILE       where the sizing goes (sizing.tcl)"
-        "  -kit NAME     process kit (ihp-sg13g2)"
-    } \n]
+    lassign [f0_range [dict create rs 50.0]] low high
+    return [join [list \
+        "usage: lambdamatch size -f0 FREQ ?options?" \
+        "" \
+        "  -f0 FREQ      centre frequency, required: [units::format $low Hz] to [units::format $high Hz] with 50 ohm," \
+        "                as far as the clean inductor2 list reaches by the first estimates of L1 and LE" \
+        "  -band LOW:HIGH" \
+        "                band of the S11 row (f0 x 0.947 to f0 x 1.053)" \
+        "  -rs OHM       source and load resistance (50)" \
+        "  -vcc VOLT     supply (2.5)" \
+        "  -icc AMP      supply current limit at the worst corner, bias included (8m)" \
+        "  -nx N         emitter size of each of Q1's five instances, 1 to 10 (chosen from the noise optimum)" \
+        "  -spec FILE    specification with the corners (signoff/lna9g5.limits.toml in the tool's folder)" \
+        "  -parasitics FILE" \
+        "                wiring capacitance of the tuned nets from an extraction" \
+        "                (make parasitics writes designs/lna9g5/parasitics.tcl); LG, L1 and C1" \
+        "                are centred with it" \
+        "  -o FILE       where the sizing goes (sizing.tcl)" \
+        "  -kit NAME     process kit (ihp-sg13g2)" \
+    ] \n]
+}
+
+# The specification beside the tool, whatever the working folder
+proc size::default_spec {} {
+    return [file join $::ngspice::root signoff lna9g5.limits.toml]
+}
+
+# S11 band around f0 when -band is not given: 9 to 10 GHz at 9.5 GHz
+proc size::default_band {f0} {
+    return [list [expr {0.947 * $f0}] [expr {1.053 * $f0}]]
+}
+
+# The S11 band of -band LOW:HIGH, which must hold f0
+proc size::parse_band {text f0} {
+    set parts [split $text :]
+    if {[llength $parts] != 2} {
+        error "size: -band must be LOW:HIGH, not '$text'"
+    }
+    lassign $parts low high
+    set low [units::parse $low "-band low edge"]
+    set high [units::parse $high "-band high edge"]
+    if {$low >= $high} {
+        error "size: -band low edge [units::format $low Hz] is not under its high edge [units::format $high Hz]"
+    }
+    if {$f0 < $low || $f0 > $high} {
+        error "size: -band [units::format $low Hz] to [units::format $high Hz] does not hold f0 ([units::format $f0 Hz])"
+    }
+    if {$low < 0.5e9 || $high > 30e9} {
+        error "size: -band must lie within the sp bench's 0.5 to 30 GHz"
+    }
+    return [list $low $high]
+}
+
+# First estimates of L1 (the output tank with R2 and C1's tap, as output_match
+# starts) and LE (Re(Zin) = Rs at an effective fT of ft_ratio x f0), before any run
+proc size::first_coils {f0 rs} {
+    variable pi
+    variable r2_per_rs
+    variable ft_ratio
+    set w0 [expr {2 * $pi * $f0}]
+    set q [expr {sqrt($r2_per_rs - 1)}]
+    set c1 [expr {1.0 / ($w0 * $rs * $q)}]
+    set parallel [expr {$c1 * $q * $q / (1 + $q * $q)}]
+    set l1 [expr {1.0 / ($w0 * $w0 * ($parallel + 60e-15))}]
+    set le [expr {$rs / (2 * $pi * $ft_ratio * $f0)}]
+    return [dict create l1 $l1 le $le]
+}
+
+# Lowest and highest f0 whose first L1 and LE fall within the clean spiral list
+proc size::f0_range {target} {
+    lassign [spiral::range] smallest largest
+    set rs [dict get $target rs]
+    set range {}
+    foreach {key limit} [list l1 $largest le $smallest] {
+        # both estimates fall with f0, so bisect on a log scale
+        set low 0.1e9
+        set high 100e9
+        for {set i 0} {$i < 60} {incr i} {
+            set f [expr {sqrt($low * $high)}]
+            if {[dict get [first_coils $f $rs] $key] > $limit} {
+                set low $f
+            } else {
+                set high $f
+            }
+        }
+        lappend range [expr {$key eq "l1" ? $high : $low}]
+    }
+    return $range
+}
+
+# Refuse an f0 whose first coils the spiral list cannot draw
+proc size::check_f0 {target} {
+    lassign [spiral::range] smallest largest
+    set f0 [dict get $target f0]
+    set coils [first_coils $f0 [dict get $target rs]]
+    if {[dict get $coils l1] > $largest} {
+        error "size: -f0 [units::format $f0 Hz] needs an L1 of about [spiral::henry [dict get $coils l1]],\
+            above the largest DRC-clean inductor2 ([spiral::henry $largest]); the list reaches\
+            [join [lmap f [f0_range $target] {units::format $f Hz}] " to "]"
+    }
+    if {[dict get $coils le] < $smallest} {
+        error "size: -f0 [units::format $f0 Hz] needs an LE of about [spiral::henry [dict get $coils le]],\
+            under the smallest inductor2 ([spiral::henry $smallest]); the list reaches\
+            [join [lmap f [f0_range $target] {units::format $f Hz}] " to "]"
+    }
 }
 
 proc size::main {argv} {
     if {"-help" in $argv} {
         cli::help [help]
     }
-    set options [cli::options size $argv {f0 "" rs 50 vcc 2.5 icc 8m nx auto spec signoff/lna9g5.limits.toml o sizing.tcl kit ihp-sg13g2 parasitics ""}]
+    set options [cli::options size $argv [list f0 "" band "" rs 50 vcc 2.5 icc 8m nx auto spec [default_spec] o sizing.tcl kit ihp-sg13g2 parasitics ""]]
     if {[dict get $options kit] ne "ihp-sg13g2"} {
         error "size: unknown kit '[dict get $options kit]' (only ihp-sg13g2 is installed)"
     }
@@ -81,8 +170,10 @@ proc size::main {argv} {
         }
         dict set target $key $value
     }
-    if {[dict get $target f0] < 1e9 || [dict get $target f0] > 30e9} {
-        error "size: -f0 [units::format [dict get $target f0] Hz] is outside 1 to 30 GHz"
+    check_f0 $target
+    set band [size::default_band [dict get $target f0]]
+    if {[dict get $options band] ne ""} {
+        set band [parse_band [dict get $options band] [dict get $target f0]]
     }
     set nx [dict get $options nx]
     if {$nx ne "auto" && (![string is integer -strict $nx] || $nx < 1 || $nx > 10)} {
@@ -95,6 +186,7 @@ proc size::main {argv} {
     }
 
     set sizing [run $target $nx $corners $wiring]
+    dict set sizing band $band
     # Record the command without its output path so that rebuilt copies compare equal
     set recorded {}
     foreach {option value} $argv {
@@ -105,7 +197,7 @@ proc size::main {argv} {
     write [dict get $options o] $sizing "lambdamatch size [join $recorded]"
     puts ""
     puts "wrote [dict get $options o]"
-    puts "next: lambdamatch emit -dir designs/lna9g5 -from [dict get $options o]"
+    puts "next: lambdamatch emit -dir DIR -from [dict get $options o]   (the cell takes DIR's name)"
 }
 
 # Wiring capacitance from a parasitics file, as a flat list of nets and farads;

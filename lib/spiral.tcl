@@ -49,6 +49,9 @@ namespace eval spiral {
         {5 2.1 85 3} {5 2.1 89 3} {5 2.1 93 3} {5 2.1 97 3} {5 2.1 101 3}
         {5 2.1 105 3} {5 2.1 110 3} {5 2.1 115 3}
         {8 2.1 125 3} {8 2.1 130 3} {8 2.1 136 3} {8 2.1 142 3} {8 2.1 148 3}
+        {8 2.1 154 3} {8 2.1 160 3}
+        {6 2.1 101 4} {6 2.1 106 4} {6 2.1 111 4} {6 2.1 116 4}
+        {8 2.1 125 4} {8 2.1 130 4} {8 2.1 135 4} {8 2.1 140 4}
     }
 }
 
@@ -224,7 +227,15 @@ proc spiral::describe {geometry} {
                 [henry $L] [expr {$w * 1e6}] [expr {$s * 1e6}] [expr {$d * 1e6}] $nr_r]
 }
 
-# Clean geometry nearest to a wanted inductance in H
+# Return the smallest and the largest clean L in H
+proc spiral::range {} {
+    set list [geometries]
+    if {[llength $list] == 0} {
+        error "spiral: the clean geometry list is empty"
+    }
+    return [list [dict get [lindex $list 0] L] [dict get [lindex $list end] L]]
+}
+
 # The largest clean geometry at or under the wanted inductance, or the smallest
 # when every one is over it
 proc spiral::pick_under {wanted} {
@@ -251,6 +262,7 @@ proc spiral::pick_under {wanted} {
     return $best
 }
 
+# Clean geometry nearest to a wanted inductance in H
 proc spiral::pick {wanted} {
     if {![string is double -strict $wanted] || $wanted <= 0} {
         error "spiral: wanted inductance must be a positive number in H, got '$wanted'"

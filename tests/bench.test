@@ -125,12 +125,20 @@ test bench-settle-2 "a charging current still flowing in the window reads as a s
 } -result 1
 
 test bench-grid-1 "an f0 off the bench's 0.1 GHz grid is refused" -body {
-    emit::sp_measures 9.55e9
+    emit::sp_measures 9.55e9 {9e9 10e9}
 } -returnCodes error -match glob -result "*not on the 0.1 GHz grid*"
 
 test bench-grid-2 "f0 of 9.5 GHz is index 90" -body {
-    regexp {s21db\[90\]} [emit::sp_measures 9.5e9]
+    regexp {s21db\[90\]} [emit::sp_measures 9.5e9 {9e9 10e9}]
 } -result 1
+
+test bench-grid-3 "the S11 band takes its indices from the band, 6.6 to 7.4 GHz at 7 GHz" -body {
+    regexp -inline {s11db\[\d+,\d+\]} [emit::sp_measures 7e9 [size::default_band 7e9]]
+} -result {{s11db[61,69]}}
+
+test bench-grid-4 "a band past the bench's sweep is refused" -body {
+    emit::sp_measures 9.5e9 {9e9 31e9}
+} -returnCodes error -match glob -result "*does not fit the sp bench's 0.5 to 30 GHz grid*"
 
 # Compression bench around a made-up two-port, at the draft sizing's short settling
 proc p1db_on {dut} {

@@ -47,7 +47,9 @@ proc layout_design {name {change {}}} {
     global layout_scratch layout_case
     set sizing [size::read $layout_case]
     eval $change
-    set dir [file join $layout_scratch $name]
+    # the folder names the cell, so it takes no hyphen
+    set dir [file join $layout_scratch [string map {- _} $name]]
+    file delete -force $dir
     file mkdir $dir
     set handle [open [file join $dir sizing.tcl] w]
     puts $handle "# layout.test: $name"
@@ -81,7 +83,7 @@ proc layout_um {value} {
 }
 
 test layout-script-1 "the script names every topology device once" -body {
-    set dir [layout_design script]
+    set dir [layout_design [file join script lna9g5]]
     lassign [layout_tool layout $dir] code lines
     set path [file join $dir layout lna9g5.py]
     layout_report "wrote [file tail $path] from [file tail $layout_case]"
@@ -181,7 +183,7 @@ test layout-cap-1 "a capacitor under the drawn minimum is refused" -body {
 } -result {1 {{lambdamatch: layout: CEX is drawn only from 4 um on a side, not 3.995 x 7.300 um}}}
 
 test layout-cap-2 "a capacitor just above the drawn minimum is accepted" -body {
-    set dir [layout_design cex-least {dict set sizing cex w 4.005e-6; dict set sizing cex l 4.005e-6}]
+    set dir [layout_design [file join cex-least lna9g5] {dict set sizing cex w 4.005e-6; dict set sizing cex l 4.005e-6}]
     lassign [layout_tool layout $dir] code lines
     set placed [dict create]
     foreach row [layout_insts [file join $dir layout lna9g5.py]] {
@@ -420,7 +422,7 @@ test layout-cdec-2 "with the smallest LE the CDEC grid still clears the bottom s
 } -result 1
 
 test layout-gds-1 "the full GDS holds the eleven probe labels, vf and four port labels" -constraints drc -body {
-    set dir [layout_design gds]
+    set dir [layout_design [file join gds lna9g5]]
     set gds [file join $dir lna9g5.gds]
     file delete $gds
     layout_report "running KLayout on [file tail $dir]"

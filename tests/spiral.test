@@ -313,6 +313,15 @@ test spiral-3.6 {every clean geometry is drawn as listed, on the grid, with dist
     set problems
 } -result {}
 
+test spiral-3.7 {range gives the smallest and the largest clean L in H} -body {
+    set list [spiral::geometries]
+    lassign [spiral::range] low high
+    report "clean range [spiral::henry $low] to [spiral::henry $high]"
+    list [llength [spiral::range]] [expr {$low == [dict get [lindex $list 0] L]}] \
+        [expr {$high == [dict get [lindex $list end] L]}] [expr {$low > 1e-11 && $high < 1e-8}] \
+        [catch {spiral::pick $low}] [catch {spiral::pick $high}]
+} -result {2 1 1 1 0 0}
+
 # Bad arguments
 
 test spiral-4.1 {a non-number size is refused} -body {
@@ -341,7 +350,7 @@ test spiral-4.6 {q_at refuses a frequency with a suffix} -body {
 
 # Kit DRC and LVS on a few clean entries
 
-set drc_samples [list {2 2.1 15.48 1} $double {8 2.1 148 3}]
+set drc_samples [list {2 2.1 15.48 1} $double {8 2.1 148 3} {8 2.1 140 4}]
 set drc_refused {5 2.1 50 2}
 set drc_dir [file join $root build spiral drc-test]
 

@@ -13,7 +13,7 @@ ORIENT = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, F
 
 
 def fail(message):
-    raise RuntimeError("lna9g5 layout: " + message)
+    raise RuntimeError(CELL + " layout: " + message)
 
 
 def output_path():
@@ -85,5 +85,5 @@ if problems:
 
 path = output_path()
 layout.write(path)
-print("lna9g5 layout: %d PCells, %d via stacks, %d rectangles, %d labels written to %s"
+print(CELL + " layout: %d PCells, %d via stacks, %d rectangles, %d labels written to %s"
       % (len(INSTS), len(STACKS), len(RECTS), len(TEXTS), path))

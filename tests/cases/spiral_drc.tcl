@@ -149,9 +149,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     set results [spiraldrc::run $geometries $dir $jobs]
-    set failed 0
+
+    # Count the outcomes and fail on any marker as well as on a broken run
+    set clean 0
+    set flagged 0
+    set broken 0
     dict for {geometry result} $results {
-        if {[lindex $result 0] eq "error"} { set failed 1 }
+        lassign $result kind value
+        if {$kind eq "error"} {
+            incr broken
+        } elseif {[dict size $value] == 0} {
+            incr clean
+        } else {
+            incr flagged
+        }
     }
-    exit $failed
+    puts "spiral_drc: $clean clean, $flagged with markers, $broken not checked"
+    exit [expr {$flagged + $broken > 0}]
 }

@@ -1,0 +1,202 @@
+# Drawn schematic against the grid netlist
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {units cli spec ngspice topology netlist size xschem} {
+    source [file join $root lib $part.tcl]
+}
+set cases [file join $root tests cases]
+set scratch [file join $root build xschem tests]
+file mkdir $scratch
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    testConstraint full [expr {[info exists env(LAMBDAMATCH_FULL)] && $env(LAMBDAMATCH_FULL) eq "1"}]
+}
+
+proc progress {message} {
+    puts "xschem.test: $message"
+    flush stdout
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Write a schematic of the sizing and netlist it with xschem
+proc netlist_of {name text} {
+    set schematic [spit [file join $::scratch $name.sch] $text]
+    set output [xschem::netlist $schematic [file join $::scratch $name.spice]]
+    progress "netlisted $schematic"
+    return [slurp $output]
+}
+
+# Ports and devices of a SPICE netlist: name -> {model nets params}
+proc parse {text} {
+    set ports {}
+    set devices [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match -nocase .subckt* $line]} {
+            set ports [lrange $line 2 end]
+        }
+        if {![string match {[XxRrCcLlQqMm]*} $line]} {
+            continue
+        }
+        set first [lsearch -glob $line *=*]
+        if {$first < 0} {
+            set first [llength $line]
+        }
+        set nets [lrange $line 1 $first-2]
+        set model [lindex $line $first-1]
+        set params [lsort [lrange $line $first end]]
+        dict set devices [lindex $line 0] [list $model $nets $params]
+    }
+    return [list $ports $devices]
+}
+
+# Pins each net joins, as NAME.POSITION
+proc joins {devices} {
+    set nets [dict create]
+    dict for {name device} $devices {
+        set position 0
+        foreach net [lindex $device 1] {
+            dict lappend nets $net $name.[incr position]
+        }
+    }
+    dict for {net pins} $nets {
+        dict set nets $net [lsort $pins]
+    }
+    return $nets
+}
+
+# Differences between two netlists. Nets are matched by the pins they join; a net
+# may change its name only where the old name was made up by xschem (net1, net2).
+proc differences {old new} {
+    lassign [parse $old] old_ports old_devices
+    lassign [parse $new] new_ports new_devices
+    set found {}
+    if {$old_ports ne $new_ports} {
+        lappend found "ports $old_ports became $new_ports"
+    }
+
+    # Compare device models and parameters
+    foreach name [lsort -unique [concat [dict keys $old_devices] [dict keys $new_devices]]] {
+        if {![dict exists $new_devices $name]} {
+            lappend found "$name is missing"
+        } elseif {![dict exists $old_devices $name]} {
+            lappend found "$name is new"
+        } else {
+            lassign [dict get $old_devices $name] old_model old_nets old_params
+            lassign [dict get $new_devices $name] new_model new_nets new_params
+            if {$old_model ne $new_model || $old_params ne $new_params} {
+                lappend found "$name is $new_model $new_params, was $old_model $old_params"
+            }
+        }
+    }
+
+    # Compare nets by the pins they join
+    set old_nets [joins $old_devices]
+    set new_nets [joins $new_devices]
+    set by_pins [dict create]
+    dict for {net pins} $new_nets {
+        dict set by_pins $pins $net
+    }
+    dict for {net pins} $old_nets {
+        if {![dict exists $by_pins $pins]} {
+            lappend found "net $net no longer joins exactly [join $pins]"
+        } elseif {[set name [dict get $by_pins $pins]] ne $net && ![regexp {^#?net\d+$} $net]} {
+            lappend found "net $net is now named $name"
+        }
+    }
+    if {[dict size $old_nets] != [dict size $new_nets]} {
+        lappend found "[dict size $old_nets] nets became [dict size $new_nets]"
+    }
+    return $found
+}
+
+set sizing [size::read [file join $root designs lna9g5 sizing.tcl]]
+set grid [slurp [file join $cases lna9g5_grid_netlist.spice]]
+
+test xschem-1.1 "the drawn schematic netlists as the grid one: devices, nets and ports" -constraints full -body {
+    set drawn [netlist_of lna9g5 [xschem::schematic $sizing]]
+    set found [differences $grid $drawn]
+    lassign [parse $drawn] ports devices
+    progress "[dict size $devices] devices, [dict size [joins $devices]] nets, [llength $found] differences"
+    join $found \n
+} -result {}
+
+# Shift the wire that leaves LG toward Q1A by 10 units: LG.m is then open
+test xschem-2.1 "a moved wire in a copy of the schematic fails the comparison" -constraints full -body {
+    set text [xschem::schematic $sizing]
+    set start [join [xschem::at LG.m]]
+    lassign [xschem::at LG.m] x y
+    set moved "N [expr {$x + 10}] $y "
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "N $start *" $line]} {
+            set line [string replace $line 0 [string length "N $start"] $moved]
+            incr count
+        }
+        lappend lines $line
+    }
+    set found [differences $grid [netlist_of lna9g5_moved [join $lines \n]]]
+    foreach line $found {
+        progress "moved wire: $line"
+    }
+    list $count [expr {[llength $found] > 0}] [expr {[lsearch -glob $found "net b1 *"] >= 0}]
+} -result {1 1 1}
+
+# The draft sizing has one Q1 and one CDEC, which the drawing must take as well
+test xschem-3.1 "the draft sizing draws and netlists as netlist::spice writes it" -constraints full -body {
+    set draft [size::read [file join $cases sizing_draft.tcl]]
+    # the draft predates RFEED and RBLEED, so they are added as layout.test adds them
+    foreach {key value} {rfeed {r 100 w 20e-6 l 7.425e-6 b 0} rbleed {r 6000 w 1e-6 l 22.945e-6 b 0}} {
+        if {![dict exists $draft $key]} {
+            dict set draft $key $value
+        }
+    }
+    set drawn [netlist_of draft [xschem::schematic $draft draft]]
+    join [differences [netlist::spice $draft] $drawn] \n
+} -result {}
+
+# One Q1 and one CDEC take the single-instance branch of the drawing
+test xschem-3.2 "the committed sizing with one Q1 and one CDEC draws and netlists as netlist::spice writes it" -constraints full -body {
+    set single $sizing
+    dict set single q1 count 1
+    dict set single cdec count 1
+    set drawn [netlist_of single [xschem::schematic $single single]]
+    join [differences [netlist::spice $single] $drawn] \n
+} -result {}
+
+test xschem-4.1 "the cell name goes into the title and the symbol" -body {
+    set text [xschem::schematic $sizing lna7g0]
+    list [regexp {title.sym[^\n]*author="lna7g0 } $text] [regexp {T \{lna7g0\}} [xschem::symbol lna7g0]]
+} -result {1 1}
+
+test xschem-4.2 "every device of the sizing is drawn once, with the kit's attributes" -body {
+    set text [xschem::schematic $sizing]
+    set missing {}
+    foreach device [topology::devices $sizing] {
+        lassign $device name kind nets params
+        set attributes [xschem::attributes $name $kind $params]
+        if {[llength [lsearch -all -glob [split $text \n] "C {sg13g2_pr/$kind.sym} * {$attributes hide_texts=true}"]] != 1} {
+            lappend missing $name
+        }
+    }
+    set missing
+} -result {}
+
+cleanupTests

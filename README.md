@@ -26,7 +26,7 @@ ends with `make wires`, the own check of the RF wires' inductance.
 | step | command | writes |
 |---|---|---|
 | size | `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl` | a printed sizing table and `sizing.tcl` (or `-o FILE`) |
-| emit | `lambdamatch emit -dir designs/lna9g5 -from sizing.tcl` | the xschem schematic and symbol, the benches, a copy of the sizing |
+| emit | `lambdamatch emit -dir designs/lna9g5 -from sizing.tcl` | the xschem schematic and symbol named after the folder, the benches, a copy of the sizing |
 | layout | `lambdamatch layout designs/lna9g5 ?-run?` | `designs/lna9g5/layout/lna9g5.py`, and with `-run` `build/gds/lna9g5.gds` |
 | extract | `make extract` | `build/extracted/lna9g5.spice`, KLayout-PEX's netlist with the inductors |
 | parasitics | `make parasitics` | `designs/lna9g5/parasitics.tcl`, the wiring capacitance of the tuned nets from the current extraction |
@@ -35,8 +35,31 @@ ends with `make wires`, the own check of the RF wires' inductance.
 | sweep | `lambdamatch sweep ...` | not built yet |
 | set | `lambdamatch set ...` | not built yet |
 
-Every command takes `-help`. Values take SPICE suffixes (f p n u m k meg G T).
-A capital `M` is refused, because SPICE reads it as milli: write `m` or `meg`.
+Run the tool from the project's root as `./lambdamatch COMMAND` (or
+`tclsh lambdamatch COMMAND`). Every command takes `-help`. Values take SPICE
+suffixes (f p n u m k meg G T). A capital `M` is refused, because SPICE reads it
+as milli: write `m` or `meg`.
+
+A design folder holds one cell, named after the folder. To size and draw a
+7 GHz variant beside the flagship:
+
+    ./lambdamatch size -f0 7G -rs 50 -vcc 2.5 -icc 8m -o build/s7.tcl
+    ./lambdamatch emit -dir designs/lna7g0 -from build/s7.tcl
+    ./lambdamatch layout designs/lna7g0 -run
+
+This writes designs/lna7g0/xschem/lna7g0.sch and .sym, the benches with the
+cell lna7g0, designs/lna7g0/layout/lna7g0.py and build/gds/lna7g0.gds. A folder
+name that is no valid cell name is refused. `size -band LOW:HIGH` sets the
+band over which the sp bench judges S11 (by default f0 x 0.947 to f0 x 1.053,
+which is 9 to 10 GHz at 9.5 GHz). `size -help` gives the range of f0 that the
+clean spiral list reaches, and an f0 outside it is refused before any
+simulation. `layout -run` draws the GDS but does not check it: DRC, LVS and
+extraction are `make extract` and `signoff run` for the flagship, and a new
+cell needs its own signoff configuration, written like signoff/lna9g5.toml.
+
+To open a schematic in xschem, start it from the design's xschem folder with the
+kit's xschemrc and `PDK=ihp-sg13g2` in the environment. With another PDK value
+the kit's xschemrc stops at a dialog, and a headless run hangs there.
 
 `make design` runs size, emit and layout into `build/lna9g5` and copies the
 result over `designs/lna9g5`. The committed views must equal fresh ones, and
@@ -52,6 +75,12 @@ extraction.
 ## The block
 
 lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. Q1 is drawn as five equal Nx = 2 instances (Q1A to Q1E), because the kit varies each npn13G2 instance's area by 10 % whatever its Nx, and five instances average that out. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. RB1 and RB3 feed the two bases at the ratio of their areas and are large (180 Rs and ten times that), so that the base current degenerates the bias against mismatch, and CB3 across RB3 keeps Q3's base pole out of the bias loop. R2 (6 Rs) across the tank sets its loaded Q. Q2's collector is fed from VCC through RFEED (2 Rs) onto the net vf, which CDEC (28 pF), CDAMP and RDAMP decouple right at L1's supply pin, because the output tank returns through it. RFEED drops about 0.5 V, which lowers Q2's VCE so that the output swing under drive stays within the VCE limit, and with the capacitance on vf it slows Q2's collector when VCC steps on. RBLEED (120 Rs) from the cascode node x1 to VSS holds that node down while Q1's base is still charging C2 through RB1 at start-up.
+
+![lna9g5 schematic, drawn by lambdamatch emit](docs/lna9g5_schematic.png)
+
+The picture is xschem's rendering of designs/lna9g5/xschem/lna9g5.sch, made by
+`make schematic-png` under Xvfb (it needs `xvfb-run`). The RF path runs from RFIN
+at the left to RFOUT at the right, and the bias network is drawn below it.
 
 | port | direction | use |
 |---|---|---|
@@ -119,4 +148,4 @@ You need tclsh 8.6 with tcllib, ngspice 45, xschem, KLayout with the kit's
 PCells, Magic and Netgen (used by signoff), the ihp-sg13g2 kit under
 `$PDK_ROOT`, Python 3.11 or later on PATH (its tomllib reads the specification),
 and the Python 3.12 venv with klayout-pex that `make setup` makes from pyenv's
-Python 3.12.
+Python 3.12. `make schematic-png` alone needs xvfb-run (Debian package xvfb).

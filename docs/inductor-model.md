@@ -47,4 +47,4 @@ Square coefficients instead of octagonal ones read 17 % high against the PCell's
 
 ## Geometries
 
-`lambdamatch size` picks each spiral from a list of 96 geometries in lib/spiral.tcl, from 35.1 pH to 2.86 nH. Each was drawn alone by the PCell and passed the kit's KLayout DRC deck. A wanted inductance under the smallest entry or over the largest is refused. The test spiral-5.1 draws three entries again and checks them with the kit's deck, beside one refused geometry that the deck must flag.
+`lambdamatch size` picks each spiral from a list of 106 geometries in lib/spiral.tcl, from 35.1 pH to 4.58 nH. Each was drawn alone by the PCell and passed the kit's KLayout DRC deck with tests/cases/spiral_drc.tcl. The ten largest (3 and 4 turns, 2.99 to 4.58 nH) were added so that a 5.8 GHz block sizes. A 4-turn spiral with w 8 um starts at d 125 um, because the PCell silently draws a larger d under its own minimum of about 124 um. A wanted inductance under the smallest entry or over the largest is refused. The test spiral-5.1 draws four entries again, one of them 4 turns, and checks them with the kit's deck, beside one refused geometry that the deck must flag. `size` draws LG at or under its wanted value and L1 and LE at the nearest entry.

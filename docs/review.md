@@ -25,6 +25,7 @@ Each finding of the design review of the plan is listed here by its number, with
 | R20 | start-up overstresses the cascode | the settle bench prints vce_peak_v while VCC steps on in 1 ns, judged by the stretch row vce_startup at every corner; see the section below | met on the extracted netlist, 1.495 V at worst. Q1 is still biased after Q2, because Rbias x C2 sets it; the cascode node is held down instead |
 | R21, R24, R25 | the bias loop's phase margin was checked on the schematic alone, and the loop probe could not find the follower's fingers in the extracted netlist | the loop bench (`lambdamatch loop`, a command bench) breaks every sg13_hv_nmos finger whose gate is on c3 at its pin on vb, which the layout now labels, in the netlist that signoff hands over, and the row bias_phase_margin judges it at every corner; `size` runs the same code on its own schematic netlist; loop.test loop-13 to loop-20 (loop-18 counts the four broken fingers of the extracted MF, two by drain and two by source; loop-19 holds signoff's figure on the schematic to size's printed one) | met on the extracted netlist, 70.16 degrees at worst; see the section below |
 | R22, R23 | extraction detuned the output tank by about 1 GHz, and a two-pass sizing could not pass the rebuilt check | `make parasitics` writes the wiring capacitance of the tuned nets to the committed designs/lna9g5/parasitics.tcl, `make size` sizes with it (`size -parasitics`), and tests/parasitics.test parasitics-15 fails when it is stale against the extraction; tuning.test tuning-7 reads where the extracted S22 is least at tt | re-centred: S22 is least at 9.50 GHz at tt, against 8.79 GHz before; see the section below |
+| R26 | a refusal test would keep the next release's cell out of reach | ten more DRC-clean inductor2 geometries (3 and 4 turns, up to w 8 um, d 140 um, 4.58 nH) in lib/spiral.tcl, each passed by the kit's KLayout deck through tests/cases/spiral_drc.tcl; `size` refuses an f0 outside the list's reach before any run; retarget.test retarget-2 (`size -f0 5.8G` completes, L1 drawn as 3.126 nH) and cli.test cli-12 and cli-13 (an f0 just under and just over the range) | done |
 
 ## Mismatch at the corners (R18)
 
