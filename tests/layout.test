@@ -100,7 +100,7 @@ test layout-script-1 "the script names every topology device once" -body {
 } -result {0 {}}
 
 test layout-script-2 "no PCell is placed that the topology does not hold, other than body ties" -body {
-    set path [file join $layout_scratch script layout lna9g5.py]
+    set path [file join $layout_scratch script lna9g5 layout lna9g5.py]
     set known [lmap device [topology::devices [size::read $layout_case]] {lindex $device 0}]
     set extra {}
     foreach row [layout_insts $path] {
@@ -115,7 +115,7 @@ test layout-script-2 "no PCell is placed that the topology does not hold, other 
 test layout-script-3 "every device is drawn by its kit PCell with the sizing's values" -body {
     set sizing [size::read $layout_case]
     set placed [dict create]
-    foreach row [layout_insts [file join $layout_scratch script layout lna9g5.py]] {
+    foreach row [layout_insts [file join $layout_scratch script lna9g5 layout lna9g5.py]] {
         dict set placed {*}$row
     }
     set wrong {}

@@ -131,15 +131,15 @@ The committed parasitics file came from the second extraction of the kept varian
 
 | row | worst | crossing | limit |
 |---|---|---|---|
-| s21 | 17.46 dB | fast_hot_res_bcs_cap_wcs | at least 15 dB |
-| nf | 1.37 dB | fast_hot_res_bcs_cap_wcs | at most 3.5 dB |
-| s11 | -12.53 dB | fast_hot_res_wcs_cap_bcs | at most -10 dB |
-| s22 | -12.18 dB | slow_cold_res_bcs_cap_bcs | at most -10 dB |
-| icc | 6.69 mA | fast_hot_res_bcs_cap_wcs | at most 8 mA |
+| s21 | 17.75 dB | fast_hot_res_bcs_cap_wcs | at least 15 dB |
+| nf | 1.36 dB | fast_hot_res_bcs_cap_wcs | at most 3.5 dB |
+| s11 | -13.79 dB | fast_hot_res_wcs_cap_bcs | at most -10 dB |
+| s22 | -18.85 dB | fast_hot_res_wcs_cap_wcs | at most -10 dB |
+| icc | 6.72 mA | fast_hot_res_bcs_cap_wcs | at most 8 mA |
 | vce | 1.357 V | fast_hot_res_wcs_cap_wcs | at most 1.5 V |
 | stability | 1.095 | fast_hot_res_wcs_cap_bcs | at least 1 |
-| s12 (stretch) | -45.65 dB | slow_cold_res_wcs_cap_bcs | at most -30 dB |
+| s12 (stretch) | -44.11 dB | slow_cold_res_wcs_cap_bcs | at most -30 dB |
 
-This table was run again with `make crossings` on the work tree of the commit that added RFEED and RBLEED. The p1db and settle benches, which carry the stretch rows of drive and start-up, were not run at the crossings.
+This table was run again with `make crossings` on the re-centred block (commit 8108409). The p1db, settle and loop benches, which carry the stretch rows of drive and start-up and the row bias_phase_margin, were not run at the crossings.
 
 The figures of this section come from `make crossings`, `make sensitivity` and `signoff run signoff/lna9g5.toml`, run on the work tree that became the commit which adds this section (parent aa54612). The old block's sensitivity table was run with the same `make sensitivity` on the extracted netlist of commit aa54612.
