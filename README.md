@@ -19,7 +19,7 @@ from its committed sources, and then you run the tests and the sign-off:
 suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 ends with `make wires`, the own check of the RF wires' inductance.
-`.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 1883 s at commit 64cd381 (SIGNOFF PASS, 206 tests passed, 1 listed miss).
+`.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 2395 s at commit 4b12447 (SIGNOFF PASS, 260 tests passed, 3 listed misses).
 
 ## The flow
 
