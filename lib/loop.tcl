@@ -29,25 +29,11 @@ print loop_points
 
 # Read the table that loop::control writes: rows of f, |T| and phase in degrees
 proc loop::read_table {path} {
-    if {![file exists $path]} {
-        error "loop: no loop-gain table at $path"
+    set table [ngspice::read_wrdata $path loop "loop-gain table"]
+    if {[llength [dict get $table names]] != 3} {
+        error "loop: $path does not hold f, |T| and phase"
     }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "loop: unreadable line in $path: '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "loop: unreadable line in $path: '$line'"
-            }
-        }
-        lappend rows $fields
-    }
+    set rows [dict get $table rows]
     if {[llength $rows] < 2} {
         error "loop: $path holds fewer than two points"
     }

@@ -266,3 +266,27 @@ proc ngspice::joined_lines {text} {
     }
     return $lines
 }
+
+# A table that wrdata writes with wr_vecnames: a header line of names, then rows
+# of numbers. Errors start with PREFIX and call the file WHAT.
+proc ngspice::read_wrdata {path prefix what} {
+    if {![file readable $path]} {
+        error "$prefix: no $what at $path"
+    }
+    set lines [split [string trim [read_file $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$prefix: unreadable line in $path: '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$prefix: unreadable line in $path: '$line'"
+            }
+        }
+        lappend rows $fields
+    }
+    return [dict create names $names rows $rows]
+}

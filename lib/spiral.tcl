@@ -236,9 +236,8 @@ proc spiral::range {} {
     return [list [dict get [lindex $list 0] L] [dict get [lindex $list end] L]]
 }
 
-# The largest clean geometry at or under the wanted inductance, or the smallest
-# when every one is over it
-proc spiral::pick_under {wanted} {
+# The clean list, once the wanted inductance is a number within its top
+proc spiral::within_list {wanted} {
     if {![string is double -strict $wanted] || $wanted <= 0} {
         error "spiral: wanted inductance must be a positive number in H, got '$wanted'"
     }
@@ -250,6 +249,13 @@ proc spiral::pick_under {wanted} {
     if {$wanted > [dict get $largest L]} {
         error "spiral: [henry $wanted] is above the largest DRC-clean inductor2 ([describe $largest])"
     }
+    return $list
+}
+
+# The largest clean geometry at or under the wanted inductance, or the smallest
+# when every one is over it
+proc spiral::pick_under {wanted} {
+    set list [within_list $wanted]
     set best {}
     foreach geometry $list {
         if {[dict get $geometry L] <= $wanted && ($best eq {} || [dict get $geometry L] > [dict get $best L])} {
@@ -264,20 +270,10 @@ proc spiral::pick_under {wanted} {
 
 # Clean geometry nearest to a wanted inductance in H
 proc spiral::pick {wanted} {
-    if {![string is double -strict $wanted] || $wanted <= 0} {
-        error "spiral: wanted inductance must be a positive number in H, got '$wanted'"
-    }
-    set list [geometries]
-    if {[llength $list] == 0} {
-        error "spiral: the clean geometry list is empty"
-    }
+    set list [within_list $wanted]
     set smallest [lindex $list 0]
-    set largest [lindex $list end]
     if {$wanted < [dict get $smallest L]} {
         error "spiral: [henry $wanted] is under the smallest inductor2 ([describe $smallest])"
-    }
-    if {$wanted > [dict get $largest L]} {
-        error "spiral: [henry $wanted] is above the largest DRC-clean inductor2 ([describe $largest])"
     }
     set best $smallest
     foreach geometry $list {

@@ -6,33 +6,15 @@ namespace eval tuning {}
 
 # Rows of a wrdata table with a header line of names: a dict of the header and rows
 proc tuning::read_sweep {path} {
-    if {![file readable $path]} {
-        error "tuning: no sweep at $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set sweep [ngspice::read_wrdata $path tuning sweep]
+    set names [dict get $sweep names]
     if {[llength $names] < 2 || [lindex $names 0] ne "frequency"} {
         error "tuning: $path does not start with a header line of frequency and figures"
     }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "tuning: unreadable line in $path: '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "tuning: unreadable line in $path: '$line'"
-            }
-        }
-        lappend rows $fields
-    }
-    if {[llength $rows] < 3} {
+    if {[llength [dict get $sweep rows]] < 3} {
         error "tuning: $path holds fewer than three points"
     }
-    return [dict create names $names rows $rows]
+    return $sweep
 }
 
 # Frequency and value where the named figure is least over the whole sweep, refined

@@ -26,7 +26,7 @@ proc femto {sums} {
     return $out
 }
 
-test parasitics-1 "three capacitors written by hand: sums per net and between the nets" -body {
+test parasitics-1 "a three-capacitor case against the sums its comments state, per net and between the nets" -body {
     femto [parasitics::read_netlist $three blk {a b}]
 } -result {a 12.500 b 0.000 {a b} 5.000}
 

@@ -97,7 +97,7 @@ Every binding row still holds. The three stretch rows are met with little room: 
 
 ### The bias loop
 
-The loop bench is `lambdamatch loop`, run by signoff as the command bench named loop. It reads $SIGNOFF_NETLIST, adds vb and vb_probe to the cell's ports, moves the pin on vb of every sg13_hv_nmos finger whose gate is on c3 to vb_probe, and puts Tian's voltage and current probes between the two. The layout labels vb, so the extracted netlist names the follower's output. `size` measures its own schematic netlist with the same procedure (loop::bias_margin), so the two figures agree on the schematic: loop.test loop-19 runs `signoff sim signoff/lna9g5.toml loop --schematic` and reads 86.389 degrees at hbt_bcs_res_wcs_cap_bcs, the figure that size printed. loop.test loop-1 holds the probe to a two-pole loop worked out by hand within 0.5 degree.
+The loop bench is `lambdamatch loop`, run by signoff as the command bench named loop. It reads $SIGNOFF_NETLIST, adds vb and vb_probe to the cell's ports, moves the pin on vb of every sg13_hv_nmos finger whose gate is on c3 to vb_probe, and puts Tian's voltage and current probes between the two. The layout labels vb, so the extracted netlist names the follower's output. `size` measures its own schematic netlist with the same procedure (loop::bias_margin), so the two figures agree on the schematic: loop.test loop-19 runs `signoff sim signoff/lna9g5.toml loop --schematic` and reads 86.389 degrees at hbt_bcs_res_wcs_cap_bcs, the figure that size printed. loop.test loop-1 holds the probe, within 0.5 degree, to a two-pole loop whose margin the test solves from its closed form.
 
 R21's figures (68.3 degrees on the schematic, 54.5 extracted) were read before CB3 (0.5 pF across RB3) was added for mismatch, in the commit that drew Q1 as five instances (d4d0471). CB3 is the mend at the cause that the issue names: it carries Q3's base past RB3's pole, and CCOMP stays at 1 pF. No other loop change was made here, so RB1 and RB3 were not lowered and their noise cost was not measured. On the extracted netlist of commit 7d1d7ec with only the vb label added, the bench read 69.68 degrees at hbt_bcs_res_wcs_cap_bcs. After the re-centring below, `signoff run signoff/lna9g5.toml` reads 70.16 degrees there, 75.60 at best, with the unity-gain frequency between 0.45 and 0.91 GHz. The 16 degrees that the extraction takes off the schematic's 86.4 were not traced to a net.
 
