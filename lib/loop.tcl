@@ -62,11 +62,12 @@ proc loop::margin {rows} {
 }
 
 # Loop gain of a deck that holds the probe, run in its own folder
-proc loop::measure {deck x y fstart fstop} {
-    variable ::ngspice::root
+proc loop::measure {deck x y fstart fstop {folder ""}} {
     variable count
-    incr count
-    set folder [file join $::ngspice::root build run loop-[pid]-$count]
+    if {$folder eq ""} {
+        incr count
+        set folder [file join $::ngspice::root build run loop-[pid]-$count]
+    }
     set text "$deck\n[control $x $y $fstart $fstop loop.txt]\n.end"
     ngspice::run $text {loop_points} $folder
     return [margin [read_table [file join $folder loop.txt]]]
@@ -189,11 +190,7 @@ proc loop::bias_deck {header text cell vdd rs} {
 # gain at the lowest frequency and the count of broken fingers
 proc loop::bias_margin {header text cell vdd rs {folder ""}} {
     lassign [bias_deck $header $text $cell $vdd $rs] deck fingers
-    if {$folder eq ""} {
-        return [dict merge [measure $deck vb_probe vb 1e3 100e9] [dict create fingers $fingers]]
-    }
-    ngspice::run "$deck\n[control vb_probe vb 1e3 100e9 loop.txt]\n.end" {loop_points} $folder
-    return [dict merge [margin [read_table [file join $folder loop.txt]]] [dict create fingers $fingers]]
+    return [dict merge [measure $deck vb_probe vb 1e3 100e9 $folder] [dict create fingers $fingers]]
 }
 
 proc loop::help {} {
