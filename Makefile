@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics schematic-png wires crossings sensitivity check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png wires em crossings sensitivity check misses signoff test clean
 
 all: netlist gds extract
 
@@ -62,6 +62,11 @@ docs/lna9g5_schematic.png: $(DESIGN)/xschem/lna9g5.sch lib/schematic_png.sh
 wires: build/extracted/lna9g5.spice
 	tclsh lib/wires.tcl check
 
+# Own check of the current density of every DC path that the layout records,
+# against operating points of the schematic netlist
+em: build/netlist/lna9g5.spice
+	tclsh lib/em.tcl
+
 # Characterisation beyond the signoff corners, kept out of make test
 crossings: build/extracted/lna9g5.spice
 	tclsh lib/crossings.tcl
@@ -80,7 +85,7 @@ signoff: all emit
 	signoff run signoff/lna9g5.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: check misses signoff wires
+test: check misses signoff wires em
 
 clean:
 	rm -rf build

@@ -19,10 +19,30 @@ namespace eval layout {
     variable checks {}
     variable risers {}
     variable extent {}
+
+    # DC paths of the drawing for the current-density check: name net layer size terminals count
+    variable dc_paths {}
+
+    # Design currents that straps and stacks are drawn for, in A. The cascode is
+    # drawn for the specification's supply limit, a Q1 instance for its share of
+    # it. The mirror, replica and divider branches carry up to about 0.65 mA, and
+    # the bias row's VCC and VSS tracks carry two of them; every other bias
+    # terminal carries a base current or the reference, under 0.15 mA, but for
+    # the bleeder on the cascode node, under 0.35 mA.
+    variable branch_current 0.75e-3
+    variable rail_current 1.5e-3
+    variable bleed_current 0.4e-3
+    variable small_current 0.15e-3
+    variable branch_terminals {MP2.S MP2.D Q6.C Q6.E Q3.C Q3.E R1.P R1.M R3.P R3.M
+        Q4.C Q4.E Q5.C Q5.E}
+    variable bleed_terminals {RBLEED.P RBLEED.M}
 }
 
 if {[namespace which -command topology::devices] eq ""} {
     source [file join $layout::libdir topology.tcl]
+}
+if {[namespace which -command em::limit] eq ""} {
+    source [file join $layout::libdir em.tcl]
 }
 
 # Grid and number formatting
@@ -229,7 +249,7 @@ proc layout::stack_model {bottom top cols rows t1cols t1rows t2cols t2rows} {
 # Drawing primitives
 
 proc layout::reset {} {
-    foreach var {insts stacks rects texts wires checks risers} {
+    foreach var {insts stacks rects texts wires checks risers dc_paths} {
         variable $var
         set $var {}
     }
@@ -306,6 +326,82 @@ proc layout::columns {width {size 0.19} {space 0.22} {enclosure 0.05}} {
     return [expr {max(1, int(($width - 2 * $enclosure + $space) / ($size + $space) + 1e-9))}]
 }
 
+# Current density: design currents, widths and cut counts from the check's limits
+
+proc layout::terminal_current {terminal} {
+    variable branch_current
+    variable bleed_current
+    variable small_current
+    variable branch_terminals
+    variable bleed_terminals
+    if {$terminal in $branch_terminals} {
+        return $branch_current
+    }
+    return [expr {$terminal in $bleed_terminals ? $bleed_current : $small_current}]
+}
+
+# Narrowest width on the 10 nm grid that carries a current
+proc layout::width_for {layer current {least 0}} {
+    set width [lindex [dict get {Metal1 0.16 Metal2 0.2 Metal3 0.2 Metal4 0.2 Metal5 0.2
+        TopMetal1 1.64 TopMetal2 2.0} $layer] 0]
+    set width [expr {max($width, $least)}]
+    while {[em::limit $layer $width] < $current} {
+        set width [expr {round($width * 100 + 1) / 100.0}]
+    }
+    return $width
+}
+
+proc layout::cuts_for {layer current} {
+    set cuts 1
+    while {[em::limit $layer $cuts] < $current} {
+        incr cuts
+    }
+    return $cuts
+}
+
+# Record a strap (size in um across the current) or stack level (size in cuts);
+# count equal straps in parallel share the current
+proc layout::dc {name net layer size terminals {count 1}} {
+    variable dc_paths
+    lappend dc_paths [dict create name $name net $net layer $layer size $size \
+        terminals $terminals count $count]
+}
+
+# Record every via level of a stack
+proc layout::dc_stack {name net terminals bottom top {cols 2} {rows 2} {t1cols 1} {t1rows 1} {t2cols 1} {t2rows 1}} {
+    set metals {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+    set vias {Via1 Via2 Via3 Via4 TopVia1 TopVia2}
+    set lo [lsearch $metals $bottom]
+    set hi [lsearch $metals $top]
+    for {set i $lo} {$i < $hi} {incr i} {
+        set via [lindex $vias $i]
+        switch -- $via {
+            TopVia1 {set cuts [expr {$t1cols * $t1rows}]}
+            TopVia2 {set cuts [expr {$t2cols * $t2rows}]}
+            default {set cuts [expr {$cols * $rows}]}
+        }
+        dc "$name $via" $net $via $cuts $terminals
+    }
+}
+
+# A via stack that is drawn and recorded as a DC path
+proc layout::dstack {name net terminals x y bottom top {cols 2} {rows 2} {t1cols 1} {t1rows 1} {t2cols 1} {t2rows 1}} {
+    dc_stack $name $net $terminals $bottom $top $cols $rows $t1cols $t1rows $t2cols $t2rows
+    return [stack $x $y $bottom $top $cols $rows $t1cols $t1rows $t2cols $t2rows]
+}
+
+# Stack of at least a number of cuts on the lower via levels, about square
+proc layout::grid_for {cuts {most 4}} {
+    set cols [expr {min($most, int(ceil(sqrt($cuts))))}]
+    set rows [expr {int(ceil(double($cuts) / $cols))}]
+    return [list $cols $rows]
+}
+
+# Contacts that fit along a contact bar of a PCell, at the kit's size and spacing
+proc layout::bar_contacts {length} {
+    return [expr {max(1, int(($length + 0.18) / 0.34 + 1e-9))}]
+}
+
 # A wire of rectangles along a Manhattan path; RF wires are also listed
 proc layout::path {layer width points {net ""} {name ""} {startext 1}} {
     variable wires
@@ -368,8 +464,9 @@ proc layout::spiral_stub {model orient x0 y0 side length} {
         set sx [expr {$cx - $vx + 0.45}]
         set sy [expr {$cy - $vy + 0.45}]
         for {set i 0} {$i < $n} {incr i} {
-            set px [expr {$sx + $i * [lindex $step 0]}]
-            set py [expr {$sy + $i * [lindex $step 1]}]
+            # snap the centre, so that each cut keeps its 0.9 um on the grid (TV2.a)
+            set px [snap [expr {$sx + $i * [lindex $step 0]}]]
+            set py [snap [expr {$sy + $i * [lindex $step 1]}]]
             rect TopVia2 [expr {$px - 0.45}] [expr {$py - 0.45}] [expr {$px + 0.45}] [expr {$py + 0.45}]
         }
     }
@@ -410,12 +507,34 @@ proc layout::ptap_strip {name x y w {l 1.0}} {
 # Row cells of the bias block; each draws at x y (its lower left) when
 # asked and returns its width, height and the risers it needs
 
-proc layout::riser {net x y} {
-    return [list $net $x $y]
+proc layout::riser {net x y terminals} {
+    return [list $net $x $y $terminals]
+}
+
+# Cuts and Metal2 width of a riser for the current of its terminals
+proc layout::riser_current {terminals} {
+    set current 0.0
+    foreach terminal $terminals {
+        set current [expr {max($current, [terminal_current $terminal])}]
+    }
+    return $current
+}
+
+proc layout::riser_width {terminals} {
+    return [width_for Metal2 [riser_current $terminals] 0.3]
+}
+
+# Metal1 to Metal2 stack of a cell terminal, sized for its current
+proc layout::cell_stack {name net terminals x y {most 4}} {
+    set current [riser_current $terminals]
+    lassign [grid_for [cuts_for Via1 $current] $most] cols rows
+    return [dstack $name $net $terminals $x $y Metal1 Metal2 $cols $rows]
 }
 
 proc layout::cell_rppd {name w l pnet mnet x y draw} {
-    set width [expr {$w + 1.6}]
+    set current [terminal_current $name.P]
+    set wide [riser_width $name.M]
+    set width [expr {$w + 1.3 + $wide}]
     set height [expr {$l + 1.22}]
     if {!$draw} {
         return [list $width $height {}]
@@ -427,18 +546,33 @@ proc layout::cell_rppd {name w l pnet mnet x y draw} {
     set cx [expr {$ox + $w / 2.0}]
     set yb [expr {$oy - 0.28}]
     set yt [expr {$oy + $l + 0.28}]
-    set xr [expr {$ox + $w + 0.8}]
-    stack $cx $yb Metal1 Metal2 1 1
-    stack $cx $yt Metal1 Metal2 1 1
-    rect Metal2 [expr {$cx - 0.145}] [expr {$yt - 0.15}] [expr {$xr + 0.15}] [expr {$yt + 0.15}]
-    return [list $width $height [list [riser $pnet $cx $yb] [riser $mnet $xr $yt]]]
+    set xr [expr {$ox + $w + 0.5 + $wide / 2.0}]
+
+    # Each head takes a row of vias along its contact bar
+    set cols [expr {min([columns [expr {$w - 0.04}]], max(1, [cuts_for Via1 $current]))}]
+    set span [expr {0.41 * $cols - 0.22 + 0.1}]
+    foreach end {P M} yh [list $yb $yt] net [list $pnet $mnet] {
+        dc "$name $end contacts" $net Cont [bar_contacts [expr {$w - 0.14}]] $name.$end
+        dc "$name $end head" $net Metal1 [format %.2f [expr {min($span, $w - 0.04)}]] $name.$end
+        dstack "$name $end stack" $net $name.$end $cx $yh Metal1 Metal2 $cols 1
+    }
+    set half [expr {max(0.15, $wide / 2.0)}]
+    rect Metal2 [expr {$cx - 0.145}] [expr {$yt - $half}] [expr {$xr + $wide / 2.0}] [expr {$yt + $half}]
+    dc "$name M strap" $mnet Metal2 [format %.2f [expr {2 * $half}]] $name.M
+    return [list $width $height [list [riser $pnet $cx $yb $name.P] [riser $mnet $xr $yt $name.M]]]
 }
 
 proc layout::cell_npn {name nx cnet bnet enet x y draw} {
     set model [npn_model $nx]
     lassign [dict get $model bbox] bx1 by1 bx2 by2
     set dw [expr {$bx2 - $bx1}]
-    set width [expr {1.2 + $dw + 3.0}]
+    set we [riser_width $name.E]
+    set wc [riser_width $name.C]
+    set gapx [expr {0.6 + ($we - 0.3) / 2.0}]
+    set xe_off [expr {1.2 + $dw + $gapx}]
+    set xc_off [expr {$xe_off + ($we + $wc) / 2.0 + 0.6}]
+    set xt_off [expr {$xc_off + ($wc + 0.3) / 2.0 + 0.7}]
+    set width [expr {$xt_off + 0.5}]
     set height [expr {2.5 + ($by2 - $by1)}]
     if {!$draw} {
         return [list $width $height {}]
@@ -450,19 +584,28 @@ proc layout::cell_npn {name nx cnet bnet enet x y draw} {
     lassign [dict get $model c] c1 c2 c3 c4
     lassign [dict get $model e] e1 e2 e3 e4
     set xb [expr {$x + 0.5}]
-    set xe [expr {$ox + $bx2 + 0.6}]
-    set xc [expr {$ox + $bx2 + 1.5}]
-    set xt [expr {$x + $width - 0.5}]
+    set xe [expr {$x + $xe_off}]
+    set xc [expr {$x + $xc_off}]
+    set xt [expr {$x + $xt_off}]
     rect Metal1 [expr {$xb - 0.145}] [expr {$oy + $b2}] [expr {$ox + $b1 + 0.1}] [expr {$oy + $b4}]
-    stack $xb [expr {$oy - 1.14}] Metal1 Metal2 1 1
-    rect Metal2 [expr {$ox + $e3 - 0.1}] [expr {$oy - 0.2}] [expr {$xe + 0.15}] [expr {$oy + 0.2}]
-    rect Metal1 [expr {$ox + $c3 - 0.1}] [expr {$oy + $c2}] [expr {$xc + 0.145}] [expr {$oy + $c4}]
-    stack $xc [expr {$oy + 1.135}] Metal1 Metal2 1 1
+    cell_stack "$name base" $bnet $name.B $xb [expr {$oy - 1.14}]
+
+    # emitter strap on Metal2 from the device's emitter bar
+    set he [expr {max(0.4, [width_for Metal2 [terminal_current $name.E]])}]
+    rect Metal2 [expr {$ox + $e3 - 0.1}] [expr {$oy - $he / 2.0}] [expr {$xe + $we / 2.0}] [expr {$oy + $he / 2.0}]
+    dc "$name emitter strap" $enet Metal2 [format %.2f $he] $name.E
+
+    # collector strap on Metal1 up from the whole contact stripe
+    set hc [expr {max(0.23, [width_for Metal1 [terminal_current $name.C]])}]
+    set yc [expr {$oy + $c2 + $hc / 2.0}]
+    rect Metal1 [expr {$ox + $c1}] [expr {$oy + $c2}] [expr {$xc + 0.145}] [expr {$oy + $c2 + $hc}]
+    dc "$name collector strap" $cnet Metal1 [format %.2f $hc] $name.C
+    cell_stack "$name collector" $cnet $name.C $xc $yc 2
     set tap [ptap_strip ${name}_tap [expr {$x + 0.2}] $y [expr {$width - 0.4}]]
     stack $xt [expr {$y + 0.5}] Metal1 Metal2 1 1
-    return [list $width $height [list [riser $bnet $xb [expr {$oy - 1.14}]] \
-        [riser $enet $xe $oy] [riser $cnet $xc [expr {$oy + 1.135}]] \
-        [riser [net $name S] $xt [expr {$y + 0.5}]]]]
+    return [list $width $height [list [riser $bnet $xb [expr {$oy - 1.14}] $name.B] \
+        [riser $enet $xe $oy $name.E] [riser $cnet $xc $yc $name.C] \
+        [riser [net $name S] $xt [expr {$y + 0.5}] $name.S]]]
 }
 
 # HV MOS with its fingers joined: gate bar on top, sources below, drains on Metal2
@@ -472,8 +615,9 @@ proc layout::cell_mos {name type w l ng x y draw} {
     set wf [dict get $model wf]
     set active [dict get $model active]
     lassign [dict get $model bbox] bx1 by1 bx2 by2
+    set wd [riser_width $name.D]
     set left 2.0
-    set right 2.5
+    set right [expr {2.2 + $wd}]
     set below 4.6
     if {$type eq "pmos"} {
         set below 5.6
@@ -506,24 +650,33 @@ proc layout::cell_mos {name type w l ng x y draw} {
     }
     rect ThickGateOx {*}$tgo
 
-    # sources on a Metal1 bar below, drains on a Metal2 bar across
+    # Sources on a Metal1 bar below, drains on a Metal2 bar across. Equal fingers
+    # share the current, and an inner source or drain serves two of them.
+    set shares [expr {max(1, $ng / 2)}]
     set xs [expr {$ox + $bx1 - 0.6}]
     set last [expr {$ng % 2 == 0 ? $ng : $ng - 1}]
     for {set i 0} {$i <= $ng} {incr i 2} {
         set sx [expr {$ox + $i * $pitch + 0.07}]
         rect Metal1 $sx [expr {$oy - 0.6}] [expr {$sx + 0.16}] [expr {$oy + 0.05}]
     }
-    rect Metal1 [expr {$xs - 0.145}] [expr {$oy - 0.84}] [expr {$ox + $last * $pitch + 0.23}] [expr {$oy - 0.6}]
-    stack $xs [expr {$oy - 0.72}] Metal1 Metal2 1 1
-    set xd [expr {$ox + $bx2 + 0.6}]
+    dc "$name source legs" [net $name S] Metal1 0.16 $name.S $shares
+    set hs [expr {max(0.24, [width_for Metal1 [terminal_current $name.S]])}]
+    set ys [expr {$oy - 0.6 - $hs / 2.0}]
+    rect Metal1 [expr {$xs - 0.145}] [expr {$oy - 0.6 - $hs}] [expr {$ox + $last * $pitch + 0.23}] [expr {$oy - 0.6}]
+    dc "$name source bar" [net $name S] Metal1 [format %.2f $hs] $name.S
+    cell_stack "$name source" [net $name S] $name.S $xs $ys 2
+    set xd [expr {$ox + $bx2 + 0.3 + $wd / 2.0}]
     set dy [expr {$oy + $wf / 2.0}]
     for {set i 1} {$i <= $ng} {incr i 2} {
         stack [expr {$ox + $i * $pitch + 0.15}] $dy Metal1 Metal2 1 1
     }
-    rect Metal2 [expr {$ox + $pitch + 0.005}] [expr {$dy - 0.15}] [expr {$xd + 0.15}] [expr {$dy + 0.15}]
+    dc "$name drain fingers Via1" [net $name D] Via1 1 $name.D $shares
+    set hd [expr {max(0.3, [width_for Metal2 [terminal_current $name.D]])}]
+    rect Metal2 [expr {$ox + $pitch + 0.005}] [expr {$dy - $hd / 2.0}] [expr {$xd + $wd / 2.0}] [expr {$dy + $hd / 2.0}]
+    dc "$name drain bar" [net $name D] Metal2 [format %.2f $hd] $name.D
 
-    set risers [list [riser [net $name G] $xg [expr {$oy + $wf + 0.38}]] \
-        [riser [net $name S] $xs [expr {$oy - 0.72}]] [riser [net $name D] $xd $dy]]
+    set risers [list [riser [net $name G] $xg [expr {$oy + $wf + 0.38}] $name.G] \
+        [riser [net $name S] $xs $ys $name.S] [riser [net $name D] $xd $dy $name.D]]
 
     # body tie below the sources
     set xt [expr {$ox + $bx2 + 1.5}]
@@ -537,14 +690,14 @@ proc layout::cell_mos {name type w l ng x y draw} {
         } else {
             rect Metal1 [expr {$ox + $active - 0.5}] [expr {$ty + 0.2}] [expr {$xt + 0.145}] [expr {$ty + 0.8}]
             stack $xt [expr {$ty + 0.5}] Metal1 Metal2 1 1
-            lappend risers [riser [net $name B] $xt [expr {$ty + 0.5}]]
+            lappend risers [riser [net $name B] $xt [expr {$ty + 0.5}] $name.B]
         }
     } else {
         set ty [expr {$oy - 3.0}]
         set tw [expr {$xt + 0.6 - ($ox + $bx1)}]
         ptap_strip ${name}_tap [expr {$ox + $bx1}] $ty $tw
         stack $xt [expr {$ty + 0.5}] Metal1 Metal2 1 1
-        lappend risers [riser [net $name B] $xt [expr {$ty + 0.5}]]
+        lappend risers [riser [net $name B] $xt [expr {$ty + 0.5}] $name.B]
     }
     return [list $width $height $risers]
 }
@@ -562,16 +715,22 @@ proc layout::cell_cmim {name w l x y draw} {
     set xt [expr {$ox + 1.5}]
     set xm [expr {$ox + $w - 1.0}]
     set ys [expr {$oy - 1.9}]
+
+    # CBYP's top plate also takes Q2's base current on to the divider
+    set top $name.c0
+    if {$name eq "CBYP"} {
+        lappend top Q2.B
+    }
     rect TopMetal1 [expr {$xt - 0.95}] [expr {$ys - 0.82}] [expr {$xt + 0.95}] [expr {$oy + min(3.0, $l / 2.0)}]
-    stack $xt $ys Metal2 TopMetal1 1 1
+    dstack "$name top plate" [net $name c0] $top $xt $ys Metal2 TopMetal1 1 1
     rect Metal5 [expr {$xm - 0.5}] [expr {$ys - 0.31}] [expr {$xm + 0.5}] $oy
     stack $xm $ys Metal2 Metal5 1 1
-    return [list $width $height [list [riser [net $name c0] $xt $ys] [riser [net $name c1] $xm $ys]]]
+    return [list $width $height [list [riser [net $name c0] $xt $ys $top] [riser [net $name c1] $xm $ys $name.c1]]]
 }
 
 # TopMetal1 drop that brings VCC from the top wiring into the channel
 proc layout::cell_feed {x y draw} {
-    return [list 3.0 1.0 {}]
+    return [list 4.0 1.0 {}]
 }
 
 proc layout::cell {kind args} {
@@ -587,6 +746,7 @@ proc layout::cell {kind args} {
 # directly; the strip along the bottom edge only ties the substrate and the
 # bias block.
 proc layout::plan {sizing} {
+    variable rail_current
     variable clear
     variable mgap
     variable edge
@@ -827,15 +987,40 @@ proc layout::plan {sizing} {
             lappend ordered $node
         }
     }
-    set pitch 1.2
+    # Each track is as wide as the larger of its largest terminal current and
+    # half the sum of them; the VCC and VSS tracks take the rail current
+    set terminalsof [dict create]
+    foreach key [concat [dict keys $rowcells] RB3] {
+        if {$key eq "FEED"} {
+            continue
+        }
+        foreach pin [dict get {npn13G2 {C B E S} rppd {P M} cap_cmim {c0 c1} sg13_hv_nmos {D G S B} sg13_hv_pmos {D G S B}} [dict get $kindof $key]] {
+            dict lappend terminalsof [net $key $pin] $key.$pin
+        }
+    }
+    dict lappend terminalsof [net CBYP c0] Q2.B
     set ych0 [expr {$rail + 2.0}]
     set trackof [dict create]
-    set k 0
+    set trackwidth [dict create]
+    set y $ych0
     foreach node $ordered {
-        dict set trackof $node [expr {$ych0 + 0.4 + $k * $pitch}]
-        incr k
+        if {$node in [list $vss $vcc]} {
+            set current $rail_current
+        } else {
+            set sum 0.0
+            set most 0.0
+            foreach terminal [dict get $terminalsof $node] {
+                set sum [expr {$sum + [terminal_current $terminal]}]
+                set most [expr {max($most, [terminal_current $terminal])}]
+            }
+            set current [expr {max($most, $sum / 2.0)}]
+        }
+        set width [width_for Metal3 $current 0.4]
+        dict set trackwidth $node $width
+        dict set trackof $node [expr {$y + $width / 2.0}]
+        set y [expr {$y + $width + 0.5}]
     }
-    set rowy0 [expr {$ych0 + 0.4 + $k * $pitch + 1.5}]
+    set rowy0 [expr {$y + 1.5}]
 
     # heights: the HBT row sits where LE, the bias row and C2 all fit
     set r2h [expr {$rl(R2) + 1.22}]
@@ -886,11 +1071,19 @@ proc layout::plan {sizing} {
     set fw [expr {$fx1 - $fx0}]
     ptap_strip QTAPB $fx0 [expr {$yq - 6.0}] $fw
     ptap_strip QTAPT $fx0 [expr {$yq + 4.78}] $fw
+    # The tie strips also return RBLEED's current, so the ends that join them
+    # are drawn for it
+    set ibleed [terminal_current RBLEED.M]
+    set wend [width_for Metal2 $ibleed 0.3]
+    set endcuts [cuts_for Via1 $ibleed]
     foreach tx [list [expr {$fx0 + 0.7}] [expr {$fx1 - 0.7}]] {
-        stack $tx [expr {$yq - 5.5}] Metal1 Metal2 1 1
-        stack $tx [expr {$yq + 5.28}] Metal1 Metal2 1 1
-        rect Metal2 [expr {$tx - 0.15}] [expr {$yq - 5.6}] [expr {$tx + 0.15}] [expr {$yq + 5.38}]
+        stack $tx [expr {$yq - 5.5}] Metal1 Metal2 1 $endcuts
+        stack $tx [expr {$yq + 5.28}] Metal1 Metal2 1 $endcuts
+        rect Metal2 [expr {$tx - $wend / 2.0}] [expr {$yq - 5.6}] [expr {$tx + $wend / 2.0}] [expr {$yq + 5.38}]
     }
+    dc "row tie strips" $vss Metal1 0.84 RBLEED.M
+    dc "row end strap" $vss Metal2 $wend RBLEED.M
+    dc "row end stacks Via1" $vss Via1 $endcuts RBLEED.M
     set xla [expr {$xle + $pel}]
 
     # Keep the ties to the rail clear of the base bus on TopMetal1
@@ -898,49 +1091,102 @@ proc layout::plan {sizing} {
     for {set tx $tx0} {$tx < $fx1 - 2.5} {set tx [expr {$tx + 5.0}]} {
         stack $tx [expr {$yq - 5.5}] Metal1 TopMetal2 2 1
     }
+    dc_stack "row tie to rail" $vss RBLEED.M Metal1 TopMetal2 2 1
 
-    # Q1 collectors to Q2 emitter
-    rect Metal1 [expr {$xq1 - 0.925}] [expr {$yq + 1.02}] [expr {$xj + 0.4}] [expr {$yq + 2.2}]
-    rect Metal1 [expr {$xj - 0.4}] [expr {$yq - 0.6}] [expr {$xj + 0.4}] [expr {$yq + 2.2}]
-    stack $xj $yq Metal1 Metal2 2 3
-    rect Metal2 [expr {$xj - 0.35}] [expr {$yq - 0.555}] [expr {$xq2 - 0.4}] [expr {$yq + 0.555}]
-    text [net $q1 C] Metal2 [expr {$xj + 1.0}] $yq
+    # Cascode current: the specification's supply limit through Q2, a share of
+    # it through each Q1 instance
+    if {![dict exists $sizing icc_limit] || ![string is double -strict [dict get $sizing icc_limit]]} {
+        error "layout: sizing has no icc_limit"
+    }
+    set icas [dict get $sizing icc_limit]
+    set ishare [expr {$icas / [llength $q1s]}]
+    set x1 [net $q1 C]
+    set q1c [lmap q $q1s {string cat $q .C}]
 
-    # RBLEED lies along the row above its top ties, with its x1 end over the
-    # joint so the stub to x1 stays a few um of Metal2. Its VSS end drops on
-    # Metal1 into the tie strip, over Q1 unless the strip is longer towards Q2.
+    # Q1 collectors: a Metal1 plate up from each contact stripe into a stack,
+    # and a TopMetal1 bus above the row. The bus keeps 1.64 um (TM1.b) from the
+    # emitter stacks' TopMetal1 at the row's centre line.
+    set ycs1 [expr {$yq + 3.45}]
+    set c1cols [columns [expr {1.85 * $nx(Q1)}]]
+    set c1rows [expr {max(2, int(ceil(double([cuts_for Via1 $ishare]) / $c1cols)))}]
+    set c1t1 [cuts_for TopVia1 $ishare]
+    foreach q $q1s x $q1x {
+        rect Metal1 [expr {$x - $span1 / 2.0 - 0.925}] [expr {$yq + 1.02}] \
+            [expr {$x + $span1 / 2.0 + 0.925}] [expr {$ycs1 + 0.31}]
+        dc "$q collector plate" $x1 Metal1 [format %.2f [expr {$span1 + 1.85}]] $q.C
+        dstack "$q collector stack" $x1 $q.C $x $ycs1 Metal1 TopMetal1 $c1cols $c1rows $c1t1 1
+    }
+    set wbus [width_for TopMetal1 $icas]
+    rect TopMetal1 [expr {$q1first - 2.0}] [expr {$ycs1 - $wbus / 2.0}] [expr {$xj + 1.0}] [expr {$ycs1 + $wbus / 2.0}]
+    dc "x1 bus over Q1" $x1 TopMetal1 $wbus $q1c
+
+    # The bus drops between Q1 and Q2 and runs over Q2's emitter, which takes it
+    # along its whole length
     set ybl [expr {$yq + 7.0 + $rw(RBLEED) / 2.0}]
+    rect TopMetal1 [expr {$xj - 1.0}] [expr {$yq - $wbus / 2.0}] [expr {$xj + 1.0}] [expr {$ybl + 0.82}]
+    dc "x1 drop to Q2" $x1 TopMetal1 2.0 $q1c
+    set e2cols [columns [expr {1.85 * $nx(Q2) - 0.3}]]
+    set e2t1 [columns [expr {1.85 * $nx(Q2) - 0.3}] 0.42 0.42 0.1]
+    rect TopMetal1 [expr {$xj - 1.0}] [expr {$yq - $wbus / 2.0}] $ex2 [expr {$yq + $wbus / 2.0}]
+    dc "x1 bus to Q2 emitter" $x1 TopMetal1 $wbus Q2.E
+    dc "Q2 emitter bar" $x1 Metal2 [format %.2f [expr {0.41 * $e2cols - 0.12}]] Q2.E
+    dstack "Q2 emitter stack" $x1 Q2.E $ex2 $yq Metal2 TopMetal1 $e2cols 3 $e2t1 1
+    text $x1 TopMetal1 $xj [expr {$yq + 1.5}]
+
+    # Q2 collector: a Metal1 plate up from the contact stripe into a stack to
+    # TopMetal2, clear of the x1 TopMetal1 below it
+    set ycs2 [expr {$yq + 3.45}]
+    set c2cols [columns [expr {1.85 * $nx(Q2) - 2.0}]]
+    set c2t1 [columns [expr {0.41 * $c2cols - 0.12}] 0.42 0.42 0.1]
+    set c2t2 [columns [expr {0.84 * $c2t1 + 0.42}] 0.9 1.06 0.5]
+    rect Metal1 [expr {$xq2 - 0.925}] [expr {$yq + 1.02}] [expr {$xq2 + $span2 + 0.925}] [expr {$ycs2 + 0.31}]
+    dc "Q2 collector plate" [net Q2 C] Metal1 [format %.2f [expr {$span2 + 1.85}]] Q2.C
+    dstack "Q2 collector stack" [net Q2 C] Q2.C $ex2 $ycs2 Metal1 TopMetal2 $c2cols 2 $c2t1 1 $c2t2 1
+
+    # RBLEED lies along the row above its top ties, with its x1 end on the drop.
+    # Its VSS end drops on Metal1 into the tie strip, over Q1 unless the strip is
+    # longer towards Q2, and the drop stays off the resistor's body.
     set params [dict create w [umstr $rw(RBLEED)] l [umstr $rl(RBLEED)] b 0]
     set bbox [dict get [rppd_model $rw(RBLEED) $rl(RBLEED)] bbox]
     set reach [expr {$rl(RBLEED) + 0.56 + 0.15}]
+    set wdrop [width_for Metal1 $ibleed 0.3]
     if {$xj - $reach >= $fx0 + 0.23 || $xj - $fx0 >= $fx1 - $xj} {
         set xbm [expr {$xj - $rl(RBLEED) - 0.56}]
         set xland [expr {max($xbm, $fx0 + 0.5)}]
+        set drop [list [expr {$xbm + 0.15 - $wdrop}] [expr {$xbm + 0.15}]]
         inst RBLEED rppd $params [expr {$xj - 0.28}] [expr {$ybl - $rw(RBLEED) / 2.0}] R90 $bbox
     } else {
         set xbm [expr {$xj + $rl(RBLEED) + 0.56}]
         set xland [expr {min($xbm, $fx1 - 0.5)}]
+        set drop [list [expr {$xbm - 0.15}] [expr {$xbm - 0.15 + $wdrop}]]
         inst RBLEED rppd $params [expr {$xj + 0.28}] [expr {$ybl + $rw(RBLEED) / 2.0}] R270 $bbox
     }
-    stack $xj $ybl Metal1 Metal2 1 1
-    rect Metal2 [expr {$xj - 0.15}] $yq [expr {$xj + 0.15}] $ybl
-    rect Metal1 [expr {$xbm - 0.15}] [expr {$yq + 5.2}] [expr {$xbm + 0.15}] $ybl
+    foreach end {P M} {
+        dc "RBLEED $end contacts" [net RBLEED $end] Cont [bar_contacts [expr {$rw(RBLEED) - 0.14}]] RBLEED.$end
+    }
+    dstack "RBLEED x1 end" $x1 RBLEED.P $xj $ybl Metal1 TopMetal1 1 [cuts_for Via1 $ibleed]
+    rect Metal1 [lindex $drop 0] [expr {$yq + 5.2}] [lindex $drop 1] [expr {$ybl + 0.48}]
+    dc "RBLEED VSS drop" $vss Metal1 $wdrop RBLEED.M
 
     # A row shorter than RBLEED takes the drop back along the strip's edge
     if {$xland != $xbm} {
-        rect Metal1 [expr {min($xbm, $xland) - 0.15}] [expr {$yq + 5.2}] [expr {max($xbm, $xland) + 0.15}] [expr {$yq + 5.5}]
+        rect Metal1 [expr {min($xbm, $xland) - $wdrop / 2.0}] [expr {$yq + 5.2}] \
+            [expr {max($xbm, $xland) + $wdrop / 2.0}] [expr {$yq + 5.5}]
     }
 
     # Q1 emitters onto a TopMetal2 bar, and the bar down to LE
     set ecols [columns [expr {1.85 * $nx(Q1) - 0.3}]]
     set ewidth [expr {0.41 * $ecols - 0.22 + 0.1}]
-    set t1cols [expr {min(2, [columns $ewidth 0.42 0.42 0.1])}]
+    set t1cols [expr {min(max(2, [cuts_for TopVia1 $ishare]), [columns $ewidth 0.42 0.42 0.1])}]
     set t2cols [columns [expr {0.84 * $t1cols + 0.42}] 0.9 1.06 0.5]
-    foreach x $q1x {
-        stack $x $yq Metal2 TopMetal2 $ecols 3 $t1cols 1 $t2cols 1
+    foreach q $q1s x $q1x {
+        dc "$q emitter bar" [net $q E] Metal2 [format %.2f $ewidth] $q.E
+        dstack "$q emitter stack" [net $q E] $q.E $x $yq Metal2 TopMetal2 $ecols 3 $t1cols 1 $t2cols 1
     }
     rect TopMetal2 [expr {$q1first - 1.0}] $yq [expr {$q1last + 1.0}] [expr {$yq + 5.0}]
+    dc "Q1 emitter bar" [net $q1 E] TopMetal2 5.0 [lmap q $q1s {string cat $q .E}]
     path TopMetal2 $we [list $ex1 $yle $ex1 $yq] [net $q1 E] "Q1 emitter to LE" 0
+    dc "Q1 emitter to LE" [net $q1 E] TopMetal2 $we LE.p
 
     # Each instance draws its own share along the bar, so the bar is listed as
     # one pitch weighted by the squared share of the current in each gap, the
@@ -963,6 +1209,8 @@ proc layout::plan {sizing} {
     set yrail1 [expr {$yq - 6.5}]
     set xrail [expr {$xla - $we / 2.0}]
     rf_wire "LE LA to VSS rail" $vss TopMetal2 $mgap $we
+    dc "LE LA to VSS rail" $vss TopMetal2 $we LE.m
+    dc "VSS rail from LE" $vss TopMetal2 [format %.2f [expr {$yrail1 - $yrail0}]] LE.m
     text [net $q1 E] TopMetal2 $ex1 [expr {$yq - 12.0}]
 
     # VSS straps from the rail down to the substrate tie strip
@@ -1033,12 +1281,14 @@ proc layout::plan {sizing} {
 
     # Q2 base to CBYP, collector to L1 and C1
     rect Metal1 [expr {$xq2 + $span2 + 0.8}] [expr {$yq - 1.26}] [expr {$xb2 + 0.76}] [expr {$yq - 1.02}]
-    stack $xb2 [expr {$yq - 1.14}] Metal1 TopMetal1 4 1
-    rect Metal1 [expr {$xq2 + $span2 + 0.8}] [expr {$yq + 1.02}] [expr {$xc2s + 0.76}] [expr {$yq + 1.25}]
-    stack $xc2s [expr {$yq + 1.135}] Metal1 TopMetal2 4 1
+    dc "Q2 base strap" [net Q2 B] Metal1 0.24 Q2.B
+    dstack "Q2 base stack" [net Q2 B] Q2.B $xb2 [expr {$yq - 1.14}] Metal1 TopMetal1 4 1
+    set wbar [width_for TopMetal2 $icas]
+    rect TopMetal2 $ex2 [expr {$ycs2 - $wbar / 2.0}] $xc2s [expr {$ycs2 + $wbar / 2.0}]
+    dc "Q2 collector bar" [net Q2 C] TopMetal2 $wbar Q2.C
     set yc2l [expr {$yq + 1.135}]
     rf_wire "Q2 base strap" [net Q2 B] Metal1 [expr {$xb2 - ($xq2 + $span2 + 0.975)}] 0.24
-    rf_wire "Q2 collector strap" [net Q2 C] Metal1 [expr {$xc2s - ($xq2 + $span2 + 0.925)}] 0.23
+    rf_wire "Q2 collector bar" [net Q2 C] TopMetal2 [expr {$xc2s - $ex2}] $wbar
 
     # bias row, left to right
     set x [expr {$vr0 + 10.0 + 3.0}]
@@ -1068,7 +1318,7 @@ proc layout::plan {sizing} {
             error [format "layout: %s is %.2f um tall and does not fit under CDAMP" $key $height]
         }
         if {$key eq "FEED"} {
-            set xfeed [expr {$x + 1.5}]
+            set xfeed [expr {$x + 2.0}]
         } else {
             lassign [cell {*}$spec $x $y 1] width height risers
             lappend allrisers {*}$risers
@@ -1101,7 +1351,7 @@ proc layout::plan {sizing} {
     stack [lindex $gaps 0] $yrb3c Metal1 Metal2 1 1
     stack $xrb3m $yrb3c Metal1 Metal2 1 1
     rect Metal2 [expr {min($xrb3m, $xgap) - 0.15}] [expr {$yrb3c - 0.15}] [expr {max($xrb3m, $xgap) + 0.15}] [expr {$yrb3c + 0.15}]
-    lappend allrisers [riser [net RB3 P] [lindex $gaps 0] $yrb3c] [riser [net RB3 M] $xgap $yrb3c]
+    lappend allrisers [riser [net RB3 P] [lindex $gaps 0] $yrb3c RB3.P] [riser [net RB3 M] $xgap $yrb3c RB3.M]
 
     # b2 from Q2 into the near corner of CBYP's top plate
     lassign $cbyp xcb ycb
@@ -1135,10 +1385,24 @@ proc layout::plan {sizing} {
     rect Metal2 [expr {$xr2c - 0.15}] [expr {$yr2t - 0.15}] [expr {$xr2j + 0.15}] [expr {$yr2t + 0.15}]
     rect Metal2 [expr {$xr2j - 0.15}] [expr {$yr2t - 0.15}] [expr {$xr2j + 0.15}] [expr {$ybr + 2.0}]
     stack $xr2j [expr {$ybr + 2.0}] Metal2 TopMetal1 1 1
+    foreach end {M P} {
+        dc "R2 $end contacts" [net R2 $end] Cont [bar_contacts [expr {$rw(R2) - 0.14}]] R2.$end
+        dc_stack "R2 $end stack" [net R2 $end] R2.$end Metal1 Metal2 1 1
+        dc "R2 $end strap" [net R2 $end] Metal2 0.3 R2.$end
+    }
+    dc_stack "R2 M to c2" [net R2 M] R2.M Metal2 TopMetal2 1 1
+    dc_stack "R2 P to vf" [net R2 P] R2.P Metal2 TopMetal1 1 1
 
     path TopMetal2 $wo [list $xc2s $yc2l $xola $yc2l] [net Q2 C] "Q2 collector to L1 LA"
+    dc "Q2 collector to L1 LA" [net Q2 C] TopMetal2 $wo Q2.C
     spiral_stub $sp(L1) R0 $xlo $ylg LA 3.0
+    if {[dict get $sp(L1) layer] eq "TopMetal1"} {
+        foreach side {LA LB} pin {m p} {
+            dc "L1 $side stub TopVia2" [net L1 $pin] TopVia2 [columns $wo 0.9 1.06 0.5] L1.$pin
+        }
+    }
     path TopMetal2 $wo [list $xola $ylg $xola $yc2l] [net L1 m] "L1 LA to c2" 0
+    dc "L1 LA to c2" [net L1 m] TopMetal2 $wo L1.m
     path TopMetal2 $wo [list $xola $yc2l $xs1 $yc2l] [net C1 c0] "c2 to C1"
     text [net Q2 C] TopMetal2 [expr {$xc2s + 8.0}] $yc2l
     stack $xs1 $yc2l TopMetal1 TopMetal2 1 1 1 1 1 1
@@ -1181,6 +1445,9 @@ proc layout::plan {sizing} {
     }
     spiral_stub $sp(L1) R0 $xlo $ylg LB $mgap
     rect TopMetal1 [expr {$xolb - $wo / 2.0}] $ybr [expr {$xolb + $wo / 2.0}] [expr {$ylg - $mgap}]
+    dc "L1 LB drop" $vf TopMetal1 $wo L1.p
+    dc "vf bridge" $vf TopMetal1 4.0 L1.p
+    dc "CDEC top plate joints" $vf TopMetal1 [format %.2f [expr {$cl(CDEC) - 2 * $inset}]] RFEED.M
 
     # A spiral with its pins close together leaves no room for C1 between them,
     # so its LB pin comes down to the vf bridge and along it to CDEC.
@@ -1231,9 +1498,14 @@ proc layout::plan {sizing} {
     set fcols [columns [expr {$rw(RFEED) - 0.1}]]
     set ft1 [columns [expr {$rw(RFEED) - 0.5}] 0.42 0.42 0.1]
     set ft2 [columns [expr {$rw(RFEED) - 0.5}] 0.9 1.06 0.5]
-    stack $xfc $yfm Metal1 TopMetal1 $fcols 1 $ft1 1
+    foreach end {M P} {
+        dc "RFEED $end contacts" [net RFEED $end] Cont [bar_contacts [expr {$rw(RFEED) - 0.14}]] RFEED.$end
+        dc "RFEED $end head" [net RFEED $end] Metal1 [format %.2f [expr {$rw(RFEED) - 0.04}]] RFEED.$end
+    }
+    dstack "RFEED vf end" $vf RFEED.M $xfc $yfm Metal1 TopMetal1 $fcols 1 $ft1 1
     rect TopMetal1 [expr {$xfc - $rw(RFEED) / 2.0}] [expr {$ycdtop - 4.0}] [expr {$xfc + $rw(RFEED) / 2.0}] $yfm
-    stack $xfc $yfp Metal1 TopMetal2 $fcols 1 $ft1 1 $ft2 1
+    dc "RFEED drop to CDEC" $vf TopMetal1 $rw(RFEED) RFEED.M
+    dstack "RFEED VCC end" $vcc RFEED.P $xfc $yfp Metal1 TopMetal2 $fcols 1 $ft1 1 $ft2 1
 
     # right edge, with its VSS strap for ROUT clear of the bias row
     set xright [expr {max($rowright + $edge + 10.0, $xrout + $rw(ROUT) + 18.0, $xlo + $DO / 2.0 + $mgap + $edge,
@@ -1255,15 +1527,23 @@ proc layout::plan {sizing} {
     rect TopMetal2 0 $ytop $xright $yvtop
     text $vcc TopMetal2 [expr {$xright / 2.0}] [expr {$ytop + 5.0}]
     rect TopMetal2 [expr {$xfc - 5.0}] $yfp [expr {$xfc + 5.0}] $ytop
+    dc "VCC strap to RFEED" $vcc TopMetal2 10.0 RFEED.P
+    set biasvcc [lmap terminal {R1.P MP1.S MP2.S MF.D} {set terminal}]
+    dc "VCC rail" $vcc TopMetal2 10.0 [concat RFEED.P $biasvcc]
     rect TopMetal2 $xvs [expr {$yvcc - 2.5}] [expr {$xvs + 10.0}] $ytop
     set xv0 [expr {min($xvs, $xfeed - 2.5)}]
     set xv1 [expr {max($xvs + 10.0, $xfeed + 2.5)}]
     rect TopMetal2 $xv0 [expr {$yvcc - 2.5}] $xv1 [expr {$yvcc + 2.5}]
-    stack $xfeed $yvcc TopMetal1 TopMetal2 1 1 1 1 1 1
+    dstack "bias VCC feed top" $vcc $biasvcc $xfeed $yvcc TopMetal1 TopMetal2 1 1 1 1 1 1
+    dc "bias VCC strap" $vcc TopMetal2 10.0 $biasvcc
     set yfeed [expr {$rowy0 + 0.5}]
-    rect TopMetal1 [expr {$xfeed - 1.0}] $yfeed [expr {$xfeed + 1.0}] $yvcc
-    stack $xfeed $yfeed Metal2 TopMetal1 1 1
-    lappend allrisers [riser $vcc $xfeed $yfeed]
+    lassign [grid_for [cuts_for Via2 $rail_current] 3] fcols frows
+    set boxes [dstack "bias VCC feed" $vcc $biasvcc $xfeed $yfeed Metal2 TopMetal1 $fcols $frows \
+        [cuts_for TopVia1 $rail_current] 1]
+    set half [expr {max(1.0, [lindex [dict get $boxes TopMetal1] 0])}]
+    rect TopMetal1 [expr {$xfeed - $half}] [expr {$yfeed - [lindex [dict get $boxes TopMetal1] 1]}] [expr {$xfeed + $half}] $yvcc
+    dc "bias VCC drop" $vcc TopMetal1 [format %.2f [expr {2 * $half}]] $biasvcc
+    lappend allrisers [riser $vcc $xfeed $yfeed {}]
 
     # vf: TopMetal1 bridge under the c2 wire from R2's top on to CDEC's top
     # plate. The label lets the RF wire check find vf in the extracted netlist.
@@ -1288,51 +1568,93 @@ proc layout::plan {sizing} {
         }
     }
 
-    # channel: one Metal3 track per net, Metal2 risers down from the row
+    # channel: one Metal3 track per net, Metal2 risers down from the row, each
+    # riser and its stack drawn for the current of its terminals; the feed's
+    # riser has none and takes the rail current
     set used [dict create]
+    set riserwidth {}
     foreach r $allrisers {
-        lassign $r node rx ry
+        lassign $r node rx ry terminals
         if {![dict exists $trackof $node]} {
             error "layout: no channel track for $node"
         }
         set ty [dict get $trackof $node]
-        rect Metal2 [expr {$rx - 0.15}] [expr {$ty - 0.1}] [expr {$rx + 0.15}] $ry
-        stack $rx $ty Metal2 Metal3 1 1
-        dict lappend used $node $rx
+        if {[llength $terminals]} {
+            set current [riser_current $terminals]
+            set name "[join $terminals {, }] riser"
+        } else {
+            set current $rail_current
+            set name "$node feed riser"
+        }
+        set width [width_for Metal2 $current 0.3]
+        set needed [cuts_for Via2 $current]
+        set cols [expr {min($needed, [columns $width])}]
+        set rows [expr {int(ceil(double($needed) / $cols))}]
+        if {0.41 * $rows - 0.21 > [dict get $trackwidth $node]} {
+            error "layout: the $node track is too narrow for the stack of $name"
+        }
+        rect Metal2 [expr {$rx - $width / 2.0}] [expr {$ty - 0.205 * $rows}] [expr {$rx + $width / 2.0}] $ry
+        dc $name $node Metal2 $width [expr {[llength $terminals] ? $terminals : [dict get $terminalsof $node]}]
+        dstack "$name track" $node [expr {[llength $terminals] ? $terminals : [dict get $terminalsof $node]}] \
+            $rx $ty Metal2 Metal3 $cols $rows
+        dict lappend used $node [list $rx $terminals]
+        lappend riserwidth [list $rx $width]
     }
-    set xs [lsort -real [lmap r $allrisers {lindex $r 1}]]
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a < 0.6} {
-            error "layout: bias risers at $a and $b um are too close"
+    set riserwidth [lsort -real -index 0 $riserwidth]
+    foreach a [lrange $riserwidth 0 end-1] b [lrange $riserwidth 1 end] {
+        lassign $a xa wa
+        lassign $b xb wb
+        if {$xb - $xa < ($wa + $wb) / 2.0 + 0.3} {
+            error "layout: bias risers at $xa and $xb um are too close"
         }
     }
-    dict for {node xlist} $used {
-        set ty [dict get $trackof $node]
-        set x1 [expr {[tcl::mathfunc::min {*}$xlist] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xlist] + 0.3}]
-        if {$node eq $vss} {
-            set x1 [expr {min($x1, $vr0 + 11.7)}]
-        }
-        if {$node eq [net RB1 P]} {
-            set x1 [expr {min($x1, $vr0 + 12.7)}]
-        }
-        set half [expr {$node eq $vss || $node eq $vcc ? 0.4 : 0.2}]
-        rect Metal3 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
-        if {$node in [topology::probed_nets] && ![labelled $node]} {
-            text $node Metal3 [expr {($x1 + $x2) / 2.0}] $ty
-        }
-    }
-    # VSS track down to the rail, vb track down and along the rail to RB1
+
+    # VSS track down to the bottom rail, vb track down and along the rail to RB1
     set tvss [dict get $trackof $vss]
-    stack $xd $tvss Metal2 Metal3 1 1
-    rect Metal2 [expr {$xd - 0.15}] 1.5 [expr {$xd + 0.15}] $tvss
-    stack $xd 1.5 Metal1 Metal2 1 1
+    lassign [grid_for [cuts_for Via3 $rail_current] 4] vcols vrows
+    set boxes [dstack "VSS track to rail" $vss [dict get $terminalsof $vss] $xd $tvss Metal3 TopMetal2 \
+        $vcols $vrows [cuts_for TopVia1 $rail_current] 1]
+    lassign [dict get $boxes TopMetal2] hx hy
+    rect TopMetal2 [expr {$vr0 + 9.0}] 0 [expr {$xd + $hx}] [expr {$tvss + $hy}]
+    dict lappend used $vss [list $xd {}]
     set tvb [dict get $trackof [net RB1 P]]
-    set xd2 [expr {$xd + 1.0}]
+    set xd2 [expr {$xd + 2.0}]
     stack $xd2 $tvb Metal2 Metal3 1 1
     rect Metal2 [expr {$xd2 - 0.15}] $yvb [expr {$xd2 + 0.15}] $tvb
     stack $xd2 $yvb Metal2 Metal3 1 1
     rect Metal3 [expr {$xrbc - 0.2}] [expr {$yvb - 0.2}] [expr {$xd2 + 0.2}] [expr {$yvb + 0.2}]
+    dc "RB1 feed" [net RB1 P] Metal3 0.4 RB1.P
+    dc "RB1 feed riser" [net RB1 P] Metal2 0.3 RB1.P
+    dc_stack "RB1 feed stack" [net RB1 P] RB1.P Metal2 Metal3 1 1
+    dc_stack "RB1 stack" [net RB1 P] RB1.P Metal1 Metal2 1 1
+    dict lappend used [net RB1 P] [list $xd2 RB1.P]
+
+    # Each track segment carries the terminals on its side away from the feed
+    dict for {node points} $used {
+        set ty [dict get $trackof $node]
+        set width [dict get $trackwidth $node]
+        set points [lsort -real -index 0 $points]
+        set xlist [lmap point $points {lindex $point 0}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xlist] - 0.8}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xlist] + 0.8}]
+        rect Metal3 $x1 [expr {$ty - $width / 2.0}] $x2 [expr {$ty + $width / 2.0}]
+        for {set k 0} {$k < [llength $points] - 1} {incr k} {
+            set left [lrange $points 0 $k]
+            set right [lrange $points [expr {$k + 1}] end]
+            set fed [lmap point $left {expr {[llength [lindex $point 1]] ? [continue] : 1}}]
+            set side [expr {[llength $fed] ? $right : $left}]
+            set terminals [concat {*}[lmap point $side {lindex $point 1}]]
+            if {[llength $fed] && [llength [lmap point $right {expr {[llength [lindex $point 1]] ? [continue] : 1}}]]} {
+                error "layout: the $node track is fed from two places"
+            }
+            if {[llength $terminals]} {
+                dc "$node track [expr {$k + 1}]" $node Metal3 $width $terminals
+            }
+        }
+        if {$node in [topology::probed_nets] && ![labelled $node]} {
+            text $node Metal3 [expr {($x1 + $x2) / 2.0}] $ty
+        }
+    }
 
     # every port and probed net must carry a label
     foreach node [concat [topology::ports] [topology::probed_nets]] {

@@ -24,6 +24,9 @@ namespace eval size {
     # at 6 Rs the slow hot corner keeps 1 dB of S21 over the limit after extraction
     variable r2_per_rs 6.0
     variable rbleed_per_rs 120.0
+    # The Q2 divider carries about 0.5 mA, which the contact bar of a 1 um rppd
+    # head cannot take at 125 C, so R1 and R3 are drawn 2 um wide
+    variable divider_width 2e-6
     # CDEC is drawn as four instances, because the kit allows at most 5625 um2 a MIM device
     variable cdec 28e-12
     variable cdec_count 4
@@ -351,8 +354,9 @@ proc size::initial {target nx} {
     dict set sizing rfeed [res [expr {$rfeed_per_rs * $rs}] 20e-6]
     dict set sizing rbleed [res [expr {$rbleed_per_rs * $rs}] 1e-6]
     dict set sizing rout [res [expr {20 * $rs}] 1e-6]
-    dict set sizing r1 [res 1600 1e-6]
-    dict set sizing r3 [res 1600 1e-6]
+    variable divider_width
+    dict set sizing r1 [res 1600 $divider_width]
+    dict set sizing r3 [res 1600 $divider_width]
 
     variable rb1_per_rs
     set rb1 [expr {$rb1_per_rs * $rs}]
@@ -561,8 +565,9 @@ proc size::bias {sizing target corners} {
         if {$idiv < 10 * $ib2 || $idiv > 15 * $ib2} {
             set scale [expr {$idiv / (12.0 * $ib2)}]
             set r [expr {[dict get $sizing r1 r] * $scale}]
-            dict set sizing r1 [res $r 1e-6]
-            dict set sizing r3 [res $r 1e-6]
+            variable divider_width
+            dict set sizing r1 [res $r $divider_width]
+            dict set sizing r3 [res $r $divider_width]
             set changed 1
         }
         step "bias" [format "pass %d: worst corner %s, mirror 1:%d, divider %s against 10 Ib2 = %s" \

@@ -86,9 +86,10 @@ proc topology::nets {} {
 }
 
 # Nets that benches probe and the layout labels in the top cell: vb for the loop
-# bench, g1 for the wiring capacitance that size reads
+# bench, g1 for the wiring capacitance that size reads, pg so that the mirror's
+# fingers can be found after extraction
 proc topology::probed_nets {} {
-    return {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1}
+    return {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 pg}
 }
 
 proc topology::ports {} {

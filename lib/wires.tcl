@@ -33,7 +33,7 @@ namespace eval wires {
         {Q2 base to CBYP}       {{npn13G2 {c2 b2 x1} b2}}
         {Q2 base strap}         {{npn13G2 {c2 b2 x1} b2}}
         {Q2 collector to L1 LA} {{npn13G2 {c2 b2 x1} c2}}
-        {Q2 collector strap}    {{npn13G2 {c2 b2 x1} c2}}
+        {Q2 collector bar}      {{npn13G2 {c2 b2 x1} c2}}
         {L1 LA to c2}           {{inductor {vf c2} c2}}
         {c2 to C1}              {{cap_cmim {c2 RFOUT} c2}}
         {c2 jumper to C1}       {{cap_cmim {c2 RFOUT} c2}}

@@ -13,9 +13,10 @@ proc layout_report {text} {
     flush stdout
 }
 
-# The draft predates RFEED and RBLEED, so its copy takes the fresh sizing's values for them
+# The draft predates RFEED, RBLEED and the current limit in the sizing, so its
+# copy takes the fresh sizing's values for them
 set layout_draft [size::read [file join $root tests cases sizing_draft.tcl]]
-foreach {key value} {rfeed {r 100 w 20e-6 l 7.425e-6 b 0} rbleed {r 6000 w 1e-6 l 22.945e-6 b 0}} {
+foreach {key value} {rfeed {r 100 w 20e-6 l 7.425e-6 b 0} rbleed {r 6000 w 1e-6 l 22.945e-6 b 0} icc_limit 0.008} {
     if {![dict exists $layout_draft $key]} {
         dict set layout_draft $key $value
     }
@@ -23,7 +24,7 @@ foreach {key value} {rfeed {r 100 w 20e-6 l 7.425e-6 b 0} rbleed {r 6000 w 1e-6 
 file mkdir $layout_scratch
 set layout_case [file join $layout_scratch sizing_draft.tcl]
 set handle [open $layout_case w]
-puts $handle "# layout.test: tests/cases/sizing_draft.tcl with RFEED and RBLEED"
+puts $handle "# layout.test: tests/cases/sizing_draft.tcl with RFEED, RBLEED and icc_limit"
 dict for {key value} $layout_draft {
     puts $handle [list $key $value]
 }
@@ -144,12 +145,12 @@ test layout-script-3 "every device is drawn by its kit PCell with the sizing's v
     set wrong
 } -result {}
 
-test layout-script-4 "the eleven probed nets, vf and the four ports are labelled on metal" -body {
+test layout-script-4 "the twelve probed nets, vf and the four ports are labelled on metal" -body {
     layout::plan [size::read $layout_case]
     set names [lsort [lmap text $layout::texts {lindex $text 0}]]
     set layers [lsort -unique [lmap text $layout::texts {lindex $text 1}]]
     list $names [expr {[llength $layers] > 0 && [llength [lsearch -all -not -regexp $layers {^(Metal[1-5]|TopMetal[12])$}]] == 0}]
-} -result [list [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 vf RFIN RFOUT VCC VSS}] 1]
+} -result [list [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 pg vf RFIN RFOUT VCC VSS}] 1]
 
 test layout-sizing-1 "a sizing without an entry fails with one clear line" -body {
     set dir [layout_design no-cex {dict unset sizing cex}]
@@ -369,19 +370,25 @@ test layout-feed-1 "RFEED stands right of L1, its vf end dropped on TopMetal1 to
     list [expr {$fx1 >= [lindex $l1 2]}] [llength $drops] [llength $straps]
 } -result {1 1 1}
 
-test layout-feed-2 "RBLEED's x1 end reaches the Q1 collector joint through a Metal2 stub under 10 um" -body {
+test layout-feed-2 "RBLEED's x1 end stacks up onto the x1 drop, the TopMetal1 that carries the x1 label" -body {
     layout::plan [size::read $layout_design_sizing]
     lassign [lindex [lsearch -inline -exact -index 0 $layout::insts RBLEED] 6] bx1 by1 bx2 by2
-    lassign [lsearch -inline -exact -index 0 $layout::texts x1] - - tx ty
-    set stubs [lmap rect [layout_rects_over Metal2 $bx1 $by1 $bx2 $by2] {
-        if {[lindex $rect 2] > $ty + 0.6} continue
+    lassign [lsearch -inline -exact -index 0 $layout::texts x1] - layer tx ty
+    set ends [lmap item $layout::stacks {
+        lassign $item x y params
+        if {$x < $bx1 || $x > $bx2 || $y < $by1 || $y > $by2
+            || [dict get $params b_layer] ne "Metal1" || [dict get $params t_layer] ne "TopMetal1"} continue
+        list $x $y
+    }]
+    lassign [lindex $ends 0] ex ey
+    set drop [lmap rect [layout_rects_over TopMetal1 $ex $ey [expr {$ex + 0.01}] [expr {$ey + 0.01}]] {
+        lassign $rect - x1 y1 x2 y2
+        if {$tx < $x1 || $tx > $x2 || $ty < $y1 || $ty > $y2} continue
         set rect
     }]
-    lassign [lindex $stubs 0] - x1 y1 x2 y2
-    layout_report [format "RBLEED from x = %.2f to %.2f um, stub of %.2f um at x = %.2f um to x1 at y = %.2f um" \
-        $bx1 $bx2 [expr {$y2 - $y1}] [expr {($x1 + $x2) / 2.0}] $ty]
-    list [llength $stubs] [expr {$y2 - $y1 < 10.0}] [expr {abs(($x1 + $x2) / 2.0 - ($tx - 1.0)) < 0.01}]
-} -result {1 1 1}
+    layout_report [format "RBLEED's x1 end at %.2f %.2f um, x1 labelled on %s at %.2f %.2f um" $ex $ey $layer $tx $ty]
+    list [llength $ends] $layer [llength $drop]
+} -result {1 TopMetal1 1}
 
 # Four instances of 68.26 um stay under the kit's 5625 um2 per MIM (MIM.g)
 # Listed miss since the re-centred sizing drew L1 as a 2-turn spiral (w 8 um, d 143 um):
@@ -449,6 +456,60 @@ test layout-gds-1 "the full GDS holds the eleven probe labels, vf and four port 
     }
     layout_report "labels: [lsort $labels]"
     list [expr {$seconds < 60}] [lsort $labels] $off
-} -result [list 1 [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 vf RFIN RFOUT VCC VSS}] {}]
+} -result [list 1 [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 pg vf RFIN RFOUT VCC VSS}] {}]
+
+# DC paths that the current-density check reads
+test layout-em-1 "every recorded DC path names a known layer, a positive size and terminals of the topology" -body {
+    layout::plan [size::read $layout_design_sizing]
+    set pins [dict create]
+    foreach device [topology::devices [size::read $layout_design_sizing]] {
+        lassign $device name kind
+        foreach pin [dict get {npn13G2 {C B E S} rppd {P M} cap_cmim {c0 c1} inductor {p m}
+            sg13_hv_nmos {D G S B} sg13_hv_pmos {D G S B}} $kind] {
+            dict set pins $name.$pin 1
+        }
+    }
+    set bad {}
+    foreach path $layout::dc_paths {
+        dict with path {}
+        if {[catch {em::limit $layer $size}] || ![llength $terminals]
+            || [llength [lmap terminal $terminals {expr {[dict exists $pins $terminal] ? [continue] : $terminal}}]]} {
+            lappend bad $name
+        }
+    }
+    layout_report "[llength $layout::dc_paths] DC paths recorded"
+    list [expr {[llength $layout::dc_paths] > 100}] $bad
+} -result {1 {}}
+
+test layout-em-2 "Q2's collector leaves along the whole contact stripe and Q2's emitter is fed along its whole bar" -body {
+    layout::plan [size::read $layout_design_sizing]
+    set plate [lsearch -inline -index 1 $layout::dc_paths "Q2 collector plate"]
+    set bar [lsearch -inline -index 1 $layout::dc_paths "Q2 emitter bar"]
+    set nx [dict get [size::read $layout_design_sizing] q2 nx]
+    list [dict get $plate layer] [expr {abs([dict get $plate size] - 1.85 * $nx) < 0.01}] \
+        [dict get $bar layer] [expr {[dict get $bar size] > 1.85 * $nx - 1.0}]
+} -result {Metal1 1 Metal2 1}
+
+test layout-em-3 "a track segment next to its feed carries every terminal on the track" -body {
+    layout::plan [size::read $layout_design_sizing]
+    set risers [lmap path $layout::dc_paths {
+        if {[dict get $path net] ne "VSS" || ![string match "* riser" [dict get $path name]]} continue
+        dict get $path terminals
+    }]
+    set tracks [lmap path $layout::dc_paths {
+        if {![regexp {^VSS track [0-9]+$} [dict get $path name]]} continue
+        list [dict get $path name] [llength [dict get $path terminals]]
+    }]
+    set most [tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 1}]]
+    layout_report "VSS track segments: $tracks"
+    set count [llength [concat {*}$risers]]
+    list [expr {$most == $count}] [expr {[lindex [lsearch -inline -index 0 $tracks "VSS track 1"] 1] == $count}] \
+        [expr {[lindex $tracks end 1] == 1}]
+} -result {1 1 1}
+
+test layout-em-4 "widths and cut counts are the least that carry the current" -body {
+    list [layout::width_for Metal1 0.75e-3] [expr {[em::limit Metal1 1.50] < 0.75e-3}] \
+        [layout::width_for Metal2 0.2e-3 0.3] [layout::cuts_for Via1 0.8e-3] [expr {[em::limit Via1 4] < 0.8e-3}]
+} -result {1.51 1 0.3 5 1}
 
 cleanupTests

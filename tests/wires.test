@@ -40,7 +40,7 @@ foreach {name net layer length width} {
     {RFIN to C2}            RFIN  TopMetal2  49.0  5.00
     {RFIN jumper to C2}     RFIN  TopMetal1   3.0  3.86
     {Q2 base strap}         b2    Metal1      6.7  0.24
-    {Q2 collector strap}    c2    Metal1     11.7  0.23
+    {Q2 collector bar}      c2    TopMetal2  21.0  2.00
     {Q2 base to CBYP}       b2    TopMetal1  44.3  3.00
     {CBYP to VSS rail}      VSS   Metal5      2.4  3.00
     {Q2 collector to L1 LA} c2    TopMetal2 170.2  5.00
@@ -196,7 +196,7 @@ test wires-insert-1 "each wire joins the moved device pins to the rest of its ne
     {RFIN to C2} {} {} \
     {RFIN jumper to C2} {{X$10.0}} {} \
     {Q2 base strap} {{X$7.1}} {} \
-    {Q2 collector strap} {{X$7.0}} {} \
+    {Q2 collector bar} {{X$7.0}} {} \
     {Q2 base to CBYP} {} {{X$1.0} {X$15.1} {X$9.1}} \
     {CBYP to VSS rail} {{X$1.1}} {{X$12.0} {X$3.0}} \
     {Q2 collector to L1 LA} {} {{X$5.0}} \
@@ -237,7 +237,7 @@ test wires-insert-10 "a strap continues its wire towards the device" -body {
     set wired [wires::insert $wires_case $wires_list]
     set sides [wires_sides $wired]
     list [wires_chain $wired $sides {X$7} 0] [wires_chain $wired $sides {X$7} 1] [wires_chain $wired $sides {X$4} 1]
-} -result {{{{Q2 collector strap} {Q2 collector to L1 LA}} c2} {{{Q2 base strap} {Q2 base to CBYP}} b2} {{{RFOUT jumper to C1} {C1 to RFOUT}} RFOUT}}
+} -result {{{{Q2 collector bar} {Q2 collector to L1 LA}} c2} {{{Q2 base strap} {Q2 base to CBYP}} b2} {{{RFOUT jumper to C1} {C1 to RFOUT}} RFOUT}}
 
 test wires-insert-3 "lines without a moved pin are kept as written" -body {
     set wired [wires::insert $wires_case $wires_list]

@@ -4,14 +4,14 @@
 # capacitors between them. lambdamatch size -parasitics reads it; a test in make
 # test fails when the extraction moves past
 # 10 % (or 2 fF) from it.
-RFIN 9.6889e-15
-g1 2.4640e-14
-b1 1.3363e-14
-e1 1.7817e-14
-c2 4.5663e-14
-RFOUT 6.6002e-14
-b1 e1 6.6363e-15
-g1 b1 1.5607e-15
-g1 e1 8.3953e-17
-RFIN g1 3.8791e-15
-c2 RFOUT 1.7179e-15
+RFIN 9.6166e-15
+g1 2.5763e-14
+b1 1.3801e-14
+e1 2.1208e-14
+c2 5.5328e-14
+RFOUT 6.6009e-14
+b1 e1 6.7348e-15
+g1 b1 1.5598e-15
+g1 e1 8.3717e-17
+RFIN g1 3.7176e-15
+c2 RFOUT 1.7082e-15

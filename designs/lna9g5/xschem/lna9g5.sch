@@ -16,11 +16,11 @@ C {sg13g2_pr/npn13G2.sym} -380 550 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1
 C {sg13g2_pr/npn13G2.sym} -380 640 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 hide_texts=true}
 C {sg13g2_pr/inductor.sym} -100 0 3 1 {name=LG m=1 value=1.5118e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000163 nr_r=2 hide_texts=true}
 C {sg13g2_pr/inductor.sym} 540 110 0 0 {name=LE m=1 value=1.10087e-10 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=5e-05 nr_r=1 hide_texts=true}
-C {sg13g2_pr/inductor.sym} 420 -310 0 1 {name=L1 m=1 value=1.3025e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000143 nr_r=2 hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} -240 0 3 0 {name=C2 model=cap_cmim w=4.0045e-05 l=4.0045e-05 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/inductor.sym} 420 -310 0 1 {name=L1 m=1 value=1.2403e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000137 nr_r=2 hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} -240 0 3 0 {name=C2 model=cap_cmim w=4.002e-05 l=4.002e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 460 90 2 0 {name=CEX model=cap_cmim w=8.335e-06 l=8.335e-06 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 320 -140 0 0 {name=CBYP model=cap_cmim w=5.1585e-05 l=5.1585e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.1565e-05 l=1.1565e-05 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.1595e-05 l=1.1595e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 300 -310 0 0 {name=CDECA model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 210 -310 0 0 {name=CDECB model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 120 -310 0 0 {name=CDECC model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
@@ -29,15 +29,15 @@ C {sg13g2_pr/cap_cmim.sym} -60 -310 0 0 {name=CDAMP model=cap_cmim w=5.1585e-05 
 C {sg13g2_pr/rppd.sym} -120 -250 0 0 {name=RDAMP w=2e-05 l=5e-07 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 140 450 0 0 {name=CCOMP model=cap_cmim w=2.5765e-05 l=2.5765e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 180 560 0 0 {name=CB3 model=cap_cmim w=1.8205e-05 l=1.8205e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/rppd.sym} -360 360 0 0 {name=R1 w=1e-06 l=4.88e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} -360 460 0 0 {name=R3 w=1e-06 l=4.88e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} -360 360 0 0 {name=R1 w=2e-06 l=9.97e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} -360 460 0 0 {name=R3 w=2e-06 l=9.97e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 500 -310 0 0 {name=R2 w=2e-06 l=2.045e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 460 -390 0 0 {name=RFEED w=2e-05 l=7.425e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 500 -30 0 0 {name=RBLEED w=1e-06 l=2.2945e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 680 -250 0 0 {name=ROUT w=1e-06 l=3.6e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} -180 -30 0 0 {name=RB1 w=5e-07 l=1.7245e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 110 560 0 0 {name=RB3 w=5e-07 l=0.00017488 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} -160 480 0 0 {name=RREF w=1e-06 l=5.904e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} -160 480 0 0 {name=RREF w=1e-06 l=5.9055e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 260 580 0 0 {name=RF w=1e-06 l=6.5505e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 360 0 1 {name=MP1 l=1e-06 w=4e-05 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MP2 l=1e-06 w=0.0002 ng=20 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
@@ -111,7 +111,7 @@ C {lab_wire.sym} 500 60 0 0 {name=l10 sig_type=std_logic lab=e1}
 N 540 140 570 140 {lab=VSS}
 C {gnd.sym} 540 140 0 0 {name=l11 lab=VSS global=false}
 T {CEX} 470 85 0 0 0.2 0.2 {}
-T {106 fF} 470 97.5 0 0 0.2 0.2 {layer=13}
+T {105 fF} 470 97.5 0 0 0.2 0.2 {layer=13}
 T {LE} 552 95 0 0 0.2 0.2 {}
 T {110 pH} 552 107.5 0 0 0.2 0.2 {layer=13}
 N 20 -60 120 -60 {lab=x1}
@@ -145,11 +145,11 @@ N 680 -280 760 -280 {lab=RFOUT}
 C {opin.sym} 760 -280 0 0 {name=p_RFOUT lab=RFOUT}
 C {gnd.sym} 680 -220 0 0 {name=l19 lab=VSS global=false}
 T {L1} 432 -325 0 0 0.2 0.2 {}
-T {1.3 nH} 432 -312.5 0 0 0.2 0.2 {layer=13}
+T {1.24 nH} 432 -312.5 0 0 0.2 0.2 {layer=13}
 T {R2} 512 -320 0 0 0.2 0.2 {}
 T {300 Ω} 512 -307.5 0 0 0.2 0.2 {layer=13}
 T {C1} 575 -320 0 0 0.2 0.2 {}
-T {202 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
+T {204 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
 T {ROUT} 692 -260 0 0 0.2 0.2 {}
 T {1 kΩ} 692 -247.5 0 0 0.2 0.2 {layer=13}
 T {RFEED} 472 -400 0 0 0.2 0.2 {}

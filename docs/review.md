@@ -26,6 +26,9 @@ Each finding of the design review of the plan is listed here by its number, with
 | R21, R24, R25 | the bias loop's phase margin was checked on the schematic alone, and the loop probe could not find the follower's fingers in the extracted netlist | the loop bench (`lambdamatch loop`, a command bench) breaks every sg13_hv_nmos finger whose gate is on c3 at its pin on vb, which the layout now labels, in the netlist that signoff hands over, and the row bias_phase_margin judges it at every corner; `size` runs the same code on its own schematic netlist; loop.test loop-13 to loop-20 (loop-18 counts the four broken fingers of the extracted MF, two by drain and two by source; loop-19 holds signoff's figure on the schematic to size's printed one) | met on the extracted netlist, 70.16 degrees at worst; see the section below |
 | R22, R23 | extraction detuned the output tank by about 1 GHz, and a two-pass sizing could not pass the rebuilt check | `make parasitics` writes the wiring capacitance of the tuned nets to the committed designs/lna9g5/parasitics.tcl, `make size` sizes with it (`size -parasitics`), and tests/parasitics.test parasitics-15 fails when it is stale against the extraction; tuning.test tuning-7 reads where the extracted S22 is least at tt | re-centred: S22 is least at 9.50 GHz at tt, against 8.79 GHz before; see the section below |
 | R26 | a refusal test would keep the next release's cell out of reach | ten more DRC-clean inductor2 geometries (3 and 4 turns, up to w 8 um, d 140 um, 4.58 nH) in lib/spiral.tcl, each passed by the kit's KLayout deck through tests/cases/spiral_drc.tcl; `size` refuses an f0 outside the list's reach before any run; retarget.test retarget-2 (`size -f0 5.8G` completes, L1 drawn as 3.126 nH) and cli.test cli-12 and cli-13 (an f0 just under and just over the range) | done |
+| R28 | the cascode's current ran through straps and via stacks drawn for bias currents (Q2's collector through 0.23 um of Metal1 at 5.20 mA) | `make em` (lib/em.tcl) in `make test`: every strap and stack that the layout records, against the *SG13G2 Process Specification*, section 2.15, derated to 125 C; em.test (em-metal-1 to em-limit-5: each rule just under and just over its limit; em-worst-1 and em-rank-1: worst picks in both orders; em-read-1 to em-read-5: missing and garbled operating points; em-kcl-1: a path's current against a second deck); the fault q2_collector_strap, which signoff's faults check runs; see doc/current-density.md | mended: Q2's collector and emitter and the Q1 collectors are drawn for 8 mA, and every path passes, the least margin 11.7 % |
+| R36 | the bias row's straps read no current by device name in the extracted netlist (MP2 is twenty fingers, drain and source swapped in turn) | `make em` takes terminal currents from the schematic netlist; em.test holds MP2's drain current there to the sum over its twenty extracted fingers, each taken at its pin on c3, within 1 %; the layout labels pg | done; MP2's straps are drawn for 0.75 mA |
+| R38 | the current-density check must see the largest currents | `make em` runs the nine corners and the eight crossings at 2.5 V and 2.75 V, and 30 fixed-seed mismatch samples at every corner at 2.75 V, and judges each path on its largest current | done; Q2 carries 6.98 mA at most, at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 2 |
 
 ## Mismatch at the corners (R18)
 
