@@ -18,7 +18,8 @@ from its committed sources, and then you run the tests and the sign-off:
 `make test` builds the block from its committed sources, runs the tcltest
 suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
-ends with `make wires`, the own check of the RF wires' inductance.
+runs `make wires`, the own check of the RF wires' inductance, and ends with `make em`, the own
+check of the current density of every DC path.
 `.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 2395 s at commit 4b12447 (SIGNOFF PASS, 260 tests passed, 3 listed misses).
 
 ## The flow
@@ -32,6 +33,7 @@ ends with `make wires`, the own check of the RF wires' inductance.
 | parasitics | `make parasitics` | `designs/lna9g5/parasitics.tcl`, the wiring capacitance of the tuned nets from the current extraction |
 | loop | `lambdamatch loop -netlist FILE -header FILE` | the bias loop's phase margin and unity-gain frequency in a netlist; signoff runs it as the loop bench |
 | wires | `make wires` | the sp and noise figures with the RF wires' inductance, against the limits |
+| em | `make em` | the current of every DC path of the layout against the kit's current-density limits, in build/em/report.md |
 | sweep | `lambdamatch sweep ...` | not built yet |
 | set | `lambdamatch set ...` | not built yet |
 
@@ -89,35 +91,37 @@ at the left to RFOUT at the right, and the bias network is drawn below it.
 | VCC | supply | 2.5 V |
 | VSS | supply | ground and substrate |
 
-Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` on the work tree of the commit that re-centred the block on its extraction (parent 7d1d7ec):
+Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` on the work tree of commit ec46b69, which drew every DC path for its current:
 
 | row | worst value | where | limit |
 |---|---|---|---|
-| S21 at 9.5 GHz | 16.25 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| NF at 9.5 GHz | 1.87 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| S11 from 9 to 10 GHz | -12.14 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22 at 9.5 GHz | -18.29 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S21 at 9.5 GHz | 16.23 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| NF at 9.5 GHz | 1.88 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| S11 from 9 to 10 GHz | -11.94 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22 at 9.5 GHz | -17.31 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
 | supply current | 6.41 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
 | largest VCE at VCC = 2.75 V | 1.359 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
-| least mu from 0.5 to 30 GHz | 1.095 | hbt_wcs_res_wcs_cap_bcs | at least 1 |
-| S21, mismatch | 16.13 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| least mu from 0.5 to 30 GHz | 1.082 | hbt_bcs_res_wcs_cap_bcs | at least 1 |
+| S21, mismatch | 16.09 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
 | S11, mismatch | -11.34 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22, mismatch | -17.49 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22, mismatch | -15.79 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
 | NF, mismatch | 1.91 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| supply current, mismatch | 7.02 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
-| VCE, mismatch | 1.370 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
-| S12 (stretch) | -43.82 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
-| input P1dB (stretch) | -18.90 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
-| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.480 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
+| supply current, mismatch | 7.39 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| VCE, mismatch | 1.368 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
+| S12 (stretch) | -43.13 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
+| input P1dB (stretch) | -18.75 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
+| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | not measured | | at most 1.5 V |
 | peak VCE at start-up, VCC = 2.75 V (stretch) | 1.495 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (70.16 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run. The SET recovery row has no bench yet. The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.34 dB and 1.13 dB with mismatch. Of the stretch rows, vce_startup is met by 5 mV and vce_drive by 20 mV. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, and how the block was re-centred on its extraction, with the sensitivity and crossing runs.
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (69.79 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet. The locked specification now reads the stretch row vce_drive from a one-level drive bench that is not built yet, so signoff notes it as not measured (the p1db bench read 1.480 V at -20 dBm at commit dc8d18b, before that change). The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.34 dB and 1.09 dB with mismatch. Of the stretch rows, vce_startup is met by 5 mV. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, and how the block was re-centred on its extraction, with the sensitivity and crossing runs.
 
-The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.29 dB, S22 at -11.94 dB and S21 at 16.05 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line.
+Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. On the same work tree all 350 paths pass, and the least margin is 11.7 % on the bias row's VCC feed riser and track (1.333 mA against 1.509 mA at the fast hot crossing, res bcs, cap wcs, 2.75 V). Q2's collector carries 6.98 mA at most (hbt_bcs_res_bcs_cap_wcs, 2.75 V, with mismatch). doc/current-density.md gives the limits, the derating and how the paths are drawn.
+
+The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.13 dB, S22 at -12.25 dB and S21 at 16.04 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line.
 
 `lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.53 mA, and 7.80 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model, draws LG at or under the wanted value and sets C2 for -3 ohm of input reactance at typical, because the slow hot corner pulls the input resonance down further than the fast cold one pushes it up. It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.4 degrees at worst on the schematic.
 
-The layout is 303,820 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
+The layout is 302,500 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
 
 Two characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread.
 
@@ -139,6 +143,7 @@ cell, the benches and the project's own rows.
 |---|---|
 | docs/inductor-model.md | the spiral model of inductor2 and what it leaves out |
 | docs/review.md | each finding of the design review of the plan with the test or run that covers it |
+| doc/current-density.md | the current-density limits, their derating to 125 C, how the DC paths are drawn, and `make em` |
 | doc/design_review.rst | the cases of the second review that held, with their runs |
 | signoff/pending | every item that is not built or not met yet, with its reason |
 

@@ -51,7 +51,7 @@ A path's current is the sum of its terminals' currents. The extracted netlist ha
 
 ## Results
 
-`make em` at commit COMMIT passes every one of the 350 paths. The least margins are:
+`make em` on the work tree of commit ec46b69 passes every one of the 350 paths. The least margins are:
 
 | path | drawn | limit | worst | case |
 |---|---|---|---|---|
