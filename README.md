@@ -20,7 +20,7 @@ suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 runs `make wires`, the own check of the RF wires' inductance, and ends with `make em`, the own
 check of the current density of every DC path.
-`.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 2395 s at commit 4b12447 (SIGNOFF PASS, 260 tests passed, 3 listed misses).
+`.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 1620 s at commit 73e0125 (SIGNOFF PASS, 297 tests passed, 4 listed misses).
 
 ## The flow
 
