@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics schematic-png wires em crossings sensitivity check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png wires em crossings sensitivity vce-peaks check misses signoff test clean
 
 all: netlist gds extract
 
@@ -70,6 +70,10 @@ em: build/netlist/lna9g5.spice
 # Characterisation beyond the signoff corners, kept out of make test
 crossings: build/extracted/lna9g5.spice
 	tclsh lib/crossings.tcl
+
+# Peak VCE with mismatch at start-up and under drive, and at start-up under a tone
+vce-peaks: build/extracted/lna9g5.spice
+	tclsh lib/vcepeaks.tcl
 
 sensitivity: build/extracted/lna9g5.spice
 	tclsh lib/sensitivity.tcl -supply-corner hbt_bcs_res_bcs_cap_wcs -sp-corner hbt_bcs_res_wcs_cap_bcs -samples 60

@@ -51,7 +51,7 @@ proc emit::write {dir sizing from {cell lna9g5}} {
     }
     lappend written [save [file join $dir xschem $cell.sch] [xschem::schematic $sizing $cell]]
     lappend written [save [file join $dir xschem $cell.sym] [xschem::symbol $cell]]
-    foreach bench {sp noise supply stress sp_wire noise_wire settle p1db} {
+    foreach bench {sp noise supply stress sp_wire noise_wire settle p1db drive} {
         lappend written [save [file join $dir benches $bench.spice] [bench $bench $sizing $cell]]
     }
     return $written
@@ -160,8 +160,45 @@ print settle_error_pct ripple_pct vce_peak_v
         p1db {
             return [p1db $sizing]
         }
+        drive {
+            return [drive $sizing]
+        }
     }
     error "no bench named '$name'"
+}
+
+# Drive bench: the compression bench's drive level alone, settled as it settles
+# a level, for the peak VCE of every npn13G2 under that drive
+proc emit::drive {sizing} {
+    variable p1db
+    set f0 [dict get $sizing f0]
+    set rs [dict get $sizing rs]
+    set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
+    set points [dict get $p1db points]
+    set first [expr {$points * int(ceil([dict get $p1db settle_taus] * $tau * $f0))}]
+    set last [expr {$first + $points * [dict get $p1db periods] - 1}]
+    set level [dict get $p1db drive_dbm]
+    set emf [expr {sqrt(8 * $rs * 1e-3 * 10 ** ($level / 10.0))}]
+    set saved [lsort -unique [concat rfout [lmap net [vce_nets] {string cat xdut. $net}]]]
+    return [string map [list @RS $rs @F0 [netlist::number $f0] @POINTS $points @LAST $last \
+        @LEVEL $level @EMF [netlist::number $emf] \
+        @SAVE [join [lmap net $saved {string cat v( $net )}]] @VCE [vce_lines peak]] {* @CELL peak VCE under a drive of @LEVEL dBm at f0
+xdut rfin rfout vcc 0 @CELL
+vcc vcc 0 {vdd}
+* Available power @LEVEL dBm from the source: EMF amplitude sqrt(8 Rs P)
+vs src 0 dc 0 sin(0 @EMF @F0)
+rsrc src rfin @RS
+rload rfout 0 @RS
+.control
+set num_threads=1
+save @SAVE
+let tstep = 1 / (@POINTS * @F0)
+let tstop = (@LAST + 1) * tstep
+tran $&tstep $&tstop 0 $&tstep
+@VCE
+print vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_peak_v
+.endc
+.end}]
 }
 
 # Compression bench: each level restarts from the operating point and settles

@@ -18,8 +18,10 @@ namespace eval size {
     variable rb1_per_rs 180.0
     # Q2's collector is fed through RFEED and decoupled at vf, which lowers its
     # VCE and slows its rise when VCC steps on. RBLEED holds the cascode node
-    # down while Q1's base is still charging C2 through RB1.
-    variable rfeed_per_rs 2.0
+    # down while Q1's base is still charging C2 through RB1. At 2.2 Rs the drive
+    # peak of Q2 stays under 1.5 V in the low-current mismatch samples of the
+    # fast cold corner, for about 0.5 dB of input P1dB.
+    variable rfeed_per_rs 2.2
     # R2 across the output tank sets its loaded Q and, with C1's tap, the gain;
     # at 6 Rs the slow hot corner keeps 1 dB of S21 over the limit after extraction
     variable r2_per_rs 6.0

@@ -426,7 +426,10 @@ proc xschem::schematic {sizing {cell lna9g5}} {
     }
     rf_path $q1 $decoupling
     bias
-    add "C {title.sym} -300 860 0 0 {name=l[serial] author=\"$cell cascode LNA, IHP SG13G2\"}"
+    # Title block drawn as lines and text: the kit's title.sym prints the file's
+    # path and its time of change, so the picture would differ from one machine to another
+    add "L 4 -300 860 900 860 {}"
+    add "T {$cell cascode LNA, IHP SG13G2} -290 825 0 0 0.5 0.5 {}"
 
     # Every device placed, every pin on a wire or mark
     set lines [list $header "G {}" "K {}" "V {}" "S {}" "E {}"]

@@ -217,7 +217,7 @@ proc block_run {bench expect} {
 }
 
 test bench-p1db-2 "gain_ss_db of the block at tt is S21 of the sp bench within 0.3 dB" -constraints full -body {
-    set p1db [block_run p1db {gain_ss_db ip1db_dbm p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
+    set p1db [block_run p1db {gain_ss_db ip1db_dbm vce_peak_v p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
     set sp [block_run sp {s21_db}]
     set ::block_p1db $p1db
     puts [format "bench.test: block at tt: gain_ss %.3f dB, S21 %.3f dB" [dict get $p1db gain_ss_db] [dict get $sp s21_db]]
@@ -226,7 +226,7 @@ test bench-p1db-2 "gain_ss_db of the block at tt is S21 of the sp bench within 0
 
 test bench-p1db-3 "ip1db of the block at tt equals the interpolation recomputed from its two bracketing amplitudes" -constraints full -body {
     if {![info exists ::block_p1db]} {
-        set ::block_p1db [block_run p1db {gain_ss_db ip1db_dbm p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
+        set ::block_p1db [block_run p1db {gain_ss_db ip1db_dbm vce_peak_v p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
     }
     set figures $::block_p1db
     set hand [recomputed_ip1db $figures]
@@ -285,6 +285,30 @@ test bench-vce-3 "a VCE peak in the first period of the p1db run is read" -const
     set figures [p1db_on $dut]
     format %.3f [dict get $figures vce_peak_v]
 } -result 1.600
+
+# Drive bench: the compression bench's -20 dBm level alone
+proc drive_on {dut} {
+    set sizing [size::read [file join $::root tests cases sizing_draft.tcl]]
+    set lines [split [string map {{{vdd}} 2.5} [emit::bench drive $sizing]] \n]
+    return [ngspice::run [join [linsert $lines 1 $dut] \n] {vce_peak_v}]
+}
+
+test bench-drive-1 "the drive bench reads the peak VCE of the -20 dBm level" -constraints full -body {
+    set figures [drive_on $scaled_q1]
+    set hand [expr {10 * sqrt(8 * 50 * 1e-5) / 2}]
+    puts [format "bench.test: scaled Q1 nodes, drive bench: vce_peak %.4f V, hand %.4f V" [dict get $figures vce_peak_v] $hand]
+    expr {abs([dict get $figures vce_peak_v] - $hand) < 0.002}
+} -result 1
+
+test bench-drive-2 "the drive bench on the block at tt reads the peak VCE that the p1db bench reads at -20 dBm" -constraints full -body {
+    if {![info exists ::block_p1db]} {
+        set ::block_p1db [block_run p1db {gain_ss_db ip1db_dbm vce_peak_v p1db_lo_dbm p1db_hi_dbm vout_ss_v vout_lo_v vout_hi_v}]
+    }
+    set drive [block_run drive {vce_peak_v}]
+    puts [format "bench.test: block at tt: drive bench %.4f V, p1db bench at -20 dBm %.4f V" \
+        [dict get $drive vce_peak_v] [dict get $::block_p1db vce_peak_v]]
+    expr {abs([dict get $drive vce_peak_v] - [dict get $::block_p1db vce_peak_v]) < 0.001}
+} -result 1
 
 test bench-vce-4 "a bench whose HBT node is missing from the block fails" -constraints full -body {
     set dut ".subckt lna9g5 RFIN RFOUT VCC VSS\nr1 VCC VSS 2.5k\n[join [lsearch -all -inline -not -regexp [split [held_nodes 1.0 1.0] \n] {^v(x3|c3) }] \n]\n.ends"

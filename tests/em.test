@@ -308,17 +308,17 @@ test em-kcl-1 "the Q1 collector bus carries what leaves x1 through Q2's emitter 
     list [expr {$error < 1e-6}] [expr {$swap_error < 1e-6}] [expr {abs(2 * [em::current $bus $currents] / $expected - 1) < 1e-6}]
 } -result {1 0 0}
 
-test em-mp2-1 "MP2's drain current is the sum over its twenty fingers in the extracted netlist" -constraints full -body {
+test em-mp2-1 "MP2's drain current is the sum over its fingers in the extracted netlist" -constraints full -body {
     set schematic [em_operating_point [em_netlist netlist] mp2-schematic]
     set extracted [em_netlist extracted]
     set layout [em_operating_point $extracted mp2-extracted]
 
-    # pick the fingers between c3 and VCC and take each at its pin on c3
+    # pick the fingers between c3 and VCC with their gate on pg, each at its pin on c3
     set fingers {}
     set drains 0
     foreach line [ngspice::joined_lines [wires::read_text $extracted]] {
-        if {[regexp {^X(\S+) (\S+) \S+ (\S+) \S+ sg13_hv_pmos\y} $line -> device drain source]
-            && [lsort [list $drain $source]] eq {VCC c3}} {
+        if {[regexp {^X(\S+) (\S+) (\S+) (\S+) \S+ sg13_hv_pmos\y} $line -> device drain gate source]
+            && [lsort [list $drain $source]] eq {VCC c3} && $gate eq "pg"} {
             if {$drain eq "c3"} {
                 lappend fingers $device.D
                 incr drains
@@ -332,9 +332,10 @@ test em-mp2-1 "MP2's drain current is the sum over its twenty fingers in the ext
         set sum [expr {$sum + [dict get $layout $terminal]}]
     }
     set drain [dict get $schematic MP2.D]
+    set ng [dict get [size::read [file join $em_root designs lna9g5 sizing.tcl]] mp2 ng]
     em_report [format "MP2.D %.6e A in the schematic, %d fingers sum to %.6e A in the extraction" $drain [llength $fingers] $sum]
-    list [llength $fingers] $drains [expr {abs($sum / $drain - 1) < 0.01}]
-} -result {20 10 1}
+    list [expr {[llength $fingers] == $ng}] [expr {$drains > 0 && $drains < $ng}] [expr {abs($sum / $drain - 1) < 0.01}]
+} -result {1 1 1}
 
 test em-tool-1 "the tool runs every case, names the path over its limit and exits 1" -constraints full -body {
     em_netlist netlist

@@ -126,8 +126,29 @@ proc differences {old new} {
     return $found
 }
 
+# The grid netlist keeps the device values of its time, so each device takes the
+# values that the committed sizing gives it and keeps the nets it was drawn with
+proc with_values {grid sizing} {
+    set values [dict create]
+    foreach line [split [netlist::spice $sizing] \n] {
+        if {[regexp {^(X\S+) .*? (npn13G2|rppd|cap_cmim|inductor|sg13_hv_nmos|sg13_hv_pmos) (.*)$} $line -> name model params]} {
+            dict set values $name [list $model $params]
+        }
+    }
+    set lines {}
+    foreach line [split $grid \n] {
+        if {[regexp {^(X\S+ .*? )(npn13G2|rppd|cap_cmim|inductor|sg13_hv_nmos|sg13_hv_pmos) .*$} $line -> head model]
+            && [dict exists $values [lindex $line 0]]} {
+            lassign [dict get $values [lindex $line 0]] - params
+            set line "$head$model $params"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 set sizing [size::read [file join $root designs lna9g5 sizing.tcl]]
-set grid [slurp [file join $cases lna9g5_grid_netlist.spice]]
+set grid [with_values [slurp [file join $cases lna9g5_grid_netlist.spice]] $sizing]
 
 test xschem-1.1 "the drawn schematic netlists as the grid one: devices, nets and ports" -constraints full -body {
     set drawn [netlist_of lna9g5 [xschem::schematic $sizing]]
@@ -183,8 +204,13 @@ test xschem-3.2 "the committed sizing with one Q1 and one CDEC draws and netlist
 
 test xschem-4.1 "the cell name goes into the title and the symbol" -body {
     set text [xschem::schematic $sizing lna7g0]
-    list [regexp {title.sym[^\n]*author="lna7g0 } $text] [regexp {T \{lna7g0\}} [xschem::symbol lna7g0]]
+    list [regexp {T \{lna7g0 cascode LNA, IHP SG13G2\}} $text] [regexp {T \{lna7g0\}} [xschem::symbol lna7g0]]
 } -result {1 1}
+
+test xschem-4.3 "the schematic holds no title symbol that prints the file's path or time" -body {
+    set text [xschem::schematic $sizing]
+    list [string first title.sym $text] [regexp {@path|@time_last_modified} $text]
+} -result {-1 0}
 
 test xschem-4.2 "every device of the sizing is drawn once, with the kit's attributes" -body {
     set text [xschem::schematic $sizing]

@@ -4,14 +4,14 @@
 # capacitors between them. lambdamatch size -parasitics reads it; a test in make
 # test fails when the extraction moves past
 # 10 % (or 2 fF) from it.
-RFIN 9.6166e-15
-g1 2.5763e-14
-b1 1.3801e-14
-e1 2.1208e-14
-c2 5.5328e-14
-RFOUT 6.6009e-14
-b1 e1 6.7348e-15
-g1 b1 1.5598e-15
-g1 e1 8.3717e-17
-RFIN g1 3.7176e-15
-c2 RFOUT 1.7082e-15
+RFIN 1.0008e-14
+g1 2.5214e-14
+b1 1.3797e-14
+e1 2.1213e-14
+c2 5.5332e-14
+RFOUT 6.6006e-14
+b1 e1 6.7309e-15
+g1 b1 1.5618e-15
+g1 e1 8.4380e-17
+RFIN g1 4.4500e-15
+c2 RFOUT 1.7135e-15

@@ -17,10 +17,10 @@ C {sg13g2_pr/npn13G2.sym} -380 640 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1
 C {sg13g2_pr/inductor.sym} -100 0 3 1 {name=LG m=1 value=1.5118e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000163 nr_r=2 hide_texts=true}
 C {sg13g2_pr/inductor.sym} 540 110 0 0 {name=LE m=1 value=1.10087e-10 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=5e-05 nr_r=1 hide_texts=true}
 C {sg13g2_pr/inductor.sym} 420 -310 0 1 {name=L1 m=1 value=1.2403e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000137 nr_r=2 hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} -240 0 3 0 {name=C2 model=cap_cmim w=4.002e-05 l=4.002e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 460 90 2 0 {name=CEX model=cap_cmim w=8.335e-06 l=8.335e-06 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} -240 0 3 0 {name=C2 model=cap_cmim w=3.928e-05 l=3.928e-05 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 460 90 2 0 {name=CEX model=cap_cmim w=8.36e-06 l=8.36e-06 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 320 -140 0 0 {name=CBYP model=cap_cmim w=5.1585e-05 l=5.1585e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.1595e-05 l=1.1595e-05 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.1575e-05 l=1.1575e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 300 -310 0 0 {name=CDECA model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 210 -310 0 0 {name=CDECB model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 120 -310 0 0 {name=CDECC model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
@@ -29,18 +29,18 @@ C {sg13g2_pr/cap_cmim.sym} -60 -310 0 0 {name=CDAMP model=cap_cmim w=5.1585e-05 
 C {sg13g2_pr/rppd.sym} -120 -250 0 0 {name=RDAMP w=2e-05 l=5e-07 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 140 450 0 0 {name=CCOMP model=cap_cmim w=2.5765e-05 l=2.5765e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 180 560 0 0 {name=CB3 model=cap_cmim w=1.8205e-05 l=1.8205e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/rppd.sym} -360 360 0 0 {name=R1 w=2e-06 l=9.97e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} -360 460 0 0 {name=R3 w=2e-06 l=9.97e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} -360 360 0 0 {name=R1 w=2e-06 l=1.2995e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} -360 460 0 0 {name=R3 w=2e-06 l=1.2995e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 500 -310 0 0 {name=R2 w=2e-06 l=2.045e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 460 -390 0 0 {name=RFEED w=2e-05 l=7.425e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 460 -390 0 0 {name=RFEED w=2e-05 l=8.195e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 500 -30 0 0 {name=RBLEED w=1e-06 l=2.2945e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 680 -250 0 0 {name=ROUT w=1e-06 l=3.6e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} -180 -30 0 0 {name=RB1 w=5e-07 l=1.7245e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 110 560 0 0 {name=RB3 w=5e-07 l=0.00017488 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} -160 480 0 0 {name=RREF w=1e-06 l=5.9055e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} -160 480 0 0 {name=RREF w=1e-06 l=6.1895e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 260 580 0 0 {name=RF w=1e-06 l=6.5505e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 360 0 1 {name=MP1 l=1e-06 w=4e-05 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MP2 l=1e-06 w=0.0002 ng=20 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 360 0 0 {name=MP2 l=1e-06 w=0.00021 ng=21 m=1 model=sg13_hv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 420 0 0 {name=MF l=1e-06 w=4e-05 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X hide_texts=true}
 T {RF path} -340 -540 0 0 0.4 0.4 {}
 C {ipin.sym} -340 0 0 0 {name=p_RFIN lab=RFIN}
@@ -53,7 +53,7 @@ N -180 -80 -220 -80 {lab=vb}
 C {lab_pin.sym} -220 -80 0 0 {name=l2 sig_type=std_logic lab=vb}
 C {gnd.sym} -70 30 0 0 {name=l3 lab=VSS global=false}
 T {C2} -255 -40 0 0 0.2 0.2 {}
-T {2.41 pF} -255 -27.5 0 0 0.2 0.2 {layer=13}
+T {2.32 pF} -255 -27.5 0 0 0.2 0.2 {layer=13}
 T {RB1} -168 -40 0 0 0.2 0.2 {}
 T {9 kΩ} -168 -27.5 0 0 0.2 0.2 {layer=13}
 T {LG} -125 22 0 0 0.2 0.2 {}
@@ -111,7 +111,7 @@ C {lab_wire.sym} 500 60 0 0 {name=l10 sig_type=std_logic lab=e1}
 N 540 140 570 140 {lab=VSS}
 C {gnd.sym} 540 140 0 0 {name=l11 lab=VSS global=false}
 T {CEX} 470 85 0 0 0.2 0.2 {}
-T {105 fF} 470 97.5 0 0 0.2 0.2 {layer=13}
+T {106 fF} 470 97.5 0 0 0.2 0.2 {layer=13}
 T {LE} 552 95 0 0 0.2 0.2 {}
 T {110 pH} 552 107.5 0 0 0.2 0.2 {layer=13}
 N 20 -60 120 -60 {lab=x1}
@@ -149,11 +149,11 @@ T {1.24 nH} 432 -312.5 0 0 0.2 0.2 {layer=13}
 T {R2} 512 -320 0 0 0.2 0.2 {}
 T {300 Ω} 512 -307.5 0 0 0.2 0.2 {layer=13}
 T {C1} 575 -320 0 0 0.2 0.2 {}
-T {204 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
+T {203 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
 T {ROUT} 692 -260 0 0 0.2 0.2 {}
 T {1 kΩ} 692 -247.5 0 0 0.2 0.2 {layer=13}
 T {RFEED} 472 -400 0 0 0.2 0.2 {}
-T {100 Ω} 472 -387.5 0 0 0.2 0.2 {layer=13}
+T {110 Ω} 472 -387.5 0 0 0.2 0.2 {layer=13}
 C {gnd.sym} 300 -280 0 0 {name=l20 lab=VSS global=false}
 T {CDECA} 310 -315 0 0 0.2 0.2 {}
 T {7 pF} 310 -302.5 0 0 0.2 0.2 {layer=13}
@@ -205,9 +205,9 @@ N -320 550 -320 640 {lab=VSS}
 N -320 640 -320 720 {lab=VSS}
 N -360 640 -320 640 {lab=VSS}
 T {R1} -348 350 0 0 0.2 0.2 {}
-T {1.33 kΩ} -348 362.5 0 0 0.2 0.2 {layer=13}
+T {1.72 kΩ} -348 362.5 0 0 0.2 0.2 {layer=13}
 T {R3} -348 450 0 0 0.2 0.2 {}
-T {1.33 kΩ} -348 462.5 0 0 0.2 0.2 {layer=13}
+T {1.72 kΩ} -348 462.5 0 0 0.2 0.2 {layer=13}
 T {Q4} -355 522 0 0 0.2 0.2 {}
 T {Nx=1} -355 534.5 0 0 0.2 0.2 {layer=13}
 T {Q5} -355 612 0 0 0.2 0.2 {}
@@ -226,9 +226,9 @@ N 50 360 50 300 {lab=VCC}
 T {MP1} -200 335 0 1 0.2 0.2 {}
 T {40/1 ng=4} -200 347.5 0 1 0.2 0.2 {layer=13}
 T {RREF} -148 470 0 0 0.2 0.2 {}
-T {15.3 kΩ} -148 482.5 0 0 0.2 0.2 {layer=13}
+T {16.1 kΩ} -148 482.5 0 0 0.2 0.2 {layer=13}
 T {MP2} 60 320 0 0 0.2 0.2 {}
-T {200/1 ng=20} 60 332.5 0 0 0.2 0.2 {layer=13}
+T {210/1 ng=21} 60 332.5 0 0 0.2 0.2 {layer=13}
 N 20 390 20 420 {lab=c3}
 N 20 420 20 450 {lab=c3}
 N -20 480 -50 480 {lab=b2}
@@ -292,4 +292,5 @@ N -160 720 -10 720 {lab=VSS}
 N -10 720 20 720 {lab=VSS}
 N 20 720 260 720 {lab=VSS}
 C {iopin.sym} -460 720 0 1 {name=p_VSS lab=VSS}
-C {title.sym} -300 860 0 0 {name=l40 author="lna9g5 cascode LNA, IHP SG13G2"}
+L 4 -300 860 900 860 {}
+T {lna9g5 cascode LNA, IHP SG13G2} -290 825 0 0 0.5 0.5 {}
