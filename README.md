@@ -76,7 +76,7 @@ extraction.
 
 ## The block
 
-lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. Q1 is drawn as five equal Nx = 2 instances (Q1A to Q1E), because the kit varies each npn13G2 instance's area by 10 % whatever its Nx, and five instances average that out. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. RB1 and RB3 feed the two bases at the ratio of their areas and are large (180 Rs and ten times that), so that the base current degenerates the bias against mismatch, and CB3 across RB3 keeps Q3's base pole out of the bias loop. R2 (6 Rs) across the tank sets its loaded Q. Q2's collector is fed from VCC through RFEED (2 Rs) onto the net vf, which CDEC (28 pF), CDAMP and RDAMP decouple right at L1's supply pin, because the output tank returns through it. RFEED drops about 0.5 V, which lowers Q2's VCE so that the output swing under drive stays within the VCE limit, and with the capacitance on vf it slows Q2's collector when VCC steps on. RBLEED (120 Rs) from the cascode node x1 to VSS holds that node down while Q1's base is still charging C2 through RB1 at start-up.
+lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. Q1 is drawn as five equal Nx = 2 instances (Q1A to Q1E), because the kit varies each npn13G2 instance's area by 10 % whatever its Nx, and five instances average that out. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. RB1 and RB3 feed the two bases at the ratio of their areas and are large (180 Rs and ten times that), so that the base current degenerates the bias against mismatch, and CB3 across RB3 keeps Q3's base pole out of the bias loop. R2 (6 Rs) across the tank sets its loaded Q. Q2's collector is fed from VCC through RFEED (2.2 Rs) onto the net vf, which CDEC (28 pF), CDAMP and RDAMP decouple right at L1's supply pin, because the output tank returns through it. RFEED drops about 0.6 V, which lowers Q2's VCE so that the output swing under drive stays within the VCE limit, and with the capacitance on vf it slows Q2's collector when VCC steps on. RBLEED (120 Rs) from the cascode node x1 to VSS holds that node down while Q1's base is still charging C2 through RB1 at start-up.
 
 ![lna9g5 schematic, drawn by lambdamatch emit](docs/lna9g5_schematic.png)
 
@@ -91,39 +91,39 @@ at the left to RFOUT at the right, and the bias network is drawn below it.
 | VCC | supply | 2.5 V |
 | VSS | supply | ground and substrate |
 
-Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` on the work tree of commit ec46b69, which drew every DC path for its current:
+Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` on the work tree of commit 8df6474:
 
 | row | worst value | where | limit |
 |---|---|---|---|
-| S21 at 9.5 GHz | 16.23 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| NF at 9.5 GHz | 1.88 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| S11 from 9 to 10 GHz | -11.94 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22 at 9.5 GHz | -17.31 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
-| supply current | 6.41 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
-| largest VCE at VCC = 2.75 V | 1.359 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
+| S21 at 9.5 GHz | 16.25 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| NF at 9.5 GHz | 1.89 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| S11 from 9 to 10 GHz | -11.95 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22 at 9.5 GHz | -17.16 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
+| supply current | 6.38 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| largest VCE at VCC = 2.75 V | 1.352 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
 | least mu from 0.5 to 30 GHz | 1.082 | hbt_bcs_res_wcs_cap_bcs | at least 1 |
-| S21, mismatch | 16.09 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| S11, mismatch | -11.34 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22, mismatch | -15.79 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
-| NF, mismatch | 1.91 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| supply current, mismatch | 7.39 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
-| VCE, mismatch | 1.368 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
-| S12 (stretch) | -43.13 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
-| input P1dB (stretch) | -18.75 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
-| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | not measured | | at most 1.5 V |
-| peak VCE at start-up, VCC = 2.75 V (stretch) | 1.495 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
+| S21, mismatch | 16.13 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| S11, mismatch | -11.46 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22, mismatch | -16.02 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
+| NF, mismatch | 1.94 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| supply current, mismatch | 7.40 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| VCE, mismatch | 1.359 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
+| S12 (stretch) | -43.18 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
+| input P1dB (stretch) | -19.23 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
+| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.424 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
+| peak VCE at start-up, VCC = 2.75 V (stretch) | 1.480 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (69.79 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet. The locked specification now reads the stretch row vce_drive from a one-level drive bench that is not built yet, so signoff notes it as not measured (the p1db bench read 1.480 V at -20 dBm at commit dc8d18b, before that change). The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.34 dB and 1.09 dB with mismatch. Of the stretch rows, vce_startup is met by 5 mV. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, and how the block was re-centred on its extraction, with the sensitivity and crossing runs.
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (69.91 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.46 dB and 1.13 dB with mismatch. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, and how RFEED was raised for the VCE peaks under mismatch, with the sensitivity, crossing and VCE runs.
 
-Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. On the same work tree all 350 paths pass, and the least margin is 11.7 % on the bias row's VCC feed riser and track (1.333 mA against 1.509 mA at the fast hot crossing, res bcs, cap wcs, 2.75 V). Q2's collector carries 6.98 mA at most (hbt_bcs_res_bcs_cap_wcs, 2.75 V, with mismatch). doc/current-density.md gives the limits, the derating and how the paths are drawn.
+Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. On the same work tree all 350 paths pass, and the least margin is 15.1 % on Q1D's collector plate (1.570 mA against 1.849 mA at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15). Q2's collector carries 7.02 mA at most there. doc/current-density.md gives the limits, the derating and how the paths are drawn.
 
-The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.13 dB, S22 at -12.25 dB and S21 at 16.04 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line.
+The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.14 dB, S22 at -12.31 dB and S21 at 16.06 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line. Signoff judges the block with an ideal ground as well: every bench ties the cell's VSS to the ports' ground. The block has no ground pins beside RFIN and RFOUT yet, and docs/review.md (Ground return) gives what a drawn ground would cost and why this floorplan cannot place such pins close enough to LE's return.
 
-`lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.53 mA, and 7.80 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model, draws LG at or under the wanted value and sets C2 for -3 ohm of input reactance at typical, because the slow hot corner pulls the input resonance down further than the fast cold one pushes it up. It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.4 degrees at worst on the schematic.
+`lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.50 mA, and 7.78 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model, draws LG at or under the wanted value and sets C2 for -3 ohm of input reactance at typical, because the slow hot corner pulls the input resonance down further than the fast cold one pushes it up. It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.5 degrees at worst on the schematic.
 
-The layout is 302,500 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
+The layout is 302,480 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
 
-Two characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread.
+Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.497 V at most at 8df6474).
 
 ## Sign-off
 

@@ -51,18 +51,19 @@ A path's current is the sum of its terminals' currents. The extracted netlist ha
 
 ## Results
 
-`make em` on the work tree of commit ec46b69 passes every one of the 350 paths. The least margins are:
+`make em` on the work tree of commit 8df6474 passes every one of the 350 paths. The least margins are:
 
 | path | drawn | limit | worst | case |
 |---|---|---|---|---|
-| VCC feed riser and the VCC track | Metal2 and Metal3, 1.51 um | 1.509 mA | 1.333 mA (11.7 %) | fast_hot_res_bcs_cap_wcs, 2.75 V |
-| VSS track next to its drop to the rail | Metal3, 1.51 um | 1.509 mA | 1.317 mA (12.7 %) | fast_hot_res_bcs_cap_wcs, 2.75 V |
-| Q1D collector plate | Metal1, 3.7 um | 1.849 mA | 1.568 mA (15.2 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15 |
-| Q3 and Q6 collector straps, MP2 source bar | Metal1, 1.51 um | 0.755 mA | 0.633 mA (16.2 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 9 |
-| RFEED contact bars | 58 contacts | 8.70 mA | 6.98 mA (19.7 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 2 |
-| Q2 collector plate | Metal1, 18.5 um | 9.25 mA | 6.98 mA (24.5 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 2 |
+| Q1D collector plate | Metal1, 3.7 um | 1.849 mA | 1.570 mA (15.1 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15 |
+| Q3 and Q6 collector straps, MP2 source bar | Metal1, 1.51 um | 0.755 mA | 0.636 mA (15.7 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 9 |
+| VCC feed riser and the VCC track | Metal2 and Metal3, 1.51 um | 1.509 mA | 1.223 mA (19.0 %) | fast_hot_res_bcs_cap_wcs, 2.75 V |
+| RFEED contact bars | 58 contacts | 8.70 mA | 7.02 mA (19.2 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 2 |
+| Q2 collector plate | Metal1, 18.5 um | 9.25 mA | 7.02 mA (24.0 %) | hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 2 |
 
-The planted fault q2_collector_strap (tests/faults/q2_collector_strap.patch) takes Q2's collector out through a 0.23 um Metal1 strap again, as the block was drawn before. `make em` then reports that strap at 6.98 mA against 0.18 mA, and signoff's faults check holds it to that.
+At commit ec46b69, before RFEED was raised to 2.2 Rs and the divider re-trimmed, the least margin was 11.7 %, on the VCC feed riser (1.333 mA at fast_hot_res_bcs_cap_wcs, 2.75 V).
+
+The planted fault q2_collector_strap (tests/faults/q2_collector_strap.patch) takes Q2's collector out through a 0.23 um Metal1 strap again, as the block was drawn before. `make em` then reports that strap at about 7 mA against 0.18 mA, and signoff's faults check holds it to that.
 
 ## What is left out
 

@@ -26,9 +26,14 @@ Each finding of the design review of the plan is listed here by its number, with
 | R21, R24, R25 | the bias loop's phase margin was checked on the schematic alone, and the loop probe could not find the follower's fingers in the extracted netlist | the loop bench (`lambdamatch loop`, a command bench) breaks every sg13_hv_nmos finger whose gate is on c3 at its pin on vb, which the layout now labels, in the netlist that signoff hands over, and the row bias_phase_margin judges it at every corner; `size` runs the same code on its own schematic netlist; loop.test loop-13 to loop-20 (loop-18 counts the four broken fingers of the extracted MF, two by drain and two by source; loop-19 holds signoff's figure on the schematic to size's printed one) | met on the extracted netlist, 70.16 degrees at worst; see the section below |
 | R22, R23 | extraction detuned the output tank by about 1 GHz, and a two-pass sizing could not pass the rebuilt check | `make parasitics` writes the wiring capacitance of the tuned nets to the committed designs/lna9g5/parasitics.tcl, `make size` sizes with it (`size -parasitics`), and tests/parasitics.test parasitics-15 fails when it is stale against the extraction; tuning.test tuning-7 reads where the extracted S22 is least at tt | re-centred: S22 is least at 9.50 GHz at tt, against 8.79 GHz before; see the section below |
 | R26 | a refusal test would keep the next release's cell out of reach | ten more DRC-clean inductor2 geometries (3 and 4 turns, up to w 8 um, d 140 um, 4.58 nH) in lib/spiral.tcl, each passed by the kit's KLayout deck through tests/cases/spiral_drc.tcl; `size` refuses an f0 outside the list's reach before any run; retarget.test retarget-2 (`size -f0 5.8G` completes, L1 drawn as 3.126 nH) and cli.test cli-12 and cli-13 (an f0 just under and just over the range) | done |
-| R28 | the cascode's current ran through straps and via stacks drawn for bias currents (Q2's collector through 0.23 um of Metal1 at 5.20 mA) | `make em` (lib/em.tcl) in `make test`: every strap and stack that the layout records, against the *SG13G2 Process Specification*, section 2.15, derated to 125 C; em.test (em-metal-1 to em-limit-5: each rule just under and just over its limit; em-worst-1 and em-rank-1: worst picks in both orders; em-read-1 to em-read-5: missing and garbled operating points; em-kcl-1: a path's current against a second deck); the fault q2_collector_strap, which signoff's faults check runs; see doc/current-density.md | mended: Q2's collector and emitter and the Q1 collectors are drawn for 8 mA, and every path passes, the least margin 11.7 % |
+| R28 | the cascode's current ran through straps and via stacks drawn for bias currents (Q2's collector through 0.23 um of Metal1 at 5.20 mA) | `make em` (lib/em.tcl) in `make test`: every strap and stack that the layout records, against the *SG13G2 Process Specification*, section 2.15, derated to 125 C; em.test (em-metal-1 to em-limit-5: each rule just under and just over its limit; em-worst-1 and em-rank-1: worst picks in both orders; em-read-1 to em-read-5: missing and garbled operating points; em-kcl-1: a path's current against a second deck); the fault q2_collector_strap, which signoff's faults check runs; see doc/current-density.md | mended: Q2's collector and emitter and the Q1 collectors are drawn for 8 mA, and every path passes, the least margin 15.1 % at 8df6474 (11.7 % at ec46b69) |
 | R36 | the bias row's straps read no current by device name in the extracted netlist (MP2 is twenty fingers, drain and source swapped in turn) | `make em` takes terminal currents from the schematic netlist; em.test holds MP2's drain current there to the sum over its twenty extracted fingers, each taken at its pin on c3, within 1 %; the layout labels pg | done; MP2's straps are drawn for 0.75 mA |
-| R38 | the current-density check must see the largest currents | `make em` runs the nine corners and the eight crossings at 2.5 V and 2.75 V, and 30 fixed-seed mismatch samples at every corner at 2.75 V, and judges each path on its largest current | done; Q2 carries 6.98 mA at most, at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 2 |
+| R38 | the current-density check must see the largest currents | `make em` runs the nine corners and the eight crossings at 2.5 V and 2.75 V, and 30 fixed-seed mismatch samples at every corner at 2.75 V, and judges each path on its largest current | done; Q2 carries 7.02 mA at most at 8df6474, at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 2 |
+| R29 | the block's margins rest on an ideal ground | tests/cases/ground_probe.tcl puts inductance into single ground returns of the extracted block and runs the sp and noise benches at every corner; see the section below | not mended: the block has no ground pins beside RFIN and RFOUT, and `make wires` still ties every return to an ideal ground |
+| R30 | the VCE peaks held only without mismatch | `make vce-peaks` (lib/vcepeaks.tcl, tests/vcepeaks.test): the settle and drive benches with 30 fixed-seed samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone; see the section below | mended: RFEED from 2 Rs to 2.2 Rs; every peak is now at most 1.497 V |
+| R34 | one inductance under the cell's VSS misjudges the ground | tests/cases/ground_probe.tcl gives each return (LE, CBYP, CDEC, ROUT) its own inductance to the ports' ground | the probe only; `make wires` has no ground bars yet (R29) |
+| R35 | the stretch rows with samples and the next release overrun CI | the drive bench applies the -20 dBm level alone for vce_drive, so the p1db bench runs at 2.5 V alone; the VCE peaks with samples and under a tone run outside CI (`make vce-peaks`) | done; `.ci/run` on two cores took 2161 s at 29d7d53, when the p1db bench ran at both supplies |
+| R37 | an unmet stretch row cannot stand in signoff/pending | unmet stretch rows are named in the README from signoff's notes | no stretch row is unmet; set_recovery has no bench yet and is not measured |
 
 ## Mismatch at the corners (R18)
 
@@ -134,15 +139,51 @@ The committed parasitics file came from the second extraction of the kept varian
 
 | row | worst | crossing | limit |
 |---|---|---|---|
-| s21 | 17.75 dB | fast_hot_res_bcs_cap_wcs | at least 15 dB |
+| s21 | 17.73 dB | fast_hot_res_bcs_cap_wcs | at least 15 dB |
 | nf | 1.36 dB | fast_hot_res_bcs_cap_wcs | at most 3.5 dB |
-| s11 | -13.79 dB | fast_hot_res_wcs_cap_bcs | at most -10 dB |
-| s22 | -18.85 dB | fast_hot_res_wcs_cap_wcs | at most -10 dB |
-| icc | 6.72 mA | fast_hot_res_bcs_cap_wcs | at most 8 mA |
-| vce | 1.357 V | fast_hot_res_wcs_cap_wcs | at most 1.5 V |
-| stability | 1.095 | fast_hot_res_wcs_cap_bcs | at least 1 |
-| s12 (stretch) | -44.11 dB | slow_cold_res_wcs_cap_bcs | at most -30 dB |
+| s11 | -13.69 dB | fast_hot_res_wcs_cap_bcs | at most -10 dB |
+| s22 | -17.73 dB | fast_hot_res_bcs_cap_bcs | at most -10 dB |
+| icc | 6.68 mA | fast_hot_res_bcs_cap_wcs | at most 8 mA |
+| vce | 1.345 V | slow_cold_res_wcs_cap_wcs | at most 1.5 V |
+| stability | 1.080 | slow_cold_res_wcs_cap_bcs | at least 1 |
+| s12 (stretch) | -43.35 dB | slow_cold_res_wcs_cap_bcs | at most -30 dB |
 
-This table was run again with `make crossings` on the re-centred block (commit 8108409). The p1db, settle and loop benches, which carry the stretch rows of drive and start-up and the row bias_phase_margin, were not run at the crossings.
+This table is `make crossings` on the extracted block of commit 8df6474, after the current-density repair and RFEED at 2.2 Rs. The p1db, settle and loop benches, which carry the stretch rows of drive and start-up and the row bias_phase_margin, were not run at the crossings.
 
 The figures of this section come from `make crossings`, `make sensitivity` and `signoff run signoff/lna9g5.toml`, run on the work tree that became the commit which adds this section (parent aa54612). The old block's sensitivity table was run with the same `make sensitivity` on the extracted netlist of commit aa54612.
+
+## VCE peaks under mismatch and combined stress (R30)
+
+The stretch rows vce_drive and vce_startup are judged by signoff at the nine corners without mismatch. `make vce-peaks` (lib/vcepeaks.tcl) runs them outside CI on the extracted netlist, each at the corner where it is worst, with 30 mismatch samples (seeds 1 to 30), and runs the settle bench once more with a -20 dBm tone at 9.5 GHz from the 50 ohm source while VCC steps on. Every case is at 2.75 V.
+
+| case | bench | corner | runs | worst peak before (ec46b69) | worst peak after (8df6474) |
+|---|---|---|---|---|---|
+| start-up | settle | hbt_wcs_res_bcs_cap_bcs | 30 samples | 1.5042 V on Q1, 3 runs over 1.5 V | 1.4868 V on Q1 |
+| drive at -20 dBm | drive | hbt_bcs_res_wcs_cap_bcs | 30 samples | 1.5194 V on Q2, 5 runs over | 1.4568 V on Q2 |
+| start-up under the tone | settle with the tone | hbt_wcs_res_bcs_cap_bcs | nominal | 1.5129 V on Q1 | 1.4967 V on Q1 |
+| start-up under the tone | settle with the tone | hbt_bcs_res_wcs_cap_bcs | nominal | 1.5111 V on Q2 | 1.4949 V on Q2 |
+
+Q2's drive peak is highest in the samples that draw the least current, because RFEED then drops the least. RFEED was raised from 2 Rs to 2.2 Rs (`size`'s rfeed_per_rs). A trial on the extracted netlist of ec46b69, with RFEED's length changed in the netlist alone, read the drive peak of seed 30 falling from 1.519 V to 1.421 V at 2.4 Rs, while S21 at hbt_wcs_res_bcs_cap_wcs moved by 0.003 dB and the input P1dB at hbt_bcs_res_wcs_cap_bcs fell from -18.75 to -19.86 dBm, so 2.2 Rs was taken. A smaller RBLEED (90 Rs) took the start-up peak of seed 28 from 1.504 V to 1.494 V, but it adds 0.075 mA to the supply current at its worst corner, the binding row with the least margin under mismatch, so it was not taken. With RFEED at 2.2 Rs `size` also re-trimmed the divider (R1 and R3 from 1.33 to 1.72 kohm) and the mirror (MP2 of 21 fingers), and the start-up peaks fell below 1.5 V as well.
+
+The before column is `make vce-peaks` on the extracted block of commit ec46b69, the after column the same command on the extracted block of 8df6474. The trials of RFEED and RBLEED are `tclsh tests/cases/vce_mend_probe.tcl 9.0 22.945 rfeed` and `tclsh tests/cases/vce_mend_probe.tcl 7.425 17.2 rbleed` on the extracted block of ec46b69 (RFEED 7.425 um and RBLEED 22.945 um long there). On the extracted block of 8df6474 `signoff run signoff/lna9g5.toml` reads ip1db at -19.23 dBm (at least -20), vce_drive at 1.424 V and vce_startup at 1.480 V, at the corners above.
+
+## Ground return (R29, R34)
+
+Every bench and `make wires` reference the ports to the cell's VSS, which they take as an ideal ground. The block's only VSS label sits on the rail beside RFOUT. tests/cases/ground_probe.tcl measures what a drawn ground would cost: it puts the RF wires of `make wires` into the extracted netlist and adds an inductance in series with single returns, then runs the sp and noise benches at the nine corners. On the extracted block of 8df6474, worst values over the corners:
+
+| returns given inductance | S21 | S11 | S22 | mu | NF |
+|---|---|---|---|---|---|
+| none (as `make wires`) | 16.06 dB | -11.14 dB | -12.31 dB | 1.095 | 1.90 dB |
+| LE 30 pH | 15.30 dB | -10.70 dB | -12.24 dB | 1.095 | 1.92 dB |
+| LE 50 pH | 14.82 dB | -9.43 dB | -12.19 dB | 1.095 | 1.94 dB |
+| CBYP, CDEC and ROUT 100 pH each | 16.02 dB | -11.20 dB | -10.72 dB | 1.044 | 1.90 dB |
+| CBYP 200 pH | 16.22 dB | -11.52 dB | -11.89 dB | 0.793 | 1.90 dB |
+| 50 pH more on the input wire | 16.02 dB | -10.36 dB | -12.32 dB | 1.095 | 1.91 dB |
+| 100 pH more on the input wire | 15.97 dB | -9.64 dB | -12.33 dB | 1.095 | 1.93 dB |
+| LE 15, CBYP 70, CDEC 30, ROUT 100 pH | 15.79 dB | -11.79 dB | -11.39 dB | 1.088 | 1.91 dB |
+
+Run: `tclsh tests/cases/ground_probe.tcl LE CBYP CDEC ROUT INPUT TAG` with the inductances of each row, in pH.
+
+So LE's return to the input's ground pins must stay under about 20 pH, CBYP's under about 100 pH, and the input wiring can grow by about 50 pH. `wires::bar_inductance` gives about 12 pH for 60 um of a 100 um wide TopMetal2 plane and about 53 pH for 175 um of a 150 um wide one. In this floorplan LG sits above the HBT row and LE below it, each with its pins against Q1, so LE's LA pin lands 142 um above the bottom edge and 175 um right of the left edge, hemmed in between LE's marker and the HBT row (a strip 6 um tall). Ground pins beside RFIN at any edge of the block are therefore more than 50 pH from LE's return, and ground pins beside RFOUT at the right edge are about 440 um (some 200 pH) from CBYP. The same holds for any placement that keeps both spirals against Q1 and the ports at the edges: LG's pins sit at the middle of a side 260 um long, LE's at the middle of a side 126 um long, so one of them, or the input wiring, is always about 130 um from the edge at which the port sits.
+
+The ground pins, the plane and the ground bars in `make wires` are therefore not built, and issue 21's ground items stay open. A floorplan that meets them needs either the ports' reference planes at the core (ground, signal, ground pins inside the block, fed from the chip's edge by a coplanar line) or the HBT row at an edge with the input wiring drawn for in `size`; both were weighed with the figures above and neither was drawn here.
