@@ -13,7 +13,9 @@ LIB := $(wildcard lib/*.tcl) lambdamatch
 
 all: netlist gds extract
 
+# Debian packages (tcl, tcllib, make, rsync, python3) and the Python venvs for extraction
 setup:
+	bash lib/packages.sh
 	bash lib/venvs.sh
 
 # Sizing and views, fresh in build/ for the rebuilt check
@@ -54,8 +56,8 @@ parasitics: build/extracted/lna9g5.spice
 	tclsh lib/parasitics.tcl write $< $(DESIGN)/parasitics.tcl
 
 # Picture of the committed schematic, drawn by xschem under Xvfb (needs xvfb-run)
-schematic-png: docs/lna9g5_schematic.png
-docs/lna9g5_schematic.png: $(DESIGN)/xschem/lna9g5.sch lib/schematic_png.sh
+schematic-png: doc/lna9g5_schematic.png
+doc/lna9g5_schematic.png: $(DESIGN)/xschem/lna9g5.sch lib/schematic_png.sh
 	bash lib/schematic_png.sh $< $@
 
 # Own check of sp and noise with the RF wires' inductance in series

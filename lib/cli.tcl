@@ -41,7 +41,8 @@ proc cli::options {command argv defaults {flags {}}} {
         if {![dict exists $defaults $name]} {
             error "$command: unknown option '$option'"
         }
-        if {![llength $argv]} {
+        # A value that reads as the next option means that this one has none
+        if {![llength $argv] || ([regexp {^-[A-Za-z]} [lindex $argv 0]] && ![string is double -strict [lindex $argv 0]])} {
             error "$command: option '$option' needs a value"
         }
         set argv [lassign $argv value]
@@ -75,6 +76,10 @@ proc cli::main {argv} {
         return 1
     }
     if {![dict get $commands $command built]} {
+        if {[lindex $argv 0] in {-help --help -h}} {
+            puts "lambdamatch $command: [dict get $commands $command about]; this command is not built yet"
+            return 0
+        }
         puts stderr "lambdamatch: '$command' is not built yet"
         return 1
     }

@@ -10,7 +10,7 @@ proc emit::help {} {
         "usage: lambdamatch emit -dir DIR ?-from FILE?"
         ""
         "  -dir DIR     design folder, required; the cell takes its name (designs/lna7g0 makes lna7g0)"
-        "  -from FILE   sizing to emit (sizing.tcl)"
+        "  -from FILE   sizing to emit (build/sizing.tcl in the tool's folder, where size writes)"
     } \n]
 }
 
@@ -18,14 +18,18 @@ proc emit::main {argv} {
     if {"-help" in $argv} {
         cli::help [help]
     }
-    set options [cli::options emit $argv {dir "" from sizing.tcl}]
+    set options [cli::options emit $argv [list dir "" from [size::default_output]]]
     set dir [dict get $options dir]
     if {$dir eq ""} {
         error "emit: -dir is required"
     }
+    if {[file exists $dir] && ![file isdirectory $dir]} {
+        error "emit: -dir $dir is a file, not a design folder"
+    }
     set cell [cli::cell_name $dir]
-    set sizing [size::read [dict get $options from]]
-    set written [write $dir $sizing [dict get $options from] $cell]
+    set from [dict get $options from]
+    set sizing [size::read $from]
+    set written [write $dir $sizing $from $cell]
     foreach path $written {
         puts "wrote $path"
     }
@@ -44,15 +48,24 @@ proc emit::save {path text} {
 }
 
 proc emit::write {dir sizing from {cell lna9g5}} {
-    set written {}
-    set from_text [ngspice::read_file $from]
-    if {[file normalize $from] ne [file normalize [file join $dir sizing.tcl]]} {
-        lappend written [save [file join $dir sizing.tcl] $from_text]
+    # make every view first, so that a sizing that cannot be drawn writes nothing
+    set views {}
+    if {[catch {
+        dict set views [file join xschem $cell.sch] [xschem::schematic $sizing $cell]
+        dict set views [file join xschem $cell.sym] [xschem::symbol $cell]
+        foreach bench {sp noise supply stress sp_wire noise_wire settle p1db drive} {
+            dict set views [file join benches $bench.spice] [bench $bench $sizing $cell]
+        }
+    } problem]} {
+        error "emit: $from: $problem"
     }
-    lappend written [save [file join $dir xschem $cell.sch] [xschem::schematic $sizing $cell]]
-    lappend written [save [file join $dir xschem $cell.sym] [xschem::symbol $cell]]
-    foreach bench {sp noise supply stress sp_wire noise_wire settle p1db drive} {
-        lappend written [save [file join $dir benches $bench.spice] [bench $bench $sizing $cell]]
+
+    set written {}
+    if {[file normalize $from] ne [file normalize [file join $dir sizing.tcl]]} {
+        lappend written [save [file join $dir sizing.tcl] [ngspice::read_file $from]]
+    }
+    dict for {path text} $views {
+        lappend written [save [file join $dir $path] $text]
     }
     return $written
 }

@@ -1813,8 +1813,20 @@ proc layout::help {} {
         ""
         "  DIR         design folder holding sizing.tcl; the script goes to DIR/layout"
         "  -run        run the script in KLayout and write the GDS"
-        "  -gds FILE   GDS to write, only with -run (build/gds/CELL.gds, CELL being DIR's name)"
+        "  -gds FILE   GDS to write, only with -run: build/gds/CELL.gds for designs/CELL in the"
+        "              tool's folder, else DIR/build/CELL.gds, CELL being DIR's name"
     } \n]
+}
+
+# Only the tool's own design folder of a cell draws into build/gds, so that a
+# re-sized copy never lands on the flagship's GDS
+proc layout::default_gds {dir cell} {
+    variable libdir
+    set root [file dirname $libdir]
+    if {[file normalize $dir] eq [file normalize [file join $root designs $cell]]} {
+        return [file join $root build gds $cell.gds]
+    }
+    return [file join $dir build $cell.gds]
 }
 
 proc layout::main {argv} {
@@ -1832,7 +1844,10 @@ proc layout::main {argv} {
         error "layout: -gds names the GDS that -run writes, and -run is not given"
     }
     if {[dict get $options gds] eq ""} {
-        dict set options gds [file join build gds $cell.gds]
+        dict set options gds [default_gds $dir $cell]
+    }
+    if {![file exists [file join $dir sizing.tcl]]} {
+        error "layout: $dir holds no sizing.tcl (run lambdamatch emit -dir $dir first)"
     }
     set sizing [size::read [file join $dir sizing.tcl]]
     set script [write $dir $sizing]

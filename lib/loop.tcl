@@ -66,7 +66,7 @@ proc loop::measure {deck x y fstart fstop {folder ""}} {
     variable count
     if {$folder eq ""} {
         incr count
-        set folder [file join $::ngspice::root build run loop-[pid]-$count]
+        set folder [file join [ngspice::run_base] loop-[pid]-$count]
     }
     set text "$deck\n[control $x $y $fstart $fstop loop.txt]\n.end"
     ngspice::run $text {loop_points} $folder

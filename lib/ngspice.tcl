@@ -3,6 +3,14 @@
 namespace eval ngspice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable count 0
+    # folder under which runs without a folder of their own go; build/run when empty
+    variable base ""
+}
+
+proc ngspice::run_base {} {
+    variable root
+    variable base
+    return [expr {$base eq "" ? [file join $root build run] : $base}]
 }
 
 proc ngspice::kit {} {
@@ -40,9 +48,8 @@ proc ngspice::run {deck {expect {}} {folder ""}} {
     }
     set kit [kit]
     if {$folder eq ""} {
-        set base [file join $root build run]
-        file mkdir $base
-        set folder [file join $base [pid]-[incr count]]
+        file mkdir [run_base]
+        set folder [file join [run_base] [pid]-[incr count]]
     }
     file delete -force $folder
     file mkdir $folder

@@ -5,6 +5,7 @@ namespace eval size {
     variable smallest_inductor 33e-12
     variable cmim_area 1.5e-3
     variable cmim_edge 0.04e-9
+    variable cmim_side 4e-6
     variable rppd_sheet 260.0
     variable rppd_head 70e-6
     variable min_phase_margin 60.0
@@ -53,20 +54,21 @@ proc size::help {} {
     return [join [list \
         "usage: lambdamatch size -f0 FREQ ?options?" \
         "" \
-        "  -f0 FREQ      centre frequency, required: [units::format $low Hz] to [units::format $high Hz] with 50 ohm," \
-        "                as far as the clean inductor2 list reaches by the first estimates of L1 and LE" \
+        "  -f0 FREQ      centre frequency, required: about [units::format $low Hz] to [units::format $high Hz] with 50 ohm," \
+        "                estimated from the first values of L1 and LE against the clean inductor2" \
+        "                list; near its ends a later step can still refuse a coil or a capacitor" \
         "  -band LOW:HIGH" \
         "                band of the S11 row (f0 x 0.947 to f0 x 1.053)" \
-        "  -rs OHM       source and load resistance (50)" \
-        "  -vcc VOLT     supply (2.5)" \
-        "  -icc AMP      supply current limit at the worst corner, bias included (8m)" \
+        "  -rs OHM       source and load resistance, 25 to 100 (50)" \
+        "  -vcc VOLT     supply, 2 to 3.3 (2.5)" \
+        "  -icc AMP      supply current limit at the worst corner, bias included, 3m to 20m (8m)" \
         "  -nx N         emitter size of each of Q1's five instances, 1 to 10 (chosen from the noise optimum)" \
         "  -spec FILE    specification with the corners (signoff/lna9g5.limits.toml in the tool's folder)" \
         "  -parasitics FILE" \
         "                wiring capacitance of the tuned nets from an extraction" \
         "                (make parasitics writes designs/lna9g5/parasitics.tcl); LG, L1 and C1" \
         "                are centred with it" \
-        "  -o FILE       where the sizing goes (sizing.tcl)" \
+        "  -o FILE       where the sizing goes (build/sizing.tcl in the tool's folder)" \
         "  -kit NAME     process kit (ihp-sg13g2)" \
     ] \n]
 }
@@ -156,11 +158,53 @@ proc size::check_f0 {target} {
     }
 }
 
+# Ranges of the numeric options: {option what unit low high}
+proc size::ranges {} {
+    return {
+        rs  resistance ohm 25 100
+        vcc supply     V   2.0 3.3
+        icc current    A   3e-3 20e-3
+    }
+}
+
+# The default sizing file, under the tool's build folder
+proc size::default_output {} {
+    return [file join $::ngspice::root build sizing.tcl]
+}
+
+# Refuse an output path that cannot take the sizing, before any run
+proc size::check_output {path} {
+    if {$path eq ""} {
+        error "size: -o needs a file name"
+    }
+    if {[file isdirectory $path]} {
+        error "size: -o $path is a folder; give the name of the sizing file"
+    }
+    if {[file exists $path] && ![file writable $path]} {
+        error "size: -o $path cannot be written"
+    }
+    set folder [file dirname [file normalize $path]]
+    while {![file exists $folder]} {
+        set folder [file dirname $folder]
+    }
+    if {![file isdirectory $folder]} {
+        error "size: -o $path lies under $folder, which is a file"
+    }
+
+    # A folder can claim to be writable and still refuse a file (/proc), so try one
+    set probe [file join $folder .lambdamatch-[pid]]
+    if {[catch {open $probe w} handle]} {
+        error "size: -o $path cannot be written: $folder takes no new file"
+    }
+    close $handle
+    file delete $probe
+}
+
 proc size::main {argv} {
     if {"-help" in $argv} {
         cli::help [help]
     }
-    set options [cli::options size $argv [list f0 "" band "" rs 50 vcc 2.5 icc 8m nx auto spec [default_spec] o sizing.tcl kit ihp-sg13g2 parasitics ""]]
+    set options [cli::options size $argv [list f0 "" band "" rs 50 vcc 2.5 icc 8m nx auto spec [default_spec] o [default_output] kit ihp-sg13g2 parasitics ""]]
     if {[dict get $options kit] ne "ihp-sg13g2"} {
         error "size: unknown kit '[dict get $options kit]' (only ihp-sg13g2 is installed)"
     }
@@ -168,10 +212,16 @@ proc size::main {argv} {
         error "size: -f0 is required"
     }
     set target [dict create]
-    foreach {key what unit} {f0 frequency Hz rs resistance ohm vcc supply V icc current A} {
+    set value [units::parse [dict get $options f0] "-f0"]
+    if {$value <= 0} {
+        error "size: -f0 must be positive"
+    }
+    dict set target f0 $value
+    foreach {key what unit low high} [ranges] {
         set value [units::parse [dict get $options $key] "-$key"]
-        if {$value <= 0} {
-            error "size: -$key must be positive"
+        if {$value < $low || $value > $high} {
+            error "size: -$key [units::format $value $unit] is outside the $what that size draws for,\
+                [units::format $low $unit] to [units::format $high $unit]"
         }
         dict set target $key $value
     }
@@ -184,14 +234,33 @@ proc size::main {argv} {
     if {$nx ne "auto" && (![string is integer -strict $nx] || $nx < 1 || $nx > 10)} {
         error "size: -nx must be an integer from 1 to 10"
     }
+    set output [dict get $options o]
+    check_output $output
     set corners [spec::corners [dict get $options spec]]
     set wiring {}
     if {[dict get $options parasitics] ne ""} {
         set wiring [wiring [dict get $options parasitics]]
     }
 
-    set sizing [run $target $nx $corners $wiring]
+    # Each sizing runs in a folder of its own, which is removed when the sizing
+    # succeeds and kept to be read when it fails
+    set runs [file join $::ngspice::root build run size-[pid]]
+    file delete -force $runs
+    set saved $::ngspice::base
+    set ::ngspice::base $runs
+    try {
+        set sizing [run $target $nx $corners $wiring]
+    } on error {message options} {
+        set ::ngspice::base $saved
+        if {[file isdirectory $runs]} {
+            append message "\n(the ngspice runs of this sizing are kept in $runs)"
+        }
+        return -options $options $message
+    }
+    set ::ngspice::base $saved
+    file delete -force $runs
     dict set sizing band $band
+
     # Record the command without its output path so that rebuilt copies compare equal
     set recorded {}
     foreach {option value} $argv {
@@ -199,10 +268,57 @@ proc size::main {argv} {
             lappend recorded $option $value
         }
     }
-    write [dict get $options o] $sizing "lambdamatch size [join $recorded]"
     puts ""
-    puts "wrote [dict get $options o]"
-    puts "next: lambdamatch emit -dir DIR -from [dict get $options o]   (the cell takes DIR's name)"
+    puts [table $sizing]
+    write $output $sizing "lambdamatch size [join $recorded]"
+    puts ""
+    puts "wrote $output"
+    puts "next: lambdamatch emit -dir DIR -from $output   (the cell takes DIR's name)"
+}
+
+# Closing table of the elements, a line each
+proc size::table {sizing} {
+    set lines [list [format "%-8s %-14s %s" element value drawn]]
+    set q1 [dict get $sizing q1]
+    lappend lines [format "%-8s %-14s %s" Q1 "[dict get $q1 count] x Nx [dict get $q1 nx]" "five npn13G2 in parallel"]
+    foreach key {q2 q3 q4 q5 q6} {
+        if {[dict exists $sizing $key]} {
+            set count [expr {[dict exists $sizing $key count] ? [dict get $sizing $key count] : 1}]
+            lappend lines [format "%-8s %-14s %s" [string toupper $key] "Nx [dict get $sizing $key nx]" \
+                [expr {$count > 1 ? "$count npn13G2 in parallel" : "npn13G2"}]]
+        }
+    }
+    foreach key {lg le l1} {
+        set coil [dict get $sizing $key]
+        lappend lines [format "%-8s %-14s %s" [string toupper $key] [units::format [dict get $coil l] H] [coil_text $coil]]
+    }
+    foreach key {c2 cex cbyp c1 cdec cdamp ccomp cb3} {
+        set cap [dict get $sizing $key]
+        set count [expr {[dict exists $cap count] ? [dict get $cap count] : 1}]
+        set drawn [format "cmim %s x %s" [units::format [dict get $cap w] m] [units::format [dict get $cap l] m]]
+        if {$count > 1} {
+            set drawn "$count x $drawn"
+        }
+        lappend lines [format "%-8s %-14s %s" [string toupper $key] [units::format [expr {$count * [dict get $cap c]}] F] $drawn]
+    }
+    foreach key {r1 r3 r2 rfeed rbleed rout rdamp rb1 rb3 rref rf} {
+        set res [dict get $sizing $key]
+        lappend lines [format "%-8s %-14s %s" [string toupper $key] [units::format [dict get $res r] ohm] \
+            [format "rppd %s wide, %s long" [units::format [dict get $res w] m] [units::format [dict get $res l] m]]]
+    }
+    foreach key {mp1 mp2 mf} {
+        set mos [dict get $sizing $key]
+        lappend lines [format "%-8s %-14s %s" [string toupper $key] \
+            "[units::format [dict get $mos w] m] / [units::format [dict get $mos l] m]" "[dict get $mos ng] fingers"]
+    }
+    return [join $lines \n]
+}
+
+# A drawn spiral in words
+proc size::coil_text {coil} {
+    set turns [dict get $coil nr_r]
+    return [format "inductor2 w %s s %s d %s, %d %s" [units::format [dict get $coil w] m] \
+        [units::format [dict get $coil s] m] [units::format [dict get $coil d] m] $turns [expr {$turns == 1 ? "turn" : "turns"}]]
 }
 
 # Wiring capacitance from a parasitics file, as a flat list of nets and farads;
@@ -278,7 +394,7 @@ proc size::step {name text} {
 }
 
 proc size::report_header {target} {
-    puts "lambdamatch size: [units::format [dict get $target f0] Hz], Rs [units::format [dict get $target rs] \u03a9],\
+    puts "lambdamatch size: [units::format [dict get $target f0] Hz], Rs [units::format [dict get $target rs] ohm],\
         VCC [units::format [dict get $target vcc] V], current limit [units::format [dict get $target icc] A]"
     puts "Device figures come from small ngspice runs of npn13G2 on the kit's models at the typical corner,\
         because the sweep tables are not built yet."
@@ -286,14 +402,22 @@ proc size::report_header {target} {
 }
 
 # Cap sides for a value, square, on a 5 nm grid
-proc size::cap {value} {
+proc size::cap {value {name ""}} {
     variable cmim_area
     variable cmim_edge
+    variable cmim_side
     # Solve a*s^2 + 4*p*s = C for the side s
     set a $cmim_area
     set p $cmim_edge
     set side [expr {(-4 * $p + sqrt(16 * $p * $p + 4 * $a * $value)) / (2 * $a)}]
     set side [grid $side]
+
+    # A named capacitor is final, so one that the layout cannot draw is refused here
+    if {$name ne "" && $side < $cmim_side - 1e-12} {
+        set least [expr {$a * $cmim_side * $cmim_side + 4 * $p * $cmim_side}]
+        error "size: $name of [units::format $value F] is under the smallest MIM that the layout draws\
+            ([units::format $cmim_side m] a side, [units::format $least F])"
+    }
     return [dict create c $value w $side l $side]
 }
 
@@ -531,13 +655,13 @@ proc size::choose_nx {target ic} {
         set figures [transistor $nx $ic [dict get $target f0] $q1_count]
         set distance [expr {abs(log([dict get $figures ropt] / $rs))}]
         step "emitter" [format "%d x Nx = %d at %s: NFmin %.2f dB, Ropt %s" $q1_count $nx [units::format $ic A] \
-            [dict get $figures nfmin_db] [units::format [dict get $figures ropt] \u03a9]]
+            [dict get $figures nfmin_db] [units::format [dict get $figures ropt] ohm]]
         if {$best eq "" || $distance < $best_distance} {
             set best $nx
             set best_distance $distance
         }
     }
-    step "emitter" "$q1_count x Nx = $best, area [format %.3f [expr {$q1_count * $best * 0.07 * 0.9}]] \u00b5m\u00b2, Ropt nearest Rs"
+    step "emitter" "$q1_count x Nx = $best, area [format %.3f [expr {$q1_count * $best * 0.07 * 0.9}]] um2, Ropt nearest Rs"
     return $best
 }
 
@@ -592,7 +716,7 @@ proc size::bias {sizing target corners} {
         lassign [current_spread $sizing $corner $spread_samples] mean sigma greatest
         set bound [expr {$worst + 3 * $sigma}]
         step "bias" [format "trim %d: RREF %s, worst corner %s at %s, %d mismatch samples there: sigma %s, greatest %s, worst + 3 sigma %s" \
-            $pass [units::format [dict get $sizing rref r] \u03a9] [units::format $worst A] $worst_name $spread_samples \
+            $pass [units::format [dict get $sizing rref r] ohm] [units::format $worst A] $worst_name $spread_samples \
             [units::format $sigma A] [units::format $greatest A] [units::format $bound A]]
         set target [expr {$spread_aim * $limit}]
         if {abs($bound - $target) < 0.005 * $limit} {
@@ -676,7 +800,7 @@ proc size::current_spread {sizing corner count} {
     variable ::ngspice::root
     set jobs {}
     for {set seed 1} {$seed <= $count} {incr seed} {
-        set folder [file join $::ngspice::root build run size-spread-[pid]-$seed]
+        set folder [file join [ngspice::run_base] size-spread-[pid]-$seed]
         file delete -force $folder
         file mkdir $folder
         ngspice::write_file [file join $folder deck.sp] [join [list "* lambdamatch size: supply current, mismatch sample $seed" \
@@ -702,11 +826,15 @@ proc size::input_capacitance {sizing target} {
     set wanted [expr {$gm / (2 * $pi * $ft_ratio * $f0) - $cin}]
     step "input" [format "Q1 at %s: gm %s, Cpi + Cmu %s, fT %s" [units::format $ic A] \
         [units::format $gm S] [units::format $cin F] [units::format $ft Hz]]
-    if {$wanted < 20e-15} {
-        step "input" "Cex not needed"
-        dict set sizing cex [cap 20e-15]
+    variable cmim_area
+    variable cmim_edge
+    variable cmim_side
+    set least [expr {$cmim_area * $cmim_side * $cmim_side + 4 * $cmim_edge * $cmim_side}]
+    if {$wanted < $least} {
+        step "input" "Cex not needed; drawn as the smallest MIM, [units::format $least F]"
+        dict set sizing cex [cap $least Cex]
     } else {
-        dict set sizing cex [cap $wanted]
+        dict set sizing cex [cap $wanted Cex]
         step "input" "Cex [units::format $wanted F] for an effective fT of [units::format [expr {$ft_ratio * $f0}] Hz]"
     }
     dict set sizing report gm $gm
@@ -751,7 +879,7 @@ proc size::compensation {sizing corners} {
     variable min_phase_margin
     set ccomp 1e-12
     while 1 {
-        dict set sizing ccomp [cap $ccomp]
+        dict set sizing ccomp [cap $ccomp CCOMP]
         set margins {}
         set lines {}
         foreach corner $corners {
@@ -820,14 +948,14 @@ proc size::input_match {sizing target} {
             set sizing [set_coil $sizing lg $lg]
         }
         set probe $le
-        step "input" [format "pass %d: Re(Zin) at Le = 0 is %.1f \u03a9, slope %.3g \u03a9/pH, Le %s, Lg %s" \
+        step "input" [format "pass %d: Re(Zin) at Le = 0 is %.1f ohm, slope %.3g ohm/pH, Le %s, Lg %s" \
             $pass $intercept [expr {$slope * 1e-12}] [units::format $le H] [units::format $lg H]]
     }
     set wt [expr {[dict get $sizing report gm] / ([dict get $sizing report cin] + [dict get $sizing cex c])}]
-    step "input" [format "Re(Zin) = wT x Le gives %.1f \u03a9 beside the simulated %.1f \u03a9 (intercept %.1f \u03a9)" \
+    step "input" [format "Re(Zin) = wT x Le gives %.1f ohm beside the simulated %.1f ohm (intercept %.1f ohm)" \
         [expr {$wt * $le}] $rs $intercept]
     set final [ports $sizing]
-    step "input" [format "Zin at f0: %.1f %+.1fj \u03a9" [dict get $final rin] [dict get $final xin]]
+    step "input" [format "Zin at f0: %.1f %+.1fj ohm" [dict get $final rin] [dict get $final xin]]
     if {$le < $smallest_inductor} {
         error "size: Le of [units::format $le H] is under the smallest inductor2 ([units::format $smallest_inductor H])"
     }
@@ -861,7 +989,7 @@ proc size::output_match {sizing target} {
         set here [ports $trial]
         set error_r [expr {[dict get $here rout] - $rs}]
         set error_x [dict get $here xout]
-        step "output" [format "pass %d: L1 %s, C1 %s, Zout %.1f %+.1fj \u03a9" $pass [units::format $l1 H] \
+        step "output" [format "pass %d: L1 %s, C1 %s, Zout %.1f %+.1fj ohm" $pass [units::format $l1 H] \
             [units::format $c1 F] [dict get $here rout] $error_x]
         if {abs($error_r) < 1.0 && abs($error_x) < 1.0} {
             break
@@ -886,7 +1014,7 @@ proc size::output_match {sizing target} {
         set c1 [expr {$c1 * (1 + $dc)}]
     }
     set sizing [set_coil $sizing l1 $l1]
-    dict set sizing c1 [cap $c1]
+    dict set sizing c1 [cap $c1 C1]
     return $sizing
 }
 
@@ -911,9 +1039,12 @@ proc size::spirals {sizing target} {
         }
         dict set entry wanted $wanted
         dict set sizing $key $entry
-        step "spiral" [format "%-3s %s wanted, drawn as w %s s %s d %s with %s turns: %s" [string toupper $key] \
-            [units::format $wanted H] [units::format [dict get $entry w] m] [units::format [dict get $entry s] m] \
-            [units::format [dict get $entry d] m] [dict get $entry nr_r] [units::format [dict get $entry l] H]]
+
+        # LE is picked again in the next step, and reported there
+        if {$key ne "le"} {
+            step "spiral" [format "%-3s %s wanted, drawn as %s: %s" [string toupper $key] \
+                [units::format $wanted H] [coil_text $entry] [units::format [dict get $entry l] H]]
+        }
     }
     return $sizing
 }
@@ -946,8 +1077,8 @@ proc size::centre_input {sizing} {
         error "size: no clean spiral within 0.8 to 1.5 times the wanted Le of [units::format $wanted H]"
     }
     lassign $best rin sizing
-    step "input" [format "LE drawn as w %s d %s (%s) for Re(Zin) %.1f \u03a9 with the spiral model" \
-        [units::format [dict get $sizing le w] m] [units::format [dict get $sizing le d] m] [units::format [dict get $sizing le l] H] $rin]
+    step "spiral" [format "LE  %s wanted, drawn as %s: %s, for Re(Zin) %.1f ohm with the spiral model" \
+        [units::format $wanted H] [coil_text [dict get $sizing le]] [units::format [dict get $sizing le l] H] $rin]
 
     set w0 [expr {2 * $pi * [dict get $sizing f0]}]
     for {set pass 1} {$pass <= 3} {incr pass} {
@@ -957,9 +1088,9 @@ proc size::centre_input {sizing} {
         if {$target >= 0} {
             error "size: C2 cannot bring the input reactance to [format %.1f $input_reactance] ohm"
         }
-        step "input" [format "pass %d with the spirals: Zin %.1f %+.1fj \u03a9, C2 %s to %s" $pass \
+        step "input" [format "pass %d with the spirals: Zin %.1f %+.1fj ohm, C2 %s to %s" $pass \
             [dict get $here rin] [dict get $here xin] [units::format [dict get $sizing c2 c] F] [units::format [expr {-1.0 / ($w0 * $target)}] F]]
-        dict set sizing c2 [cap [expr {-1.0 / ($w0 * $target)}]]
+        dict set sizing c2 [cap [expr {-1.0 / ($w0 * $target)}] C2]
     }
     return $sizing
 }

@@ -1,7 +1,7 @@
 # SI values with SPICE suffixes
 
 namespace eval units {
-    variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 G 1e9 T 1e12}
+    variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
 }
 
 # Read "9.5G", "8m", "50" or "1e-3" as a double
@@ -14,15 +14,14 @@ proc units::parse {text {what value}} {
     if {$suffix eq ""} {
         return [expr {double($number)}]
     }
+    # Suffixes are read as SPICE reads them, in either case, but a capital M alone,
+    # which SPICE takes for milli, is refused because it reads as mega
     if {$suffix eq "M"} {
         error "$what '$text': 'M' is ambiguous, write 'm' for milli or 'meg' for mega"
     }
-    set key $suffix
-    if {[string tolower $suffix] eq "meg"} {
-        set key meg
-    }
+    set key [string tolower $suffix]
     if {![dict exists $scale $key]} {
-        error "$what '$text' has an unknown unit suffix '$suffix' (use f p n u m k meg G T)"
+        error "$what '$text' has an unknown unit suffix '$suffix' (use f p n u m k meg g t, in either case)"
     }
     return [expr {double($number) * [dict get $scale $key]}]
 }
@@ -37,9 +36,6 @@ proc units::format {value {unit ""} {digits 4}} {
         if {$magnitude >= $factor * 0.9995} {
             break
         }
-    }
-    if {$suffix eq "u"} {
-        set suffix "\u00b5"
     }
     set scaled [::format %.${digits}g [expr {$value / $factor}]]
     return [string trim "$scaled $suffix$unit"]

@@ -169,13 +169,13 @@ test layout-sizing-3 "a sizing without the replica cascode Q6 fails with one cle
     layout_tool layout $dir
 } -result {1 {{lambdamatch: layout: sizing has no entry for Q6}}}
 
-test layout-sizing-4 "a missing sizing file fails" -body {
+test layout-sizing-4 "a missing sizing file fails, naming emit as the step that writes it" -body {
     set dir [file join $layout_scratch empty]
     file delete -force $dir
     file mkdir $dir
     lassign [layout_tool layout $dir] code lines
     layout_report "no sizing: [lindex $lines end]"
-    list $code [llength $lines] [string match "*sizing file*does not exist*" [lindex $lines 0]]
+    list $code [llength $lines] [string match "*holds no sizing.tcl (run lambdamatch emit -dir * first)" [lindex $lines 0]]
 } -result {1 1 1}
 
 test layout-cap-1 "a capacitor under the drawn minimum is refused" -body {

@@ -54,7 +54,7 @@ test retarget-1 "a 7 GHz block sized, emitted and drawn elsewhere carries its ow
         }
     }
     set files [lsort [lmap path [glob -directory $design xschem/* layout/*] {file tail $path}]]
-    set gds [file exists [file join $scratch build gds lna7g0.gds]]
+    set gds [file exists [file join $design build lna7g0.gds]]
 
     # first and last frequency of the S11 band on the sp bench's 0.5 to 30 GHz grid
     regexp {let band = s11db\[(\d+),(\d+)\]} [read_text [file join $design benches sp.spice]] - first last

@@ -28,6 +28,18 @@ test units-6 "an empty value is refused" -body {
     units::parse ""
 } -returnCodes error -match glob -result "*is not a number"
 
+test units-8 "suffixes are read in either case, as SPICE reads them" -body {
+    lmap text {9.5g 0.05K 1MEG 1Meg 2T 3N 4P 5U 6F} {format %.6g [units::parse $text]}
+} -result {9.5e+09 50 1e+06 1e+06 2e+12 3e-09 4e-12 5e-06 6e-15}
+
+test units-9 "a capital M stays refused whatever follows in other suffixes" -body {
+    list [catch {units::parse 1M}] [units::parse 1m] [catch {units::parse 1Mx}]
+} -result {1 0.001 1}
+
+test units-10 "format writes ASCII, u for micro" -body {
+    units::format 4.5e-6 m
+} -result {4.5 um}
+
 test units-7 "format picks the suffix" -body {
     list [units::format 8e-3 A] [units::format 9.5e9 Hz] [units::format 33e-12 H]
 } -result {{8 mA} {9.5 GHz} {33 pH}}

@@ -9,8 +9,10 @@ Incorporating a Look-Up Table Approach*.
 
 ## Quick start
 
-You set up the Python venv that extraction needs and build the flagship design
-from its committed sources, and then you run the tests and the sign-off:
+`make setup` installs the Debian packages that the flow uses (tcl, tcllib, make,
+rsync and python3, as root where any is missing) and the Python venv that
+extraction needs. You then build the flagship design from its committed
+sources, and run the tests and the sign-off:
 
     make setup all
     make test
@@ -20,15 +22,15 @@ suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 runs `make wires`, the own check of the RF wires' inductance, and ends with `make em`, the own
 check of the current density of every DC path.
-`.ci/run` installs the Debian packages it needs and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 1620 s at commit 73e0125 (SIGNOFF PASS, 297 tests passed, 4 listed misses).
+`.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 1620 s at commit 73e0125 (SIGNOFF PASS, 297 tests passed, 4 listed misses).
 
 ## The flow
 
 | step | command | writes |
 |---|---|---|
-| size | `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl` | a printed sizing table and `sizing.tcl` (or `-o FILE`) |
-| emit | `lambdamatch emit -dir designs/lna9g5 -from sizing.tcl` | the xschem schematic and symbol named after the folder, the benches, a copy of the sizing |
-| layout | `lambdamatch layout designs/lna9g5 ?-run?` | `designs/lna9g5/layout/lna9g5.py`, and with `-run` `build/gds/lna9g5.gds` |
+| size | `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl` | a printed table of the elements and `build/sizing.tcl` (or `-o FILE`) |
+| emit | `lambdamatch emit -dir designs/lna9g5 -from build/sizing.tcl` | the xschem schematic and symbol named after the folder, the benches, a copy of the sizing |
+| layout | `lambdamatch layout designs/lna9g5 ?-run?` | `designs/lna9g5/layout/lna9g5.py`, and with `-run` `build/gds/lna9g5.gds` (`DIR/build/CELL.gds` for a folder other than `designs/CELL`) |
 | extract | `make extract` | `build/extracted/lna9g5.spice`, KLayout-PEX's netlist with the inductors |
 | parasitics | `make parasitics` | `designs/lna9g5/parasitics.tcl`, the wiring capacitance of the tuned nets from the current extraction |
 | loop | `lambdamatch loop -netlist FILE -header FILE` | the bias loop's phase margin and unity-gain frequency in a netlist; signoff runs it as the loop bench |
@@ -38,9 +40,13 @@ check of the current density of every DC path.
 | set | `lambdamatch set ...` | not built yet |
 
 Run the tool from the project's root as `./lambdamatch COMMAND` (or
-`tclsh lambdamatch COMMAND`). Every command takes `-help`. Values take SPICE
-suffixes (f p n u m k meg G T). A capital `M` is refused, because SPICE reads it
-as milli: write `m` or `meg`.
+`tclsh lambdamatch COMMAND`), or through a link to it on PATH. Every command
+takes `-help`. Values take SPICE suffixes in either case (f p n u m k meg g t),
+as SPICE reads them. A capital `M` alone is refused, because SPICE reads it as
+milli: write `m` or `meg`. `size` draws for 25 to 100 ohm of `-rs`, 2 to 3.3 V of
+`-vcc` and 3 to 20 mA of `-icc`, and refuses other values before any run. Its
+ngspice runs go to `build/run/size-PID`, which is removed when the sizing
+succeeds and kept, and named, when it fails.
 
 A design folder holds one cell, named after the folder. To size and draw a
 7 GHz variant beside the flagship:
@@ -51,13 +57,37 @@ A design folder holds one cell, named after the folder. To size and draw a
 
 This writes designs/lna7g0/xschem/lna7g0.sch and .sym, the benches with the
 cell lna7g0, designs/lna7g0/layout/lna7g0.py and build/gds/lna7g0.gds. A folder
-name that is no valid cell name is refused. `size -band LOW:HIGH` sets the
+name that is no valid cell name is refused. A folder other than `designs/CELL`
+draws its GDS into its own `build/` folder, so that a re-sized copy named lna9g5
+never lands on the flagship's GDS. `size -band LOW:HIGH` sets the
 band over which the sp bench judges S11 (by default f0 x 0.947 to f0 x 1.053,
 which is 9 to 10 GHz at 9.5 GHz). `size -help` gives the range of f0 that the
-clean spiral list reaches, and an f0 outside it is refused before any
-simulation. `layout -run` draws the GDS but does not check it: DRC, LVS and
-extraction are `make extract` and `signoff run` for the flagship, and a new
-cell needs its own signoff configuration, written like signoff/lna9g5.toml.
+clean spiral list reaches, estimated from the first values of L1 and LE, and an
+f0 outside it is refused before any simulation. Near its ends a later step can
+still refuse a coil or a capacitor that cannot be drawn.
+
+A re-sized layout is not checked. `layout -run` draws the GDS, and DRC, LVS and
+extraction are `make extract` and `signoff run` for the flagship alone; a new
+cell needs its own signoff configuration, written like signoff/lna9g5.toml. The
+layout template carries the flagship's coordinates, and the kit's DRC deck
+refuses three re-sized blocks:
+
+| f0 | marker | where |
+|---|---|---|
+| 7 GHz (the example above) | TM2.bR, two TopMetal2 wires 4.78 um apart | about (258.2, 164.0) um |
+| 5.8 GHz | MIM.e and TM1.b, RFEED's TopMetal1 strap against a CDEC plate | about (580.0, 188.0) um |
+| 22 GHz | TM2.bR, two TopMetal2 wires 4.23 um apart | about (195.7, 147.0) um |
+
+To see them, size, emit and draw the block as above into a scratch folder and run
+the kit's deck on its GDS, for example at 5.8 GHz:
+
+    ./lambdamatch size -f0 5.8G -o build/s5g8.tcl
+    ./lambdamatch emit -dir build/lna5g8 -from build/s5g8.tcl
+    ./lambdamatch layout build/lna5g8 -run
+    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+        --path=build/lna5g8/build/lna5g8.gds --topcell=lna5g8 --run_dir=build/drc5g8 --no_density
+
+The blocks at 9.5, 12 and 16 GHz draw clean.
 
 To open a schematic in xschem, start it from the design's xschem folder with the
 kit's xschemrc and `PDK=ihp-sg13g2` in the environment. With another PDK value
@@ -78,7 +108,7 @@ extraction.
 
 lna9g5 is a CE-CB cascode (Q1, Q2) with an emitter spiral LE, a gate spiral LG and a DC block C2 at the input, and an L1, R2 and C1 tank at the output. Q1 is drawn as five equal Nx = 2 instances (Q1A to Q1E), because the kit varies each npn13G2 instance's area by 10 % whatever its Nx, and five instances average that out. A replica Q3, with its own cascode Q6 so that it sees the collector voltage of Q1, sets the bias through a PMOS mirror and the follower MF. RB1 and RB3 feed the two bases at the ratio of their areas and are large (180 Rs and ten times that), so that the base current degenerates the bias against mismatch, and CB3 across RB3 keeps Q3's base pole out of the bias loop. R2 (6 Rs) across the tank sets its loaded Q. Q2's collector is fed from VCC through RFEED (2.2 Rs) onto the net vf, which CDEC (28 pF), CDAMP and RDAMP decouple right at L1's supply pin, because the output tank returns through it. RFEED drops about 0.6 V, which lowers Q2's VCE so that the output swing under drive stays within the VCE limit, and with the capacitance on vf it slows Q2's collector when VCC steps on. RBLEED (120 Rs) from the cascode node x1 to VSS holds that node down while Q1's base is still charging C2 through RB1 at start-up.
 
-![lna9g5 schematic, drawn by lambdamatch emit](docs/lna9g5_schematic.png)
+![lna9g5 schematic, drawn by lambdamatch emit](doc/lna9g5_schematic.png)
 
 The picture is xschem's rendering of designs/lna9g5/xschem/lna9g5.sch, made by
 `make schematic-png` under Xvfb (it needs `xvfb-run`). The RF path runs from RFIN
@@ -113,11 +143,11 @@ Every row of the specification is met on the extracted netlist at all nine corne
 | peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.424 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
 | peak VCE at start-up, VCC = 2.75 V (stretch) | 1.480 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (69.91 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.46 dB and 1.13 dB with mismatch. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. docs/review.md tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, and how RFEED was raised for the VCE peaks under mismatch, with the sensitivity, crossing and VCE runs.
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (69.91 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.46 dB and 1.13 dB with mismatch. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. doc/design_review.rst tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, and how RFEED was raised for the VCE peaks under mismatch, with the sensitivity, crossing and VCE runs.
 
 Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. On the same work tree all 350 paths pass, and the least margin is 15.1 % on Q1D's collector plate (1.570 mA against 1.849 mA at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15). Q2's collector carries 7.02 mA at most there. doc/current-density.md gives the limits, the derating and how the paths are drawn.
 
-The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.14 dB, S22 at -12.31 dB and S21 at 16.06 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line. Signoff judges the block with an ideal ground as well: every bench ties the cell's VSS to the ports' ground. The block has no ground pins beside RFIN and RFOUT yet, and docs/review.md (Ground return) gives what a drawn ground would cost and why this floorplan cannot place such pins close enough to LE's return.
+The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.14 dB, S22 at -12.31 dB and S21 at 16.06 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line. Signoff judges the block with an ideal ground as well: every bench ties the cell's VSS to the ports' ground. The block has no ground pins beside RFIN and RFOUT yet, and doc/design_review.rst (Ground return) gives what a drawn ground would cost and why this floorplan cannot place such pins close enough to LE's return.
 
 `lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.50 mA, and 7.78 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model, draws LG at or under the wanted value and sets C2 for -3 ohm of input reactance at typical, because the slow hot corner pulls the input resonance down further than the fast cold one pushes it up. It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.5 degrees at worst on the schematic.
 
@@ -141,10 +171,9 @@ cell, the benches and the project's own rows.
 
 | document | what it holds |
 |---|---|
-| docs/inductor-model.md | the spiral model of inductor2 and what it leaves out |
-| docs/review.md | each finding of the design review of the plan with the test or run that covers it |
+| doc/inductor-model.md | the spiral model of inductor2 and what it leaves out |
 | doc/current-density.md | the current-density limits, their derating to 125 C, how the DC paths are drawn, and `make em` |
-| doc/design_review.rst | the cases of the second review that held, with their runs |
+| doc/design_review.rst | the review table: every finding of the design review of the plan and of the second review, its severity, the fix or the reason for none, and the test or run that covers it, with the longer write-ups below it |
 | signoff/pending | every item that is not built or not met yet, with its reason |
 
 ## Tools
