@@ -206,7 +206,7 @@ Severity is high where the finding breaks a binding row of the specification at 
      - medium
      - planned for the next release: a floorplan placed from the devices' sizes, and a signoff configuration for each cell
      - nothing yet
-     - not built (lambdamatch:cell:lna5g8 in signoff/pending). *lambdamatch*, section The flow, says that ``layout -run`` draws the GDS but does not check it.
+     - not built (lambdamatch:cell:lna5g8 in signoff/pending). *lambdamatch*, section The flow, says that a re-sized layout is not checked, and names the deck's markers at 7, 5.8 and 22 GHz (TM2.bR, MIM.e and TM1.b, TM2.bR) with the commands that show them; 12 and 16 GHz draw clean.
    * - R33
      - a mismatch seed written only as ``set rndseed`` is no seed
      - medium
@@ -224,12 +224,12 @@ Severity is high where the finding breaks a binding row of the specification at 
      - low
      - the drive bench applies the -20 dBm level alone for vce_drive, so the p1db bench runs at 2.5 V alone; the VCE peaks with samples and under a tone run outside CI (``make vce-peaks``)
      - ``.ci/run`` on two cores
-     - done; ``.ci/run`` on two cores took 2161 s at 29d7d53, when the p1db bench ran at both supplies
+     - done; ``.ci/run`` on a clean clone on two cores took 2161 s at 29d7d53, when the p1db bench ran at both supplies, 1620 s at 73e0125, with p1db at 2.5 V and no drive bench, and 1862 s at 64c322f with the drive bench
    * - R36
      - the bias row's straps read no current by device name in the extracted netlist (MP2 is twenty fingers, drain and source swapped in turn)
      - medium
      - ``make em`` takes terminal currents from the schematic netlist, and the layout labels pg
-     - em.test holds MP2's drain current in the schematic netlist to the sum over its twenty extracted fingers, each taken at its pin on c3, within 1 %
+     - em.test em-mp2-1 holds MP2's drain current in the schematic netlist to the sum over its extracted fingers (21 at 8df6474, their gates on pg), each taken at its pin on c3, within 1 %
      - done; MP2's straps are drawn for 0.75 mA
    * - R37
      - an unmet stretch row cannot stand in signoff/pending
