@@ -37,7 +37,7 @@ Severity is high where the finding breaks a binding row of the specification at 
      - the Le-to-40 % fault cannot fail S11 in the planned sizing
      - medium
      - Le is sized from a simulated Re(Zin) intercept and slope, and ``size`` prints Re(Zin) = wT x Le beside the simulated value. An Le under the smallest inductor2 is refused.
-     - size.test size-le-1 to size-le-5 (Le from a made-up intercept and slope against a hand calculation); spiral.test spiral-3.1 (an Le under the smallest inductor2 is refused)
+     - size.test size-le-1 to size-le-5 (Le from a made-up intercept and slope against the value that the test works out); spiral.test spiral-3.1 (an Le under the smallest inductor2 is refused)
      - the le_40pct fault was a listed miss until d4d0471 and is now caught, see R15
    * - R5
      - a source resistor at temp=16.85 is not at 290 K, so the hot NF reads low

@@ -276,7 +276,7 @@ test layout-row-2 "the Q1 base bus and emitter bar are listed at their energy-we
     set pitch [expr {([lindex $centres end] - [lindex $centres 0]) / 4.0}]
     set bus [expr {[lindex $centres 0] - $xfeed + 1.2 * $pitch}]
     set bar [expr {0.4 * $pitch}]
-    layout_report [format "base bus %.2f um from the hand calculation, %.2f listed; emitter bar %.2f um from the hand calculation, %.2f listed" \
+    layout_report [format "base bus %.2f um from the weights above, %.2f listed; emitter bar %.2f um from the weights above, %.2f listed" \
         $bus [layout_wire_length $wires "Q1 base bus"] $bar [layout_wire_length $wires "Q1 emitter bar"]]
     list [expr {abs($bus - [layout_wire_length $wires "Q1 base bus"]) < 0.05}] \
         [expr {abs($bar - [layout_wire_length $wires "Q1 emitter bar"]) < 0.05}]

@@ -1,4 +1,4 @@
-# DC paths of lna9g5 drawn by hand
+# DC paths of lna9g5 for the em tests
 
 # The Q2 collector strap is the narrow Metal1 of the current layout and is over its limit
 set em_paths {
