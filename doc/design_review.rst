@@ -1,7 +1,7 @@
 Design review of lna9g5
 =======================
 
-lna9g5 and the tool that sizes and draws it have been reviewed several times, from the plan to the repaired block. The table holds one row for each finding of *Design review of the plan* (R1 to R45) and one for each case of the second review of the plan (C1 to C4). A test is named by its suite and name in tests/, and a run by its command. Where a run names a commit, you can repeat it by running the command on that commit's work tree.
+The table holds one row for each finding of *Design review of the plan* (R1 to R45) and one for each case of the second review of the plan (C1 to C4). A test is named by its suite and name in tests/, and a run by its command. Where a run names a commit, you can repeat it by running the command on that commit's work tree.
 
 Severity is high where the finding breaks a binding row of the specification at some corner or drives a device past its rating, medium where a check or a step of the process has a gap, and low for a budget or document matter.
 

@@ -180,16 +180,24 @@ print settle_error_pct ripple_pct vce_peak_v
     error "no bench named '$name'"
 }
 
+# Points a period and the first and last sample that a drive level is read on,
+# after a fixed count of Rbias x C2 of settling
+proc emit::window {sizing} {
+    variable p1db
+    set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
+    set points [dict get $p1db points]
+    set first [expr {$points * int(ceil([dict get $p1db settle_taus] * $tau * [dict get $sizing f0]))}]
+    set last [expr {$first + $points * [dict get $p1db periods] - 1}]
+    return [list $points $first $last]
+}
+
 # Drive bench: the compression bench's drive level alone, settled as it settles
 # a level, for the peak VCE of every npn13G2 under that drive
 proc emit::drive {sizing} {
     variable p1db
     set f0 [dict get $sizing f0]
     set rs [dict get $sizing rs]
-    set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
-    set points [dict get $p1db points]
-    set first [expr {$points * int(ceil([dict get $p1db settle_taus] * $tau * $f0))}]
-    set last [expr {$first + $points * [dict get $p1db periods] - 1}]
+    lassign [window $sizing] points first last
     set level [dict get $p1db drive_dbm]
     set emf [expr {sqrt(8 * $rs * 1e-3 * 10 ** ($level / 10.0))}]
     set saved [lsort -unique [concat rfout [lmap net [vce_nets] {string cat xdut. $net}]]]
@@ -220,10 +228,7 @@ proc emit::p1db {sizing} {
     variable p1db
     set f0 [dict get $sizing f0]
     set rs [dict get $sizing rs]
-    set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
-    set points [dict get $p1db points]
-    set first [expr {$points * int(ceil([dict get $p1db settle_taus] * $tau * $f0))}]
-    set last [expr {$first + $points * [dict get $p1db periods] - 1}]
+    lassign [window $sizing] points first last
     set saved [lsort -unique [concat rfout [lmap net [vce_nets] {string cat xdut. $net}]]]
     return [string map [list @RS $rs @F0 [netlist::number $f0] @POINTS $points @FIRST $first @LAST $last \
         @SMALL [dict get $p1db small_dbm] @DRIVE [dict get $p1db drive_dbm] @STEP [dict get $p1db step_db] \

@@ -342,9 +342,7 @@ proc layout::terminal_current {terminal} {
 
 # Narrowest width on the 10 nm grid that carries a current
 proc layout::width_for {layer current {least 0}} {
-    set width [lindex [dict get {Metal1 0.16 Metal2 0.2 Metal3 0.2 Metal4 0.2 Metal5 0.2
-        TopMetal1 1.64 TopMetal2 2.0} $layer] 0]
-    set width [expr {max($width, $least)}]
+    set width [expr {max([dict get $em::limits $layer smallest], $least)}]
     while {[em::limit $layer $width] < $current} {
         set width [expr {round($width * 100 + 1) / 100.0}]
     }
@@ -969,17 +967,20 @@ proc layout::plan {sizing} {
     # channel tracks, one per bias net
     set prefer [list $vss [net RB1 P] [net MP1 G] [net Q3 C] [net Q3 B] [net Q4 E] [net Q4 C] [net R1 M] $vcc]
     set tracknets {}
+    set terminalsof [dict create]
     foreach key [concat [dict keys $rowcells] RB3] {
         if {$key eq "FEED"} {
             continue
         }
-        foreach pin [dict get {npn13G2 {C B E S} rppd {P M} cap_cmim {c0 c1} sg13_hv_nmos {D G S B} sg13_hv_pmos {D G S B}} [dict get $kindof $key]] {
+        foreach pin [dict get $pinorder [dict get $kindof $key]] {
             set node [net $key $pin]
             if {$node ni $tracknets} {
                 lappend tracknets $node
             }
+            dict lappend terminalsof $node $key.$pin
         }
     }
+    dict lappend terminalsof [net CBYP c0] Q2.B
     lappend tracknets $vcc
     set ordered {}
     foreach node [concat $prefer $tracknets] {
@@ -989,16 +990,6 @@ proc layout::plan {sizing} {
     }
     # Each track is as wide as the larger of its largest terminal current and
     # half the sum of them; the VCC and VSS tracks take the rail current
-    set terminalsof [dict create]
-    foreach key [concat [dict keys $rowcells] RB3] {
-        if {$key eq "FEED"} {
-            continue
-        }
-        foreach pin [dict get {npn13G2 {C B E S} rppd {P M} cap_cmim {c0 c1} sg13_hv_nmos {D G S B} sg13_hv_pmos {D G S B}} [dict get $kindof $key]] {
-            dict lappend terminalsof [net $key $pin] $key.$pin
-        }
-    }
-    dict lappend terminalsof [net CBYP c0] Q2.B
     set ych0 [expr {$rail + 2.0}]
     set trackof [dict create]
     set trackwidth [dict create]
@@ -1528,7 +1519,7 @@ proc layout::plan {sizing} {
     text $vcc TopMetal2 [expr {$xright / 2.0}] [expr {$ytop + 5.0}]
     rect TopMetal2 [expr {$xfc - 5.0}] $yfp [expr {$xfc + 5.0}] $ytop
     dc "VCC strap to RFEED" $vcc TopMetal2 10.0 RFEED.P
-    set biasvcc [lmap terminal {R1.P MP1.S MP2.S MF.D} {set terminal}]
+    set biasvcc {R1.P MP1.S MP2.S MF.D}
     dc "VCC rail" $vcc TopMetal2 10.0 [concat RFEED.P $biasvcc]
     rect TopMetal2 $xvs [expr {$yvcc - 2.5}] [expr {$xvs + 10.0}] $ytop
     set xv0 [expr {min($xvs, $xfeed - 2.5)}]

@@ -251,13 +251,13 @@ proc size::main {argv} {
     try {
         set sizing [run $target $nx $corners $wiring]
     } on error {message options} {
-        set ::ngspice::base $saved
         if {[file isdirectory $runs]} {
             append message "\n(the ngspice runs of this sizing are kept in $runs)"
         }
         return -options $options $message
+    } finally {
+        set ::ngspice::base $saved
     }
-    set ::ngspice::base $saved
     file delete -force $runs
     dict set sizing band $band
 
@@ -279,14 +279,11 @@ proc size::main {argv} {
 # Closing table of the elements, a line each
 proc size::table {sizing} {
     set lines [list [format "%-8s %-14s %s" element value drawn]]
-    set q1 [dict get $sizing q1]
-    lappend lines [format "%-8s %-14s %s" Q1 "[dict get $q1 count] x Nx [dict get $q1 nx]" "five npn13G2 in parallel"]
-    foreach key {q2 q3 q4 q5 q6} {
-        if {[dict exists $sizing $key]} {
-            set count [expr {[dict exists $sizing $key count] ? [dict get $sizing $key count] : 1}]
-            lappend lines [format "%-8s %-14s %s" [string toupper $key] "Nx [dict get $sizing $key nx]" \
-                [expr {$count > 1 ? "$count npn13G2 in parallel" : "npn13G2"}]]
-        }
+    foreach key {q1 q2 q3 q4 q5 q6} {
+        set count [expr {[dict exists $sizing $key count] ? [dict get $sizing $key count] : 1}]
+        set nx "Nx [dict get $sizing $key nx]"
+        lappend lines [format "%-8s %-14s %s" [string toupper $key] [expr {$count > 1 ? "$count x $nx" : $nx}] \
+            [expr {$count > 1 ? "$count npn13G2 in parallel" : "npn13G2"}]]
     }
     foreach key {lg le l1} {
         set coil [dict get $sizing $key]
