@@ -60,6 +60,16 @@ proc cli::cell_name {dir} {
     return $name
 }
 
+# A line of a tool's report, and an error that names the tool
+proc cli::say {tool message} {
+    puts "$tool: $message"
+    flush stdout
+}
+
+proc cli::fail {tool message} {
+    return -code error -errorcode [list LAMBDAMATCH [string toupper $tool]] "$tool: $message"
+}
+
 proc cli::help {text} {
     return -code error -errorcode {LAMBDAMATCH HELP} $text
 }

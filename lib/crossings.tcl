@@ -5,14 +5,9 @@ namespace eval crossings {
     variable benches {supply sp noise stress}
 }
 
-proc crossings::say {message} {
-    puts "crossings: $message"
-    flush stdout
-}
-
-proc crossings::fail {message} {
-    return -code error -errorcode {LAMBDAMATCH CROSSINGS} "crossings: $message"
-}
+# Lines and errors that name the tool, from cli
+interp alias {} crossings::say {} cli::say crossings
+interp alias {} crossings::fail {} cli::fail crossings
 
 # Slow HBT and MOS when cold, fast when hot, with res and cap at both ends
 proc crossings::points {vdd} {

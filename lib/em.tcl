@@ -51,14 +51,9 @@ namespace eval em {
     variable high 2.75
 }
 
-proc em::say {message} {
-    puts "em: $message"
-    flush stdout
-}
-
-proc em::fail {message} {
-    return -code error -errorcode {LAMBDAMATCH EM} "em: $message"
-}
+# Lines and errors that name the tool, from cli
+interp alias {} em::say {} cli::say em
+interp alias {} em::fail {} cli::fail em
 
 proc em::derating {} {
     variable exponent
@@ -319,23 +314,16 @@ proc em::case_name {corner {seed ""}} {
 
 # One op run that prints the current of every terminal
 proc em::deck {corner subckt terminals {seed ""}} {
-    variable root
-    set lines [list "* lna9g5 terminal currents"]
-    if {$seed ne ""} {
-        if {![string is integer -strict $seed] || $seed < 1} {
-            fail "a seed must be a positive integer, not '$seed'"
-        }
-        lappend lines ".option seed=$seed"
+    if {[catch {ngspice::preamble $corner $subckt [expr {$seed ne ""}] $seed} head]} {
+        fail $head
     }
-    lappend lines [ngspice::corner_lines $corner [expr {$seed ne ""}]] \
-        ".include [file join $root models inductor.spice]" \
-        $subckt \
+    set lines [list "* lna9g5 terminal currents" {*}$head \
         "xdut rfin rfout vcc 0 lna9g5" \
         "vcc vcc 0 [dict get $corner vdd]" \
         "rin rfin 0 50.0" \
         "rout rfout 0 50.0" \
         ".control" \
-        "set num_threads=1"
+        "set num_threads=1"]
 
     # Print twelve digits instead of six, because a path can sum terminal currents
     # that nearly cancel. A source inside xdut is named v.xdut.NAME after flattening.
@@ -469,7 +457,6 @@ proc em::table {rows} {
         "|---|---|---|---:|---:|---:|---:|---|"]
     foreach row $rows {
         dict with row {}
-        set count [expr {[dict exists $row count] ? [dict get $row count] : 1}]
         lappend lines [format "| %s | %s | %s | %s | %.3f | %.3f | %.1f | %s |" $name $net $layer \
             [drawn $layer $size $count] [expr {$limit * 1e3}] [expr {$current * 1e3}] [expr {$margin * 100}] $case]
     }
@@ -488,7 +475,6 @@ proc em::verdict {rows} {
 
 proc em::over_line {row} {
     dict with row {}
-    set count [expr {[dict exists $row count] ? [dict get $row count] : 1}]
     return "$name on $net carries [milliamps $current] mA, over its limit of\
         [milliamps $limit] mA ($layer [drawn $layer $size $count]), at $case"
 }

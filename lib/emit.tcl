@@ -191,6 +191,13 @@ proc emit::window {sizing} {
     return [list $points $first $last]
 }
 
+# Vectors that the drive and compression benches keep: the output and every
+# node that a peak VCE is read on
+proc emit::saves {} {
+    set nets [lsort -unique [concat rfout [lmap net [vce_nets] {string cat xdut. $net}]]]
+    return [join [lmap net $nets {string cat v( $net )}]]
+}
+
 # Drive bench: the compression bench's drive level alone, settled as it settles
 # a level, for the peak VCE of every npn13G2 under that drive
 proc emit::drive {sizing} {
@@ -200,10 +207,9 @@ proc emit::drive {sizing} {
     lassign [window $sizing] points first last
     set level [dict get $p1db drive_dbm]
     set emf [expr {sqrt(8 * $rs * 1e-3 * 10 ** ($level / 10.0))}]
-    set saved [lsort -unique [concat rfout [lmap net [vce_nets] {string cat xdut. $net}]]]
     return [string map [list @RS $rs @F0 [netlist::number $f0] @POINTS $points @LAST $last \
         @LEVEL $level @EMF [netlist::number $emf] \
-        @SAVE [join [lmap net $saved {string cat v( $net )}]] @VCE [vce_lines peak]] {* @CELL peak VCE under a drive of @LEVEL dBm at f0
+        @SAVE [saves] @VCE [vce_lines peak]] {* @CELL peak VCE under a drive of @LEVEL dBm at f0
 xdut rfin rfout vcc 0 @CELL
 vcc vcc 0 {vdd}
 * Available power @LEVEL dBm from the source: EMF amplitude sqrt(8 Rs P)
@@ -229,11 +235,10 @@ proc emit::p1db {sizing} {
     set f0 [dict get $sizing f0]
     set rs [dict get $sizing rs]
     lassign [window $sizing] points first last
-    set saved [lsort -unique [concat rfout [lmap net [vce_nets] {string cat xdut. $net}]]]
     return [string map [list @RS $rs @F0 [netlist::number $f0] @POINTS $points @FIRST $first @LAST $last \
         @SMALL [dict get $p1db small_dbm] @DRIVE [dict get $p1db drive_dbm] @STEP [dict get $p1db step_db] \
         @TOP [dict get $p1db top_dbm] @BISECT [dict get $p1db bisections] \
-        @SAVE [join [lmap net $saved {string cat v( $net )}]] @VCE [vce_lines peak vce_level_v]] {* @CELL input 1 dB compression and peak VCE under drive at f0
+        @SAVE [saves] @VCE [vce_lines peak vce_level_v]] {* @CELL input 1 dB compression and peak VCE under drive at f0
 xdut rfin rfout vcc 0 @CELL
 vcc vcc 0 {vdd}
 * Available power P from the source: EMF amplitude sqrt(8 Rs P)

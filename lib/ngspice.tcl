@@ -129,18 +129,24 @@ proc ngspice::deck {bench corner subckt args} {
         error "$path does not begin with a title line"
     }
 
-    # add the seed right under the title, ahead of the models that draw from it
-    set head [list [lindex $lines 0]]
-    set seed [dict get $options -seed]
+    set head [preamble $corner $subckt [dict get $options -mismatch] [dict get $options -seed]]
+    return [join [concat [list [lindex $lines 0]] $head [lrange $lines 1 end]] \n]
+}
+
+# Lines that follow a deck's title: the seed, ahead of the models that draw from
+# it, the corner's libraries, the inductor model and the block
+proc ngspice::preamble {corner subckt mismatch seed} {
+    variable root
+    set head {}
     if {$seed ne ""} {
         if {![string is integer -strict $seed] || $seed < 1} {
             error "a seed must be a positive integer, not '$seed'"
         }
         lappend head ".option seed=$seed"
     }
-    lappend head [corner_lines $corner [dict get $options -mismatch]] \
+    lappend head [corner_lines $corner $mismatch] \
         ".include [file join $root models inductor.spice]" $subckt
-    return [join [concat $head [lrange $lines 1 end]] \n]
+    return $head
 }
 
 # Figures of finished runs read back from their logs, as key -> figures

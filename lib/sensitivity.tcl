@@ -18,14 +18,9 @@ namespace eval sensitivity {
     }
 }
 
-proc sensitivity::say {message} {
-    puts "sensitivity: $message"
-    flush stdout
-}
-
-proc sensitivity::fail {message} {
-    return -code error -errorcode {LAMBDAMATCH SENSITIVITY} "sensitivity: $message"
-}
+# Lines and errors that name the tool, from cli
+interp alias {} sensitivity::say {} cli::say sensitivity
+interp alias {} sensitivity::fail {} cli::fail sensitivity
 
 # Netlist lines with their continuations joined
 proc sensitivity::logical {text} {

@@ -11,17 +11,14 @@ namespace eval vcepeaks {
         startup_tone_fast settle_tone hbt_bcs_res_wcs_cap_bcs 0
     }
     variable vdd 2.75
-    variable limit 1.5
+
+    # Row of the specification whose maximum a peak is counted against
+    variable row vce_drive
 }
 
-proc vcepeaks::say {message} {
-    puts "vcepeaks: $message"
-    flush stdout
-}
-
-proc vcepeaks::fail {message} {
-    return -code error -errorcode {LAMBDAMATCH VCEPEAKS} "vcepeaks: $message"
-}
+# Lines and errors that name the tool, from cli
+interp alias {} vcepeaks::say {} cli::say vcepeaks
+interp alias {} vcepeaks::fail {} cli::fail vcepeaks
 
 # The settle bench with a -20 dBm tone at f0 from the 50 ohm source. The step is
 # bounded so that every period of the tone holds 32 points.
@@ -89,9 +86,22 @@ proc vcepeaks::prepare {subckt corners sizing folder} {
     return $jobs
 }
 
-# Worst run of each case: {case runs worst_v device run over}
-proc vcepeaks::summary {results} {
-    variable limit
+# Limit in V of the specification's peak VCE row
+proc vcepeaks::spec_limit {path} {
+    variable row
+    foreach entry [spec::limits $path] {
+        if {[dict exists $entry name] && [dict get $entry name] eq $row} {
+            if {![dict exists $entry max] || ![string is double -strict [dict get $entry max]]} {
+                fail "$path: row $row has no number under max"
+            }
+            return [dict get $entry max]
+        }
+    }
+    fail "$path has no row $row"
+}
+
+# Worst run of each case against the limit: {case runs worst_v device run over}
+proc vcepeaks::summary {results limit} {
     set cases [dict create]
     dict for {key values} $results {
         set name [lindex $key 0]
@@ -119,9 +129,8 @@ proc vcepeaks::summary {results} {
     return $rows
 }
 
-proc vcepeaks::table {rows} {
+proc vcepeaks::table {rows limit} {
     variable cases
-    variable limit
     set lines [list "| case | bench | corner | runs | worst peak VCE | device | run | runs over $limit V |" \
         "|---|---|---|---:|---:|---|---|---:|"]
     foreach row $rows {
@@ -168,6 +177,7 @@ proc vcepeaks::main {argv} {
     set sizing [size::read [dict get $options sizing]]
     set netlist [dict get $options netlist]
     set subckt [wires::ported [wires::read_text $netlist] [topology::ports]]
+    set limit [spec_limit [dict get $options spec]]
 
     # run every case
     set folder [file normalize [dict get $options out]]
@@ -178,7 +188,7 @@ proc vcepeaks::main {argv} {
     }
 
     # write the table
-    set table [table [summary $results]]
+    set table [table [summary $results $limit] $limit]
     ngspice::write_file [file join $folder table.md] $table
     puts ""
     puts $table

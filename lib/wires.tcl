@@ -47,14 +47,9 @@ namespace eval wires {
     variable rows {s21 s11 s22 stability nf}
 }
 
-proc wires::say {message} {
-    puts "wires: $message"
-    flush stdout
-}
-
-proc wires::fail {message} {
-    return -code error -errorcode {LAMBDAMATCH WIRES} "wires: $message"
-}
+# Lines and errors that name the tool, from cli
+interp alias {} wires::say {} cli::say wires
+interp alias {} wires::fail {} cli::fail wires
 
 # Partial self-inductance in H of a straight rectangular bar (Grover), sizes in um
 proc wires::bar_inductance {length_um width_um {thickness_um 3.0}} {

@@ -21,20 +21,20 @@ proc vp_run {q1 q2} {
 test vcepeaks-1 "the worst run of a case is picked, whichever run comes first, with its device" -body {
     set one [dict create {startup_slow_hot 1} [vp_run 1.49 1.2] {startup_slow_hot 2} [vp_run 1.2 1.51]]
     set two [dict create {startup_slow_hot 2} [vp_run 1.2 1.51] {startup_slow_hot 1} [vp_run 1.49 1.2]]
-    list [vcepeaks::summary $one] [vcepeaks::summary $two]
+    list [vcepeaks::summary $one 1.5] [vcepeaks::summary $two 1.5]
 } -result {{{startup_slow_hot 2 1.51 Q2 2 1}} {{startup_slow_hot 2 1.51 Q2 2 1}}}
 
 test vcepeaks-2 "a peak of exactly 1.5 V is not counted over the limit, 1.5001 V is" -body {
     set runs [dict create {drive_fast_cold 1} [vp_run 1.5 1.2] {drive_fast_cold 2} [vp_run 1.5001 1.2]]
-    lindex [vcepeaks::summary $runs] 0 end
+    lindex [vcepeaks::summary $runs 1.5] 0 end
 } -result 1
 
 test vcepeaks-3 "a run without a device's peak fails" -body {
-    vcepeaks::summary [dict create {drive_fast_cold 1} [dict remove [vp_run 1.4 1.2] vce_q6]]
+    vcepeaks::summary [dict create {drive_fast_cold 1} [dict remove [vp_run 1.4 1.2] vce_q6]] 1.5
 } -returnCodes error -result {vcepeaks: drive_fast_cold 1 printed no number for vce_q6}
 
 test vcepeaks-4 "a garbled peak fails" -body {
-    vcepeaks::summary [dict create {drive_fast_cold 1} [dict replace [vp_run 1.4 1.2] vce_peak_v nan]]
+    vcepeaks::summary [dict create {drive_fast_cold 1} [dict replace [vp_run 1.4 1.2] vce_peak_v nan]] 1.5
 } -returnCodes error -result {vcepeaks: drive_fast_cold 1 printed no number for vce_peak_v}
 
 test vcepeaks-5 "the tone replaces the source resistor with -20 dBm from 50 ohm and bounds the step to 32 points a period" -body {
@@ -52,5 +52,17 @@ test vcepeaks-5 "the tone replaces the source resistor with -20 dBm from 50 ohm 
 test vcepeaks-6 "a settle bench without its source resistor cannot take the tone" -body {
     vcepeaks::tone_deck "* t\n.control\ntran 20p 8.7e-07\n.endc" 9.5e9 50 -20
 } -returnCodes error -match glob -result {vcepeaks: the settle bench has no*}
+
+test vcepeaks-7 "the limit is the specification's vce_drive maximum" -body {
+    vcepeaks::spec_limit [file join $vp_root signoff lna9g5.limits.toml]
+} -result 1.5
+
+test vcepeaks-8 "a specification without the vce_drive row fails" -body {
+    vcepeaks::spec_limit [file join $vp_root tests cases vcepeaks_no_row.toml]
+} -returnCodes error -match glob -result {vcepeaks: *vcepeaks_no_row.toml has no row vce_drive}
+
+test vcepeaks-9 "a vce_drive row whose maximum is no number fails" -body {
+    vcepeaks::spec_limit [file join $vp_root tests cases vcepeaks_garbled_row.toml]
+} -returnCodes error -match glob -result {vcepeaks: *row vce_drive has no number under max}
 
 cleanupTests
