@@ -16,6 +16,8 @@ namespace eval layout {
     variable rects {}
     variable texts {}
     variable wires {}
+    variable ground_pins {}
+    variable ground_returns {}
     variable checks {}
     variable risers {}
     variable extent {}
@@ -249,7 +251,7 @@ proc layout::stack_model {bottom top cols rows t1cols t1rows t2cols t2rows} {
 # Drawing primitives
 
 proc layout::reset {} {
-    foreach var {insts stacks rects texts wires checks risers dc_paths} {
+    foreach var {insts stacks rects texts wires ground_pins ground_returns checks risers dc_paths} {
         variable $var
         set $var {}
     }
@@ -433,6 +435,21 @@ proc layout::path {layer width points {net ""} {name ""} {startext 1}} {
 proc layout::rf_wire {name net layer length width} {
     variable wires
     lappend wires [list $name $net $layer [format %.1f $length] [format %.2f $width]]
+}
+
+# A ground pin beside a port: a VSS label on TopMetal2 that the port's source or
+# load is referenced to
+proc layout::ground_pin {port net x y} {
+    variable ground_pins
+    text $net TopMetal2 $x $y
+    lappend ground_pins [list $port $net [format %.3f $x] [format %.3f $y]]
+}
+
+# Where a return lands on the ground plane, the port whose ground pins it
+# returns to, and the width of TopMetal2 that carries it there
+proc layout::ground_return {name port x y width} {
+    variable ground_returns
+    lappend ground_returns [list $name $port [format %.3f $x] [format %.3f $y] [format %.2f $width]]
 }
 
 # Inductor pins are reached from outside the IND marker
@@ -740,9 +757,13 @@ proc layout::cell {kind args} {
 # its pins up, L1 to the right of LG, and the bias block under L1 beside LE.
 # L1 turns its LA pin towards Q2 and lands its LB pin on CDEC, which decouples
 # it at the pin. RFEED, right of L1, feeds that node (vf) from the VCC rail.
-# The VSS rail runs between LE and the HBT row, so LE's LA pin lands on it
-# directly; the strip along the bottom edge only ties the substrate and the
-# bias block.
+# The VSS rail runs between LE and the HBT row. The ports' reference planes are
+# at the core: RFIN's signal pad stands between two ground pads on the rail's
+# level left of LE's pins, with LE's LA pin landing on the right-hand one, and
+# RFOUT's just past C1, between two ground pads dropped onto the rail. Right of
+# LE the rail tops a ground plane that fills the bottom of the block, on which
+# CBYP, CDEC, RDAMP and ROUT land; the strip along the bottom edge ties the
+# substrate and joins the plane to the strap left of LE.
 proc layout::plan {sizing} {
     variable rail_current
     variable clear
@@ -902,7 +923,7 @@ proc layout::plan {sizing} {
         set xlb [expr {$xlg - $pgl}]
         set xq1 [expr {$xb1 + 4.0 + 3.35}]
         set ex1 [expr {$xq1 + $q1row / 2.0}]
-        set xle [expr {$ex1 + $pel}]
+        set xle [expr {$ex1 - $pel}]
         set le_left [expr {$xle - $DE / 2.0}]
         set le_right [expr {$xle + $DE / 2.0}]
         set vl1 [expr {$le_left - $mgap - 10.0}]
@@ -930,7 +951,9 @@ proc layout::plan {sizing} {
     set xola [expr {$xlo - $pol}]
     set xs1 [expr {$xola + $wo / 2.0 + 4.0}]
     set xc1 [expr {$xs1 + 3.0}]
-    set xc1m [expr {$xc1 + $cw(C1) + 2.8}]
+    # C1's bottom plate reaches RFOUT's signal pad at xc1m, past a ground pad of
+    # at least 4 um over C1, so a small C1 takes a longer jumper
+    set xc1m [expr {max($xc1 + $cw(C1) + 2.8, $xs1 + $wo / 2.0 + 2.2 + 4.0 + 2.5 + 1.2)}]
     set xcd [expr {$xc1m + 3.0}]
     set xcp [expr {$xcd + $cdw + 3.0}]
 
@@ -1045,7 +1068,7 @@ proc layout::plan {sizing} {
 
     # spirals, with p on the PCell's LB pin and LB first in the kit deck's order
     place_spiral LG $sp(LG) $xlg $ylg M90
-    place_spiral LE $sp(LE) $xle $yle R180
+    place_spiral LE $sp(LE) $xle $yle M0
     place_spiral L1 $sp(L1) $xlo $ylg R0
 
     # HBT row with its substrate ties
@@ -1075,10 +1098,13 @@ proc layout::plan {sizing} {
     dc "row tie strips" $vss Metal1 0.84 RBLEED.M
     dc "row end strap" $vss Metal2 $wend RBLEED.M
     dc "row end stacks Via1" $vss Via1 $endcuts RBLEED.M
-    set xla [expr {$xle + $pel}]
+    # LE is mirrored, so that its LA pin lands left of the emitter wire, beside
+    # RFIN's ground pins, and the rail right of that wire starts 2.1 um from it
+    set xla [expr {$xle - $pel}]
+    set xrail [expr {$ex1 + $we / 2.0 + 2.1}]
 
     # Keep the ties to the rail clear of the base bus on TopMetal1
-    set tx0 [expr {max($xla - $we / 2.0 + 1.5, $busright + 1.64 + 1.0)}]
+    set tx0 [expr {max($xrail + 1.5, $busright + 1.64 + 1.0)}]
     for {set tx $tx0} {$tx < $fx1 - 2.5} {set tx [expr {$tx + 5.0}]} {
         stack $tx [expr {$yq - 5.5}] Metal1 TopMetal2 2 1
     }
@@ -1193,22 +1219,21 @@ proc layout::plan {sizing} {
         rf_wire "Q1 emitter bar" [net $q1 E] TopMetal2 [expr {$weight * ($q1last - $q1first) / ($count - 1)}] 5.0
     }
 
-    # LE's LA pin onto the VSS rail under the HBT row
-    spiral_stub $sp(LE) R180 $xle $yle LB 3.0
-    spiral_stub $sp(LE) R180 $xle $yle LA $mgap
+    # LE's pins up to the level of the VSS rail under the HBT row; LA lands on
+    # RFIN's ground pins, drawn with the input below
+    spiral_stub $sp(LE) M0 $xle $yle LB 3.0
+    spiral_stub $sp(LE) M0 $xle $yle LA $mgap
     set yrail0 [expr {$yle + $mgap}]
     set yrail1 [expr {$yq - 6.5}]
-    set xrail [expr {$xla - $we / 2.0}]
-    rf_wire "LE LA to VSS rail" $vss TopMetal2 $mgap $we
     dc "LE LA to VSS rail" $vss TopMetal2 $we LE.m
-    dc "VSS rail from LE" $vss TopMetal2 [format %.2f [expr {$yrail1 - $yrail0}]] LE.m
     text [net $q1 E] TopMetal2 $ex1 [expr {$yq - 12.0}]
 
-    # VSS straps from the rail down to the substrate tie strip
+    # VSS straps from the rail down to the substrate tie strip; the left one
+    # also takes LE's current from RFIN's ground pins to the bottom strip
     set vr0 [expr {$le_right + $mgap}]
     rect TopMetal2 $vr0 0 [expr {$vr0 + 10.0}] $yrail1
     rect TopMetal2 $vl1 0 [expr {$vl1 + 10.0}] $yrail1
-    rect TopMetal2 $vl1 $yrail0 [expr {$xcex - 0.6 - 2.5}] $yrail1
+    dc "VSS strap left of LE" $vss TopMetal2 10.0 LE.m
 
     # Q1 bases dropped from a TopMetal1 bus under the row. The bus keeps 1.64 um
     # (TM1.b) below the emitter stacks' TopMetal1 and stays narrow and off the
@@ -1224,7 +1249,8 @@ proc layout::plan {sizing} {
     rect TopMetal1 [expr {$xcex + $cw(CEX) / 2.0}] [expr {$ydrop + 0.8}] [expr {$xb1 + 2.91}] [expr {$yq - 1.14 + 0.95}]
 
     # LG's LA pin onto CEX's top plate and the bus
-    stack $xb1 [expr {$yq - 1.14}] TopMetal1 TopMetal2 1 1 1 1 3 1
+    set b1pad [stack $xb1 [expr {$yq - 1.14}] TopMetal1 TopMetal2 1 1 1 1 3 1]
+    set yb1 [expr {$yq - 1.14 - max([lindex [dict get $b1pad TopMetal2] 1], $wg / 2.0)}]
     spiral_stub $sp(LG) M90 $xlg $ylg LA 3.0
     path TopMetal2 $wg [list $xb1 $ylg $xb1 [expr {$yq - 1.14}]] [net $q1 B] "LG LA to Q1 base" 0
     # The bus feeds the instances from its left end, weighted as the emitter bar
@@ -1254,13 +1280,45 @@ proc layout::plan {sizing} {
     # The label names g1 in the extracted netlist, for the wiring capacitance that size reads
     text [net C2 c1] TopMetal2 $xc2c $yg1
     rf_wire "LG LB jumper to C2" [net C2 c1] Metal5 [expr {$yg1s - $c2top}] 2.0
-    set yrf [expr {$yc2 + $cl(C2) / 2.0}]
-    set xrfs [expr {$xc2 - 3.0}]
-    stack $xrfs $yrf TopMetal1 TopMetal2 1 1 1 1 1 2
-    rect TopMetal1 [expr {$xrfs - 0.95}] [expr {$yrf - 1.93}] [expr {$xc2 + min(3.0, $cw(C2) / 2.0)}] [expr {$yrf + 1.93}]
-    path TopMetal2 5.0 [list 0 $yrf $xrfs $yrf] [net C2 c0] "RFIN to C2" 0
-    rf_wire "RFIN jumper to C2" [net C2 c0] TopMetal1 [expr {$xc2 - $xrfs}] 3.86
-    text [net C2 c0] TopMetal2 1.5 $yrf
+
+    # RFIN's pins on the level of the VSS rail: a signal pad S between two ground
+    # pads, G1 on which LE's LA pin lands and G2 on the left strap. The ground
+    # pads join on TopMetal2 below S, left of where LE's marker rises to its top
+    # edge, and S reaches C2's top plate on TopMetal1 under G2.
+    set cut [expr {$DE / (2.0 + sqrt(2.0))}]
+    set yj1 [expr {$yrail0 - 2.1}]
+    set yj0 [expr {$yj1 - 3.0}]
+    set xg1l [expr {$yj0 - 2.0 - ($yle - $cut - $le_left) - 2.5}]
+    set xg1r [expr {$xla + $we / 2.0}]
+    set xsr [expr {$xg1l - 2.5}]
+    set xsl [expr {$xsr - 8.0}]
+    set xg2r [expr {$xsl - 2.5}]
+    set ytopg1 [expr {min($yrail1, $yb1 - 2.0)}]
+    if {$xg1r - $xg1l < 8.0 || $xg2r - ($vl1 + 10.0) < 2.5 || $ytopg1 - $yrail0 < 4.0} {
+        error [format "layout: RFIN's pins do not fit between the left strap at %.2f um and LA at %.2f um" $vl1 $xla]
+    }
+    rect TopMetal2 $vl1 $yrail0 $xg2r $yrail1
+    rect TopMetal2 $xsl $yrail0 $xsr $yrail1
+    rect TopMetal2 $xg1l $yrail0 $xg1r $ytopg1
+    rect TopMetal2 [expr {$xg2r - 2.5}] $yj0 [expr {$xg1l + 2.5}] $yj1
+    rect TopMetal2 [expr {$xg2r - 2.5}] $yj0 $xg2r $yrail0
+    rect TopMetal2 $xg1l $yj0 [expr {$xg1l + 2.5}] $yrail0
+    dc "RFIN ground pad G1" $vss TopMetal2 [format %.2f [expr {$ytopg1 - $yrail0}]] LE.m
+    dc "RFIN ground pads joined below S" $vss TopMetal2 2.5 LE.m
+    dc "RFIN ground pad G2" $vss TopMetal2 [format %.2f [expr {$yrail1 - $yrail0}]] LE.m
+    set yg [expr {($yrail0 + $ytopg1) / 2.0}]
+    ground_pin RFIN $vss [expr {($xg1l + $xg1r) / 2.0}] $yg
+    ground_pin RFIN $vss [expr {($vl1 + $xg2r) / 2.0}] [expr {($yrail0 + $yrail1) / 2.0}]
+    ground_return "LE to RFIN ground" RFIN $xla $yle [expr {min($we, $ytopg1 - $yrail0)}]
+    set xsc [expr {($xsl + $xsr) / 2.0}]
+    set ysc [expr {($yrail0 + $yrail1) / 2.0}]
+    stack $xsc $ysc TopMetal1 TopMetal2 1 1 1 1 2 2
+    rect TopMetal1 [expr {$xc2 + $cw(C2) - min(3.0, $cw(C2) / 2.0)}] [expr {$ysc - 1.93}] [expr {$xsc + 1.5}] [expr {$ysc + 1.93}]
+    if {$ysc - 1.93 < $yc2 + 1.0 || $ysc + 1.93 > $yc2 + $cl(C2) - 1.0} {
+        error "layout: RFIN's TopMetal1 feed misses C2's top plate"
+    }
+    rf_wire "RFIN to C2" [net C2 c0] TopMetal1 [expr {$xsc - ($xc2 + $cw(C2))}] 3.86
+    text [net C2 c0] TopMetal2 $xsc $ysc
     set yrb1 [expr {$yg1s - $rl(RB1) - 0.28}]
     inst RB1 rppd [dict create w [umstr $rw(RB1)] l [umstr $rl(RB1)] b 0] $xrb1 $yrb1 R0 [dict get [rppd_model $rw(RB1) $rl(RB1)] bbox]
     set xrbc [expr {$xrb1 + $rw(RB1) / 2.0}]
@@ -1358,6 +1416,7 @@ proc layout::plan {sizing} {
     rect Metal5 [expr {$xcbg - 1.0}] [expr {$ycbg - 1.5}] [expr {$xcb + 1.0}] [expr {$ycbg + 1.5}]
     stack $xcbg $ycbg Metal5 TopMetal2 1 1 1 1 1 1
     rf_wire "CBYP to VSS rail" $vss Metal5 [expr {$xcb - 0.6 - $xcbg}] 3.0
+    ground_return "CBYP to RFOUT ground" RFOUT $xcbg $ycbg $yrail1
 
     # output: R2, C1, RFOUT and ROUT
     set xr2 [expr {$xola - $wo / 2.0 - 8.0 - $rw(R2)}]
@@ -1452,6 +1511,7 @@ proc layout::plan {sizing} {
     rect Metal5 [expr {$xcd - 0.6 - 6.0}] [expr {$yrailc - 5.0}] [expr {$xcd - 0.5}] [expr {$yrailc + 5.0}]
     stack $xcdg $yrailc Metal5 TopMetal2 1 1 4 12 2 5
     rf_wire "CDEC to VSS rail" $vss Metal5 [expr {$xcd - $xcdg}] 10.0
+    ground_return "CDEC to RFOUT ground" RFOUT $xcdg $yrailc 10.0
 
     # place CDAMP and RDAMP beside CDEC, CDAMP level with its top
     inst CDAMP cmim [dict create w [umstr $cw(CDAMP)] l [umstr $cl(CDAMP)]] $xcp $ycp R0 [dict get [cmim_model $cw(CDAMP) $cl(CDAMP)] bbox]
@@ -1466,12 +1526,10 @@ proc layout::plan {sizing} {
     set ydamp [expr {$yrd - 0.28}]
     stack $xrdc $ydamp Metal1 Metal5 $rdcols 1
     rect Metal5 [expr {$xcp + $cw(CDAMP) + 0.5}] [expr {$ydamp - 4.0}] [expr {$xrdc + 4.1}] [expr {$ydamp + 0.1}]
+    # The label names dmp in the extracted netlist, for RDAMP's ground bar in make wires
+    text [net RDAMP P] Metal5 [expr {$xcp + $cw(CDAMP) + 1.5}] [expr {$ydamp - 2.0}]
 
-    set xrout [expr {$xrd + $rw(RDAMP) + 0.2 + 4.0}]
-    set yrout [expr {$yc2l - 2.5 - $rl(ROUT) - 0.28}]
-    inst ROUT rppd [dict create w [umstr $rw(ROUT)] l [umstr $rl(ROUT)] b 0] $xrout $yrout R0 [dict get [rppd_model $rw(ROUT) $rl(ROUT)] bbox]
-    set xroc [expr {$xrout + $rw(ROUT) / 2.0}]
-    stack $xroc [expr {$yrout + $rl(ROUT) + 0.28}] Metal1 TopMetal2 2 1
+    ground_return "RDAMP to RFOUT ground" RFOUT $xrdc [expr {$yrd + $rl(RDAMP) + 0.28}] $yrail1
 
     # RFEED right of L1, just above the plates. Its vf end drops on TopMetal1
     # onto the plate below, its VCC end is strapped up to the rail, and both
@@ -1498,19 +1556,51 @@ proc layout::plan {sizing} {
     dc "RFEED drop to CDEC" $vf TopMetal1 $rw(RFEED) RFEED.M
     dstack "RFEED VCC end" $vcc RFEED.P $xfc $yfp Metal1 TopMetal2 $fcols 1 $ft1 1 $ft2 1
 
-    # right edge, with its VSS strap for ROUT clear of the bias row
-    set xright [expr {max($rowright + $edge + 10.0, $xrout + $rw(ROUT) + 18.0, $xlo + $DO / 2.0 + $mgap + $edge,
+    # right edge, with a VSS strap down to the bottom strip
+    set xright [expr {max($rowright + $edge + 10.0, $xrd + $rw(RDAMP) + 18.0, $xlo + $DO / 2.0 + $mgap + $edge,
         $xfe + $rw(RFEED) + 0.4 + $edge)}]
     set xvv [expr {$xright - $edge - 10.0}]
-    set yvvtop [expr {$yrout + 1.0}]
-    rect TopMetal2 $xvv 0 [expr {$xvv + 10.0}] $yvvtop
-    stack $xroc [expr {$yrout - 0.28}] Metal1 Metal2 1 1
-    rect Metal2 [expr {$xroc - 0.15}] [expr {$yrout - 0.43}] [expr {$xvv + 2.15}] [expr {$yrout - 0.13}]
-    stack [expr {$xvv + 2.0}] [expr {$yrout - 0.28}] Metal2 TopMetal2 1 1
-    # RFOUT widens upwards only, to keep 5 um from the VSS rail (TM2.bR)
-    rect TopMetal2 $xc1m [expr {$yc2l - 2.5}] [expr {$xright + 2.5}] [expr {$yc2l + 7.5}]
-    rf_wire "C1 to RFOUT" [net C1 c1] TopMetal2 [expr {$xright + 2.5 - $xc1m}] 10.0
-    text [net C1 c1] TopMetal2 [expr {$xright - 1.5}] $yc2l
+    rect TopMetal2 $xvv 0 [expr {$xvv + 10.0}] $yrail1
+
+    # RFOUT's pins just past C1: a signal pad S on C1's bottom plate between two
+    # ground pads, G1 over C1 and G2 beyond S, both dropped onto the VSS rail
+    # below. The pads are short, so 2 um from the rail is enough (TM2.bR asks 5 um
+    # of runs over 50 um only).
+    set yo0 [expr {$yc2l - 2.5}]
+    set yo1 [expr {$yc2l + 7.5}]
+    set xos0 [expr {$xc1m - 1.2}]
+    set xos1 [expr {$xc1m + 8.8}]
+    set xog1l [expr {$xs1 + $wo / 2.0 + 2.2}]
+    set xog1r [expr {$xos0 - 2.5}]
+    set xog2l [expr {$xos1 + 2.5}]
+    set xog2r [expr {$xog2l + 10.0}]
+    if {$xog1r - $xog1l < 4.0} {
+        error [format "layout: RFOUT's ground pad over C1 is only %.2f um wide" [expr {$xog1r - $xog1l}]]
+    }
+    rect TopMetal2 $xos0 $yo0 $xos1 $yo1
+    rect TopMetal2 $xog1l [expr {$yrail1 - 1.0}] $xog1r $yo1
+    rect TopMetal2 $xog2l [expr {$yrail1 - 1.0}] $xog2r $yo1
+    set xosc [expr {($xos0 + $xos1) / 2.0}]
+    set yoc [expr {($yo0 + $yo1) / 2.0}]
+    rf_wire "C1 to RFOUT" [net C1 c1] TopMetal2 [expr {$xosc - $xc1m}] 10.0
+    text [net C1 c1] TopMetal2 $xosc $yoc
+    ground_pin RFOUT $vss [expr {($xog1l + $xog1r) / 2.0}] $yoc
+    ground_pin RFOUT $vss [expr {($xog2l + $xog2r) / 2.0}] $yoc
+
+    # ROUT stands between CDEC's ground plate below and C1's jumper above: its
+    # VSS end on the plate, its RFOUT end on the jumper, both on Metal5
+    set xroc [expr {$xc1m - 0.5}]
+    set yrout [expr {$yrailc + 5.0 - 1.2 + 0.28}]
+    set yrtop [expr {$yrout + $rl(ROUT) + 0.28}]
+    if {$yrtop + 0.5 > $yc2l - 1.5} {
+        error "layout: ROUT does not fit between CDEC's ground plate and C1's jumper"
+    }
+    inst ROUT rppd [dict create w [umstr $rw(ROUT)] l [umstr $rl(ROUT)] b 0] \
+        [expr {$xroc - $rw(ROUT) / 2.0}] $yrout R0 [dict get [rppd_model $rw(ROUT) $rl(ROUT)] bbox]
+    stack $xroc [expr {$yrout - 0.28}] Metal1 Metal5 1 1
+    rect Metal1 [expr {$xroc - 0.3}] $yrtop [expr {$xroc + 0.3}] $yc2l
+    stack $xroc $yc2l Metal1 Metal5 1 1
+    ground_return "ROUT to RFOUT ground" RFOUT $xroc [expr {$yrout - 0.28}] 6.0
 
     # VCC: rail on top, strap down to RFEED, and a second strap between the
     # spirals with a short bar to the bias feed
@@ -1541,13 +1631,29 @@ proc layout::plan {sizing} {
     rect TopMetal1 [expr {$xr2j - 1.5}] $ybr [expr {$xcd + 4.0}] [expr {$ybr + 4.0}]
     text $vf TopMetal1 [expr {$xr2j + 3.0}] [expr {$ybr + 2.0}]
 
-    # VSS rail under the HBT row, from LE's LA pin to the right edge. It keeps
-    # 5 um from the c2 and RFOUT wires (TM2.bR), rises only under the HBT ties,
-    # and takes the full rail height once it is clear of LE.
+    # VSS rail under the HBT row, from LE's emitter wire to the right edge. It
+    # keeps 5 um from the c2 wire (TM2.bR) and rises only under the HBT ties.
+    # Right of LE it is the top of a ground plane that fills the bottom of the
+    # block under the bias row, CBYP and CDEC down to the substrate tie strip.
+    # The plane is a mesh: no piece of TopMetal2 may be wider than 30 um both
+    # ways without slits (Slt.c), and wide bars side by side over 50 um keep
+    # 5 um apart (TM2.bR).
     rect TopMetal2 $xrail $yrail0 $xright $yrail1
     rect TopMetal2 [expr {max($xrail, $tx0 - 1.5)}] $yrail1 $fx1 [expr {$yq - 4.5}]
     rect TopMetal2 $vr0 [expr {$yrail1 - $rail}] $xright $yrail0
-    text $vss TopMetal2 [expr {$xright - 8.0}] [expr {($yrail0 + $yrail1) / 2.0}]
+    set gap 5.0
+    set span [expr {$yrail1 - $rail - $gap - ($rail + $gap)}]
+    set count [expr {int(ceil(($span + $gap) / (24.0 + $gap)))}]
+    set height [expr {($span - ($count - 1) * $gap) / $count}]
+    for {set k 0} {$k < $count} {incr k} {
+        set y0 [expr {$rail + $gap + $k * ($height + $gap)}]
+        rect TopMetal2 $vr0 $y0 $xright [expr {$y0 + $height}]
+    }
+    set joins [expr {int(ceil(($xvv - $vr0) / 60.0))}]
+    for {set k 1} {$k < $joins} {incr k} {
+        set x0 [expr {$vr0 + $k * ($xvv - $vr0) / double($joins)}]
+        rect TopMetal2 $x0 0 [expr {$x0 + 10.0}] $yrail1
+    }
 
     # substrate tie strip at the bottom
     rect TopMetal2 0 0 $xright $rail
@@ -1606,7 +1712,8 @@ proc layout::plan {sizing} {
     set boxes [dstack "VSS track to rail" $vss [dict get $terminalsof $vss] $xd $tvss Metal3 TopMetal2 \
         $vcols $vrows [cuts_for TopVia1 $rail_current] 1]
     lassign [dict get $boxes TopMetal2] hx hy
-    rect TopMetal2 [expr {$vr0 + 9.0}] 0 [expr {$xd + $hx}] [expr {$tvss + $hy}]
+    # up into the ground plane's lowest bar, which starts 5 um above the strip
+    rect TopMetal2 [expr {$vr0 + 9.0}] 0 [expr {$xd + $hx}] [expr {max($tvss + $hy, $rail + 5.0)}]
     dict lappend used $vss [list $xd {}]
     set tvb [dict get $trackof [net RB1 P]]
     set xd2 [expr {$xd + 2.0}]
@@ -1790,12 +1897,22 @@ proc layout::run {script gds} {
     return $log
 }
 
-# RF wires of the template: {path net layer length_um width_um}, the stubs
-# from LE's LA pin and the bottom plates of CBYP and CDEC onto the VSS rail included
+# RF wires of the template: {path net layer length_um width_um}, the jumpers
+# from the bottom plates of CBYP and CDEC onto the VSS rail included; the ground
+# bars are in layout::ground
 proc layout::rf_wires {sizing} {
     variable wires
     plan $sizing
     return $wires
+}
+
+# Ground pins and returns of the layout template: {pins returns}, each pin
+# {port net x y} and each return {name port x y width}, in um
+proc layout::ground {sizing} {
+    variable ground_pins
+    variable ground_returns
+    plan $sizing
+    return [list $ground_pins $ground_returns]
 }
 
 proc layout::help {} {

@@ -19,16 +19,20 @@ namespace eval wires {
     # of its net comes before the ones that continue it towards the device. Q2's base
     # moves off b2 rather than CBYP, because R1, R3 and Q6 reach b2 at CBYP through
     # the channel.
+    #
+    # The ground bars come first on their joints: each runs from the ground pins
+    # beside a port to where a return lands on the ground plane, and the short
+    # jumpers of CBYP and CDEC continue it to the plates.
     variable joints {
         {RFIN to C2}            {{cap_cmim {RFIN *} RFIN}}
-        {RFIN jumper to C2}     {{cap_cmim {RFIN *} RFIN}}
         {LG LB to C2}           {{cap_cmim {RFIN *} *}}
         {LG LB jumper to C2}    {{cap_cmim {RFIN *} *}}
         {LG LA to Q1 base}      {{inductor {b1 *} b1}}
         {Q1 base bus}           {{npn13G2 {x1 b1 e1} b1 every}}
         {Q1 emitter to LE}      {{inductor {e1 VSS} e1}}
         {Q1 emitter bar}        {{npn13G2 {x1 b1 e1} e1 every}}
-        {LE LA to VSS rail}     {{inductor {e1 VSS} VSS}}
+        {LE to RFIN ground}     {{inductor {e1 VSS} VSS}}
+        {CBYP to RFOUT ground}  {{cap_cmim {b2 VSS} VSS}}
         {CBYP to VSS rail}      {{cap_cmim {b2 VSS} VSS}}
         {Q2 base to CBYP}       {{npn13G2 {c2 b2 x1} b2}}
         {Q2 base strap}         {{npn13G2 {c2 b2 x1} b2}}
@@ -39,9 +43,16 @@ namespace eval wires {
         {c2 jumper to C1}       {{cap_cmim {c2 RFOUT} c2}}
         {C1 to RFOUT}           {{cap_cmim {c2 RFOUT} RFOUT} {rppd {RFOUT VSS} RFOUT}}
         {RFOUT jumper to C1}    {{cap_cmim {c2 RFOUT} RFOUT}}
+        {ROUT to RFOUT ground}  {{rppd {RFOUT VSS} VSS}}
         {L1 LB to CDEC}         {{inductor {vf c2} vf}}
+        {CDEC to RFOUT ground}  {{cap_cmim {vf VSS} VSS every}}
         {CDEC to VSS rail}      {{cap_cmim {vf VSS} VSS every}}
+        {RDAMP to RFOUT ground} {{rppd {dmp VSS} VSS}}
     }
+
+    # Ports that have ground pins beside them, and the layer of the ground plane
+    variable ground_ports {RFIN RFOUT}
+    variable ground_layer TopMetal2
 
     # Specification rows the check judges
     variable rows {s21 s11 s22 stability nf}
@@ -71,13 +82,74 @@ proc wires::layer_thickness {layer} {
     return [dict get $thickness $layer]
 }
 
-# RF wires of the layout as {name net layer length_um width_um henry}
+# RF wires and ground bars of the layout as {name net layer length_um width_um henry}
 proc wires::estimate {sizing} {
     set result {}
     foreach wire [layout::rf_wires $sizing] {
         lassign $wire name net layer length width
         lappend result [list $name $net $layer $length $width \
             [bar_inductance $length $width [layer_thickness $layer]]]
+    }
+    lassign [layout::ground $sizing] pins returns
+    return [concat $result [ground_bars $pins $returns]]
+}
+
+# Ground bars from ground pins {port net x y} and returns {name port x y width}:
+# each return gets a straight bar on the ground plane, as long as the path along
+# x and y from its landing to the nearest ground pin of its port, and as wide as
+# the return's TopMetal2, as {name net layer length_um width_um henry}
+proc wires::ground_bars {pins returns} {
+    variable ground_ports
+    variable ground_layer
+    set nets [topology::nets]
+    set ground {}
+    set at [dict create]
+    foreach pin $pins {
+        if {[llength $pin] != 4} {
+            fail "a ground pin must be {port net x y}, not {$pin}"
+        }
+        lassign $pin port net x y
+        if {$port ni $ground_ports} {
+            fail "a ground pin stands beside $port, which is not one of [join $ground_ports { and }]"
+        }
+        if {$net eq "" || $net ni $nets} {
+            fail "the ground pin beside $port at ($x, $y) names no net of the block ('$net')"
+        }
+        foreach value [list $x $y] {
+            if {![string is double -strict $value]} {
+                fail "the ground pin beside $port has no place ('$x', '$y')"
+            }
+        }
+        lappend ground $net
+        dict lappend at $port [list $x $y]
+    }
+    if {[llength [lsort -unique $ground]] > 1} {
+        fail "the ground pins name more than one net ([join [lsort -unique $ground] {, }])"
+    }
+    set result {}
+    foreach return $returns {
+        if {[llength $return] != 5} {
+            fail "a return must be {name port x y width}, not {$return}"
+        }
+        lassign $return name port x y width
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            fail "{$name} has no landing on the ground plane ('$x', '$y')"
+        }
+        if {![dict exists $at $port]} {
+            fail "{$name} returns to $port, which has no ground pins"
+        }
+        set length {}
+        foreach place [dict get $at $port] {
+            lassign $place px py
+            set path [expr {abs($px - $x) + abs($py - $y)}]
+            if {$length eq "" || $path < $length} {
+                set length $path
+            }
+        }
+        # A landing on the pin itself still has the width of its own pad to cross
+        set length [expr {max($length, 1.0)}]
+        lappend result [list $name [lindex $ground 0] $ground_layer [format %.1f $length] [format %.2f $width] \
+            [bar_inductance $length $width [layer_thickness $ground_layer]]]
     }
     return $result
 }

@@ -145,12 +145,12 @@ test layout-script-3 "every device is drawn by its kit PCell with the sizing's v
     set wrong
 } -result {}
 
-test layout-script-4 "the twelve probed nets, vf and the four ports are labelled on metal" -body {
+test layout-script-4 "the twelve probed nets, vf, dmp, the three other ports and four ground pins are labelled on metal" -body {
     layout::plan [size::read $layout_case]
     set names [lsort [lmap text $layout::texts {lindex $text 0}]]
     set layers [lsort -unique [lmap text $layout::texts {lindex $text 1}]]
     list $names [expr {[llength $layers] > 0 && [llength [lsearch -all -not -regexp $layers {^(Metal[1-5]|TopMetal[12])$}]] == 0}]
-} -result [list [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 pg vf RFIN RFOUT VCC VSS}] 1]
+} -result [list [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 pg vf dmp RFIN RFOUT VCC VSS VSS VSS VSS}] 1]
 
 test layout-sizing-1 "a sizing without an entry fails with one clear line" -body {
     set dir [layout_design no-cex {dict unset sizing cex}]
@@ -221,21 +221,66 @@ proc layout_rails_at {x y} {
     }
 }
 
-test layout-rf-2 "LE's LA pin meets the VSS rail exactly where its listed stub ends" -body {
-    set wires [layout::rf_wires [size::read $layout_case]]
-    set stub [layout_wire_length $wires "LE LA to VSS rail"]
+# TopMetal2 rectangles that hold a point
+proc layout_tm2_at {x y} {
+    lmap rect $layout::rects {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer ne "TopMetal2" || $x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} continue
+        set rect
+    }
+}
+
+test layout-rf-2 "LE's LA pin lands on RFIN's ground pad G1, where its ground bar starts" -body {
+    lassign [layout::ground [size::read $layout_case]] pins returns
+    set return [lsearch -inline -exact -index 0 $returns "LE to RFIN ground"]
+    lassign $return - port rx ry
     lassign [lsearch -inline -regexp $layout::checks {^LE IND.pin LA }] - - - x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     set y [expr {($y1 + $y2) / 2.0}]
-    set vss [lsearch -inline -exact -index 0 $layout::texts VSS]
-    lassign $vss - - tx ty
-    set rail [lindex [layout_rails_at $x [expr {$y + $stub + 0.1}]] 0]
-    lassign $rail - rx1 ry1 rx2 ry2
-    layout_report [format "LE LA at y = %.2f um, stub %.1f um, rail from x = %.1f to %.1f um and y = %.2f um up" \
-        $y $stub $rx1 $rx2 $ry1]
-    list [llength [layout_rails_at $x [expr {$y + $stub - 0.1}]]] [expr {$rail ne ""}] \
-        [expr {$tx >= $rx1 && $tx <= $rx2 && $ty >= $ry1 && $ty <= $ry2}]
-} -result {0 1 1}
+    # the stub rises from the pin, and the pad it meets carries a ground pin of RFIN
+    set stub [lindex [layout_tm2_at $x [expr {$y + 0.5}]] 0]
+    set top [lindex $stub 4]
+    set pad [lmap rect [layout_tm2_at $x [expr {$top + 0.5}]] {lindex $rect 1}]
+    set held {}
+    foreach pin $pins {
+        lassign $pin pport net px py
+        foreach rect [layout_tm2_at $px $py] {
+            if {$x >= [lindex $rect 1] && $x <= [lindex $rect 3] && $top + 0.5 >= [lindex $rect 2] && $top + 0.5 <= [lindex $rect 4]} {
+                lappend held $pport
+            }
+        }
+    }
+    layout_report [format "LE LA at (%.2f, %.2f) um, stub up to %.2f um, return listed at (%.2f, %.2f) um" $x $y $top $rx $ry]
+    list $port [expr {abs($rx - $x) < 0.01 && abs($ry - $y) < 1.01}] [expr {[llength $pad] > 0}] [lsort -unique $held]
+} -result {RFIN 1 1 RFIN}
+
+test layout-ground-1 "each port's signal pad stands between its two ground pads, each within 25 um" -body {
+    lassign [layout::ground [size::read $layout_case]] pins returns
+    set result {}
+    foreach port {RFIN RFOUT} {
+        lassign [lsearch -inline -exact -index 0 $layout::texts $port] - layer sx sy
+        set sides {}
+        foreach pin $pins {
+            lassign $pin pport net px py
+            if {$pport ne $port} continue
+            set distance [expr {abs($px - $sx) + abs($py - $sy)}]
+            lappend sides [expr {$px < $sx ? "left" : "right"}] [expr {$distance <= 25.0}]
+            layout_report [format "%s: ground pin at (%.2f, %.2f) um, %.1f um from the signal pad" $port $px $py $distance]
+        }
+        lappend result $port $layer [lsort -stride 2 $sides]
+    }
+    set result
+} -result {RFIN TopMetal2 {left 1 right 1} RFOUT TopMetal2 {left 1 right 1}}
+
+test layout-ground-2 "the returns are LE's to RFIN and those of CBYP, CDEC, RDAMP and ROUT to RFOUT, each on TopMetal2" -body {
+    lassign [layout::ground [size::read $layout_case]] pins returns
+    set result {}
+    foreach return $returns {
+        lassign $return name port x y width
+        lappend result $name $port [expr {[llength [layout_tm2_at $x $y]] > 0}]
+    }
+    set result
+} -result {{LE to RFIN ground} RFIN 1 {CBYP to RFOUT ground} RFOUT 1 {CDEC to RFOUT ground} RFOUT 1 {RDAMP to RFOUT ground} RFOUT 1 {ROUT to RFOUT ground} RFOUT 1}
 
 test layout-rf-3 "Q1's emitter wire is listed as long as the way from LE's LB pin to Q1" -body {
     set wires [layout::rf_wires [size::read $layout_case]]
@@ -428,7 +473,7 @@ test layout-cdec-2 "with the smallest LE the CDEC grid still clears the bottom s
     expr {$lowest >= $layout::rail + $layout::mgap - 0.6}
 } -result 1
 
-test layout-gds-1 "the full GDS holds the eleven probe labels, vf and four port labels" -constraints drc -body {
+test layout-gds-1 "the full GDS holds the probe labels, vf, dmp, the port labels and the ground pins" -constraints drc -body {
     set dir [layout_design [file join gds lna9g5]]
     set gds [file join $dir lna9g5.gds]
     file delete $gds
@@ -456,7 +501,7 @@ test layout-gds-1 "the full GDS holds the eleven probe labels, vf and four port 
     }
     layout_report "labels: [lsort $labels]"
     list [expr {$seconds < 60}] [lsort $labels] $off
-} -result [list 1 [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 pg vf RFIN RFOUT VCC VSS}] {}]
+} -result [list 1 [lsort {x1 b1 e1 c2 b2 x3 c3 d4 d5 vb g1 pg vf dmp RFIN RFOUT VCC VSS VSS VSS VSS}] {}]
 
 # DC paths that the current-density check reads
 test layout-em-1 "every recorded DC path names a known layer, a positive size and terminals of the topology" -body {

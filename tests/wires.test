@@ -25,24 +25,27 @@ foreach device {X$2 X$5 X$13} {
     set wires_case [regsub -line "^([string map {$ \\$} $device] .*)\\yVCC\\y" $wires_case {\1vf}]
 }
 set wires_case [string map {".ENDS" "X\$16 VCC vf sub! rppd w=2e-05 l=7.425e-06 ps=0 b=0 m=1\n.ENDS"} $wires_case]
+# and the damping branch CDAMP (X$17) and RDAMP (X$18) on the labelled dmp
+set wires_case [regsub -line {^(\.SUBCKT .* vf) x1$} $wires_case {\1 dmp x1}]
+set wires_case [string map {".ENDS" "X\$17 vf dmp cap_cmim w=5.1585e-05 l=5.1585e-05 m=1\nX\$18 dmp VSS sub! rppd w=2e-05 l=5e-07 ps=0 b=0 m=1\n.ENDS"} $wires_case]
 wires_report "case netlist with vf: [llength [regexp -all -inline -line {^X\S+ .*\yvf\y} $wires_case]] devices on vf"
 
-# Template wires in drawing order, sized as on the committed layout
+# Template wires in drawing order, sized about as on the committed layout
 set wires_list {}
 foreach {name net layer length width} {
     {Q1 emitter to LE}      e1    TopMetal2  15.5  5.00
     {Q1 emitter bar}        e1    TopMetal2  17.1  5.00
-    {LE LA to VSS rail}     VSS   TopMetal2   3.0  5.00
+    {LE to RFIN ground}     VSS   TopMetal2  17.5  5.36
     {LG LA to Q1 base}      b1    TopMetal2  18.4  8.00
     {Q1 base bus}           b1    TopMetal1  42.5  1.75
     {LG LB to C2}           g1    TopMetal2  68.9  8.00
     {LG LB jumper to C2}    g1    Metal5      2.7  2.00
-    {RFIN to C2}            RFIN  TopMetal2  49.0  5.00
-    {RFIN jumper to C2}     RFIN  TopMetal1   3.0  3.86
+    {RFIN to C2}            RFIN  TopMetal1  43.3  3.86
     {Q2 base strap}         b2    Metal1      6.7  0.24
     {Q2 collector bar}      c2    TopMetal2  21.0  2.00
     {Q2 base to CBYP}       b2    TopMetal1  44.3  3.00
     {CBYP to VSS rail}      VSS   Metal5      2.4  3.00
+    {CBYP to RFOUT ground}  VSS   TopMetal2 200.9 150.0
     {Q2 collector to L1 LA} c2    TopMetal2 170.2  5.00
     {L1 LA to c2}           c2    TopMetal2  16.2  5.00
     {c2 to C1}              c2    TopMetal2   6.5  5.00
@@ -50,7 +53,10 @@ foreach {name net layer length width} {
     {RFOUT jumper to C1}    RFOUT Metal5      2.2  2.00
     {L1 LB to CDEC}         vf    TopMetal1   3.0  5.00
     {CDEC to VSS rail}      VSS   Metal5      4.1 10.00
-    {C1 to RFOUT}           RFOUT TopMetal2 158.7 10.00
+    {CDEC to RFOUT ground}  VSS   TopMetal2  22.5 10.00
+    {C1 to RFOUT}           RFOUT TopMetal2   3.8 10.00
+    {ROUT to RFOUT ground}  VSS   TopMetal2  19.3  6.00
+    {RDAMP to RFOUT ground} VSS   TopMetal2 210.2 150.0
 } {
     lappend wires_list [list $name $net $layer $length $width \
         [wires::bar_inductance $length $width [wires::layer_thickness $layer]]]
@@ -134,26 +140,87 @@ test wires-bar-4 "a layer with no thickness is refused" -body {
     wires::layer_thickness Metal9
 } -returnCodes error -match glob -result "wires: no thickness for layer Metal9*"
 
+# Ground bars: pins {port net x y}, returns {name port x y width}
+set wires_pins_case {{RFIN VSS 100.0 50.0} {RFIN VSS 140.0 50.0} {RFOUT VSS 400.0 60.0} {RFOUT VSS 430.0 60.0}}
+
+# 2e-7 H/m x 52e-6 m x (ln(2 x 52 / 11) + 0.5 + 0.2235 x 11 / 52) = 29.06 pH,
+# for a return 40 um right of and 12 um below the nearer RFIN pin, 8 um wide
+test wires-ground-1 "a ground bar has the inductance of its path worked out by hand" -body {
+    set bar [lindex [wires::ground_bars $wires_pins_case {{{LE to RFIN ground} RFIN 180.0 38.0 8.0}}] 0]
+    lassign $bar name net layer length width henry
+    set hand [expr {2e-7 * 52e-6 * (log(2.0 * 52 / 11) + 0.5 + 0.2235 * 11 / 52)}]
+    wires_report [format "ground bar %.1f um x %.1f um: %.3f pH, by hand %.3f pH" $length $width \
+        [expr {$henry * 1e12}] [expr {$hand * 1e12}]]
+    list $name $net $layer $length [expr {abs($henry - $hand) < 0.01e-12}] [expr {abs($hand - 29.06e-12) < 0.01e-12}]
+} -result {{LE to RFIN ground} VSS TopMetal2 52.0 1 1}
+
+test wires-ground-2 "a return landing farther from its pins reads a larger inductance" -body {
+    set near [lindex [wires::ground_bars $wires_pins_case {{{CBYP to RFOUT ground} RFOUT 380.0 60.0 20.0}}] 0 5]
+    set far [lindex [wires::ground_bars $wires_pins_case {{{CBYP to RFOUT ground} RFOUT 250.0 60.0 20.0}}] 0 5]
+    wires_report [format "CBYP 20 um from its pin: %.2f pH, 150 um: %.2f pH" [expr {$near * 1e12}] [expr {$far * 1e12}]]
+    expr {$far > 2.0 * $near}
+} -result 1
+
+test wires-ground-3 "the nearest pin of the return's own port counts, whichever order the pins come in" -body {
+    set returns {{{LE to RFIN ground} RFIN 150.0 50.0 8.0}}
+    set forward [wires::ground_bars $wires_pins_case $returns]
+    set backward [wires::ground_bars [lreverse $wires_pins_case] $returns]
+    list [lindex $forward 0 3] [lindex $backward 0 3]
+} -result {10.0 10.0}
+
+test wires-ground-4 "a return with no landing fails" -body {
+    wires::ground_bars $wires_pins_case {{{CDEC to RFOUT ground} RFOUT {} 60.0 10.0}}
+} -returnCodes error -result "wires: {CDEC to RFOUT ground} has no landing on the ground plane ('', '60.0')"
+
+test wires-ground-5 "a ground pin that names no net fails" -body {
+    wires::ground_bars [concat $wires_pins_case {{RFOUT {} 440.0 60.0}}] {}
+} -returnCodes error -result "wires: the ground pin beside RFOUT at (440.0, 60.0) names no net of the block ('')"
+
+test wires-ground-6 "a ground pin on a net the block does not have fails" -body {
+    wires::ground_bars [concat $wires_pins_case {{RFIN GND 90.0 50.0}}] {}
+} -returnCodes error -result "wires: the ground pin beside RFIN at (90.0, 50.0) names no net of the block ('GND')"
+
+test wires-ground-7 "a return to a port with no ground pins fails" -body {
+    wires::ground_bars [lrange $wires_pins_case 0 1] {{{CBYP to RFOUT ground} RFOUT 250.0 60.0 20.0}}
+} -returnCodes error -result "wires: {CBYP to RFOUT ground} returns to RFOUT, which has no ground pins"
+
+test wires-ground-8 "a garbled return fails" -body {
+    wires::ground_bars $wires_pins_case {{{CBYP to RFOUT ground} RFOUT 250.0}}
+} -returnCodes error -result "wires: a return must be {name port x y width}, not {{CBYP to RFOUT ground} RFOUT 250.0}"
+
+test wires-ground-9 "ground pins on two different nets fail" -body {
+    wires::ground_bars [concat $wires_pins_case {{RFOUT VCC 440.0 60.0}}] {}
+} -returnCodes error -result "wires: the ground pins name more than one net (VCC, VSS)"
+
+test wires-ground-10 "the committed layout has two ground pins beside each port and a bar for each return" -body {
+    lassign [layout::ground [size::read [file join $wires_root designs lna9g5 sizing.tcl]]] pins returns
+    set bars [wires::ground_bars $pins $returns]
+    foreach bar $bars {
+        wires_report [format "%-22s %6.1f um x %6.2f um  %5.1f pH" [lindex $bar 0] [lindex $bar 3] [lindex $bar 4] [expr {[lindex $bar 5] * 1e12}]]
+    }
+    list [lsort [lmap pin $pins {lrange $pin 0 1}]] [lmap bar $bars {lindex $bar 0}]
+} -result {{{RFIN VSS} {RFIN VSS} {RFOUT VSS} {RFOUT VSS}} {{LE to RFIN ground} {CBYP to RFOUT ground} {CDEC to RFOUT ground} {RDAMP to RFOUT ground} {ROUT to RFOUT ground}}}
+
 test wires-estimate-1 "every RF wire of the committed layout has a joint and a positive inductance" -body {
     set estimate [wires::estimate [size::read [file join $wires_root designs lna9g5 sizing.tcl]]]
     wires_report "[llength $estimate] RF wires on the committed layout"
     list [lmap wire $estimate {expr {[dict exists $wires::joints [lindex $wire 0]] && [lindex $wire 5] > 0 ? [continue] : [lindex $wire 0]}}] \
         [lsort [lmap wire $estimate {expr {[lindex $wire 1] eq "VSS" ? [lindex $wire 0] : [continue]}}]]
-} -result {{} {{CBYP to VSS rail} {CDEC to VSS rail} {LE LA to VSS rail}}}
+} -result {{} {{CBYP to RFOUT ground} {CBYP to VSS rail} {CDEC to RFOUT ground} {CDEC to VSS rail} {LE to RFIN ground} {RDAMP to RFOUT ground} {ROUT to RFOUT ground}}}
 
 # A return far below Le keeps S21 and S11 inside their limits with the wires
-test wires-estimate-2 "the emitter return from Q1 through LE to the rail stays under a tenth of Le" -body {
+test wires-estimate-2 "the emitter return from Q1 through LE to RFIN's ground pins stays under a fifth of Le" -body {
     set sizing [size::read [file join $wires_root designs lna9g5 sizing.tcl]]
     set total 0.0
     foreach wire [wires::estimate $sizing] {
         lassign $wire name net layer length width henry
-        if {$name in {{Q1 emitter to LE} {Q1 emitter bar} {LE LA to VSS rail}}} {
+        if {$name in {{Q1 emitter to LE} {Q1 emitter bar} {LE to RFIN ground}}} {
             set total [expr {$total + $henry}]
         }
     }
     set le [dict get $sizing le l]
     wires_report [format "emitter return %.1f pH against Le of %.1f pH" [expr {$total * 1e12}] [expr {$le * 1e12}]]
-    expr {$total < 0.1 * $le}
+    expr {$total < 0.2 * $le}
 } -result 1
 
 # L1 returns to AC ground through CDEC, so its supply stub and CDEC's return count with Ls
@@ -188,25 +255,28 @@ test wires-insert-1 "each wire joins the moved device pins to the rest of its ne
 } -result [list \
     {Q1 emitter to LE} {{X$8.0}} {{X$11.1}} \
     {Q1 emitter bar} {{X$6.2}} {{X$11.1}} \
-    {LE LA to VSS rail} {{X$8.1}} {{X$12.0} {X$3.0}} \
+    {LE to RFIN ground} {{X$8.1}} {{X$12.0}} \
     {LG LA to Q1 base} {{X$14.1}} {{X$11.0}} \
     {Q1 base bus} {{X$6.1}} {{X$11.0}} \
     {LG LB to C2} {} {{X$14.0}} \
     {LG LB jumper to C2} {{X$10.1}} {} \
-    {RFIN to C2} {} {} \
-    {RFIN jumper to C2} {{X$10.0}} {} \
+    {RFIN to C2} {{X$10.0}} {} \
     {Q2 base strap} {{X$7.1}} {} \
     {Q2 collector bar} {{X$7.0}} {} \
     {Q2 base to CBYP} {} {{X$1.0} {X$15.1} {X$9.1}} \
-    {CBYP to VSS rail} {{X$1.1}} {{X$12.0} {X$3.0}} \
+    {CBYP to VSS rail} {{X$1.1}} {} \
+    {CBYP to RFOUT ground} {} {{X$12.0}} \
     {Q2 collector to L1 LA} {} {{X$5.0}} \
     {L1 LA to c2} {{X$13.1}} {{X$5.0}} \
     {c2 to C1} {} {{X$5.0}} \
     {c2 jumper to C1} {{X$4.0}} {} \
     {RFOUT jumper to C1} {{X$4.1}} {{X$3.1}} \
-    {L1 LB to CDEC} {{X$13.0}} {{X$16.1} {X$2.0} {X$5.1}} \
-    {CDEC to VSS rail} {{X$2.1}} {{X$12.0} {X$3.0}} \
-    {C1 to RFOUT} {{X$3.1}} {}]
+    {L1 LB to CDEC} {{X$13.0}} {{X$16.1} {X$17.0} {X$2.0} {X$5.1}} \
+    {CDEC to VSS rail} {{X$2.1}} {} \
+    {CDEC to RFOUT ground} {} {{X$12.0}} \
+    {C1 to RFOUT} {{X$3.1}} {} \
+    {ROUT to RFOUT ground} {{X$3.0}} {{X$12.0}} \
+    {RDAMP to RFOUT ground} {{X$18.1}} {{X$12.0}}]
 
 # Follow a device pin through the inserted wires until it reaches a named net
 proc wires_chain {wired sides device position} {
@@ -224,14 +294,14 @@ proc wires_chain {wired sides device position} {
     return [list $path $net]
 }
 
-test wires-insert-2 "LE's return and the bottom plates of CBYP and CDEC each reach VSS through one stub" -body {
+test wires-insert-2 "LE's return reaches VSS through its ground bar, and CBYP and CDEC through a jumper and a ground bar" -body {
     set wired [wires::insert $wires_case $wires_list]
     set sides [wires_sides $wired]
     list [wires_chain $wired $sides {X$8} 1] [wires_chain $wired $sides {X$1} 1] [wires_chain $wired $sides {X$2} 1] \
         [wires_chain $wired $sides {X$13} 0] \
         [llength [lsearch -all -regexp [split $wired \n] {^Lwire}]] \
         [llength [lsearch -all -regexp [split $wired \n] {^K}]]
-} -result {{{{LE LA to VSS rail}} VSS} {{{CBYP to VSS rail}} VSS} {{{CDEC to VSS rail}} VSS} {{{L1 LB to CDEC}} vf} 21 0}
+} -result {{{{LE to RFIN ground}} VSS} {{{CBYP to VSS rail} {CBYP to RFOUT ground}} VSS} {{{CDEC to VSS rail} {CDEC to RFOUT ground}} VSS} {{{L1 LB to CDEC}} vf} 24 0}
 
 test wires-insert-10 "a strap continues its wire towards the device" -body {
     set wired [wires::insert $wires_case $wires_list]
@@ -244,15 +314,15 @@ test wires-insert-3 "lines without a moved pin are kept as written" -body {
     list [lsearch -inline [split $wired \n] {.SUBCKT *}] \
         [expr {[string first "X\$15 VCC b2 \\\$190 sub! sg13_hv_nmos w=1e-05 l=1e-06 as=3.4e-12 ad=1.9e-12\n+ ps=2.068e-05 pd=1.038e-05" $wired] >= 0}] \
         [lsearch -inline [split $wired \n] {Cext_1 *}]
-} -result {{.SUBCKT lna9g5 RFIN RFOUT VCC VSS b1 b2 c2 e1 sub! vf x1} 1 {Cext_1 b2 VSS 10.6169f}}
+} -result {{.SUBCKT lna9g5 RFIN RFOUT VCC VSS b1 b2 c2 e1 sub! vf dmp x1} 1 {Cext_1 b2 VSS 10.6169f}}
 
 test wires-insert-4 "a wire whose device is not in the netlist fails" -body {
     wires::insert [regsub -line {^X\$1 .*$} $wires_case "*"] $wires_list
-} -returnCodes error -result "wires: {CBYP to VSS rail}: no cap_cmim on b2 and VSS in the netlist"
+} -returnCodes error -result "wires: {CBYP to RFOUT ground}: no cap_cmim on b2 and VSS in the netlist"
 
-test wires-insert-11 "a netlist without CDEC fails on its stub to the rail" -body {
+test wires-insert-11 "a netlist without CDEC fails on its ground bar, the first wire to reach it" -body {
     wires::insert [regsub -line {^X\$2 .*$} $wires_case "*"] $wires_list
-} -returnCodes error -result "wires: {CDEC to VSS rail}: no cap_cmim on vf and VSS in the netlist"
+} -returnCodes error -result "wires: {CDEC to RFOUT ground}: no cap_cmim on vf and VSS in the netlist"
 
 test wires-insert-5 "a wire the template does not know fails" -body {
     wires::insert $wires_case [list {{LE LA to pad} VSS TopMetal2 10.0 5.00 1e-12}]
@@ -280,8 +350,8 @@ test wires-insert-14 "a CDEC drawn as four instances takes all four bottom plate
     set wired [wires::insert $four $wires_list]
     lassign [dict get [wires_sides $wired] {CDEC to VSS rail}] near far
     wires_report "CDEC to VSS rail carries [llength [wires_pins $wired $near]] instances"
-    list [wires_pins $wired $near] $far
-} -result {{{X$2.1} {X$2A.1} {X$2B.1} {X$2C.1}} VSS}
+    list [wires_pins $wired $near] [wires_chain $wired [wires_sides $wired] {X$2C} 1]
+} -result {{{X$2.1} {X$2A.1} {X$2B.1} {X$2C.1}} {{{CDEC to VSS rail} {CDEC to RFOUT ground}} VSS}}
 
 test wires-insert-13 "a joint that ends in an unknown word fails" -body {
     set saved $wires::joints

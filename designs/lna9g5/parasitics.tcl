@@ -4,14 +4,14 @@
 # capacitors between them. lambdamatch size -parasitics reads it; a test in make
 # test fails when the extraction moves past
 # 10 % (or 2 fF) from it.
-RFIN 1.0008e-14
-g1 2.5214e-14
-b1 1.3797e-14
-e1 2.1213e-14
-c2 5.5332e-14
-RFOUT 6.6006e-14
-b1 e1 6.7309e-15
-g1 b1 1.5618e-15
-g1 e1 8.4380e-17
-RFIN g1 4.4500e-15
-c2 RFOUT 1.7135e-15
+RFIN 1.4496e-14
+g1 2.6751e-14
+b1 1.5471e-14
+e1 2.2699e-14
+c2 5.6619e-14
+RFOUT 9.5090e-15
+b1 e1 6.6924e-15
+g1 b1 1.5715e-15
+g1 e1 8.6835e-17
+RFIN g1 3.6028e-15
+c2 RFOUT 1.3337e-15
