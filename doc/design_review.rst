@@ -186,15 +186,15 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R29
      - the block's margins rest on an ideal ground
      - high
-     - none yet, because this floorplan cannot place ground pins close enough to LE's return, see `Ground return (R29, R34)`_
-     - ``tclsh tests/cases/ground_probe.tcl`` puts inductance into single ground returns of the extracted block and runs the sp and noise benches at every corner
-     - not mended: the block has no ground pins beside RFIN and RFOUT, and ``make wires`` still ties every return to an ideal ground
+     - the ports' reference planes at the core: RFIN's and RFOUT's signal pads each between two ground pads, LE's LA pin on one of RFIN's, and a TopMetal2 ground plane under the bias row on which CBYP, CDEC, RDAMP and ROUT land, see `Ground return (R29, R34)`_
+     - ``make wires`` in ``make test``, with a ground bar for each return; layout.test layout-rf-2 (LE lands on RFIN's ground pad), layout-ground-1 (each signal pad between its two ground pads) and layout-ground-2; wires.test wires-ground-1 to wires-ground-10; ``tclsh tests/cases/ground_probe.tcl`` for the room left
+     - mended: every row passes with the ground bars at every corner, mu the closest at 1.074 (41dfb20); signoff still judges the ideal ground, as its benches must
    * - R30
      - the VCE peaks held only without mismatch
      - medium
      - RFEED from 2 Rs to 2.2 Rs, see `VCE peaks under mismatch and combined stress (R30)`_
      - ``make vce-peaks`` (lib/vcepeaks.tcl, tests/vcepeaks.test): the settle and drive benches with 30 fixed-seed samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone
-     - mended: every peak is now at most 1.497 V
+     - mended: every peak is at most 1.497 V (8df6474, and again at 41dfb20)
    * - R31
      - the binding rows hold on new seeds, with the supply current closest (7.897 mA)
      - low
@@ -216,9 +216,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R34
      - one inductance under the cell's VSS misjudges the ground
      - medium
-     - planned: each return on its own ground bar in ``make wires``; waits for the ground pins of R29
-     - ``tclsh tests/cases/ground_probe.tcl`` gives each return (LE, CBYP, CDEC, ROUT) its own inductance to the ports' ground
-     - the probe only; ``make wires`` has no ground bars yet (R29)
+     - each return on its own ground bar in ``make wires`` (``wires::ground_bars``), from its landing to the nearest ground pin of its own port
+     - wires.test wires-ground-1 (one bar against the formula worked in the test), wires-ground-2 (a landing farther away reads more), wires-ground-3 (the nearest pin, in either order), wires-ground-4 to wires-ground-9 (no landing, a pin on no net or on a second net, a port with no pins, a garbled return), wires-insert-1 and wires-insert-2 (where each bar goes in the netlist)
+     - done; the bars leave out the current that spreads through the plane and the impedance between the two ports' pins
    * - R35
      - the stretch rows with samples and the next release overrun CI
      - low
@@ -554,20 +554,20 @@ Crossings
      - crossing
      - limit
    * - s21
-     - 17.73 dB
+     - 17.75 dB
      - fast_hot_res_bcs_cap_wcs
      - at least 15 dB
    * - nf
-     - 1.36 dB
+     - 1.37 dB
      - fast_hot_res_bcs_cap_wcs
      - at most 3.5 dB
    * - s11
-     - -13.69 dB
+     - -13.91 dB
      - fast_hot_res_wcs_cap_bcs
      - at most -10 dB
    * - s22
-     - -17.73 dB
-     - fast_hot_res_bcs_cap_bcs
+     - -17.48 dB
+     - fast_hot_res_wcs_cap_wcs
      - at most -10 dB
    * - icc
      - 6.68 mA
@@ -578,15 +578,15 @@ Crossings
      - slow_cold_res_wcs_cap_wcs
      - at most 1.5 V
    * - stability
-     - 1.080
-     - slow_cold_res_wcs_cap_bcs
+     - 1.095
+     - fast_hot_res_wcs_cap_bcs
      - at least 1
    * - s12 (stretch)
-     - -43.35 dB
+     - -44.09 dB
      - slow_cold_res_wcs_cap_bcs
      - at most -30 dB
 
-This table is ``make crossings`` on the extracted block of commit 8df6474, after the current-density repair and RFEED at 2.2 Rs. The p1db, settle and loop benches, which carry the stretch rows of drive and start-up and the row bias_phase_margin, were not run at the crossings.
+This table is ``make crossings`` on the extracted block of commit 41dfb20, after the ground repair (at 8df6474 the binding rows read within 0.25 dB of these, and mu 1.080 at slow_cold_res_wcs_cap_bcs). The p1db, settle and loop benches, which carry the stretch rows of drive and start-up and the row bias_phase_margin, were not run at the crossings.
 
 VCE peaks under mismatch and combined stress (R30)
 --------------------------------------------------
@@ -602,39 +602,44 @@ The stretch rows vce_drive and vce_startup are judged by signoff at the nine cor
      - runs
      - worst peak before (ec46b69)
      - worst peak after (8df6474)
+     - after the ground repair (41dfb20)
    * - start-up
      - settle
      - hbt_wcs_res_bcs_cap_bcs
      - 30 samples
      - 1.5042 V on Q1, 3 runs over 1.5 V
      - 1.4868 V on Q1
+     - 1.4922 V on Q1
    * - drive at -20 dBm
      - drive
      - hbt_bcs_res_wcs_cap_bcs
      - 30 samples
      - 1.5194 V on Q2, 5 runs over
      - 1.4568 V on Q2
+     - 1.4632 V on Q2
    * - start-up under the tone
      - settle with the tone
      - hbt_wcs_res_bcs_cap_bcs
      - nominal
      - 1.5129 V on Q1
      - 1.4967 V on Q1
+     - 1.4969 V on Q1
    * - start-up under the tone
      - settle with the tone
      - hbt_bcs_res_wcs_cap_bcs
      - nominal
      - 1.5111 V on Q2
      - 1.4949 V on Q2
+     - 1.4921 V on Q2
 
 Q2's drive peak is highest in the samples that draw the least current, because RFEED then drops the least. RFEED was raised from 2 Rs to 2.2 Rs (``size``'s rfeed_per_rs). A trial on the extracted netlist of ec46b69, with RFEED's length changed in the netlist alone, read the drive peak of seed 30 falling from 1.519 V to 1.421 V at 2.4 Rs, while S21 at hbt_wcs_res_bcs_cap_wcs moved by 0.003 dB and the input P1dB at hbt_bcs_res_wcs_cap_bcs fell from -18.75 to -19.86 dBm, so 2.2 Rs was taken. A smaller RBLEED (90 Rs) took the start-up peak of seed 28 from 1.504 V to 1.494 V. It was not taken, because it adds 0.075 mA to the supply current at its worst corner, and that is the binding row with the least margin under mismatch. With RFEED at 2.2 Rs, ``size`` also re-trimmed the divider (R1 and R3 from 1.33 to 1.72 kohm) and the mirror (MP2 of 21 fingers), and the start-up peaks fell below 1.5 V as well.
 
-The before column is ``make vce-peaks`` on the extracted block of commit ec46b69, and the after column the same command on the extracted block of 8df6474. The trials of RFEED and RBLEED are ``tclsh tests/cases/vce_mend_probe.tcl 9.0 22.945 rfeed`` and ``tclsh tests/cases/vce_mend_probe.tcl 7.425 17.2 rbleed`` on the extracted block of ec46b69 (RFEED 7.425 um and RBLEED 22.945 um long there). On the extracted block of 8df6474, ``signoff run signoff/lna9g5.toml`` reads ip1db at -19.23 dBm (at least -20), vce_drive at 1.424 V and vce_startup at 1.480 V, at the corners above.
+The before column is ``make vce-peaks`` on the extracted block of commit ec46b69, the after column the same command on the extracted block of 8df6474, and the last column the same command on the extracted block of 41dfb20 (874.7 s on four cores); no run is over 1.5 V there. The trials of RFEED and RBLEED are ``tclsh tests/cases/vce_mend_probe.tcl 9.0 22.945 rfeed`` and ``tclsh tests/cases/vce_mend_probe.tcl 7.425 17.2 rbleed`` on the extracted block of ec46b69 (RFEED 7.425 um and RBLEED 22.945 um long there). On the extracted block of 8df6474, ``signoff run signoff/lna9g5.toml`` reads ip1db at -19.23 dBm (at least -20), vce_drive at 1.424 V and vce_startup at 1.480 V, at the corners above.
 
 Ground return (R29, R34)
 ------------------------
 
-Every bench and ``make wires`` reference the ports to the cell's VSS, which they take as an ideal ground. The block's only VSS label sits on the rail beside RFOUT. tests/cases/ground_probe.tcl measures what a drawn ground would cost. It puts the RF wires of ``make wires`` into the extracted netlist, adds an inductance in series with single returns, and runs the sp and noise benches at the nine corners. On the extracted block of 8df6474 the worst values over the corners are:
+Signoff's benches reference the ports to the cell's VSS and take it as an ideal ground, because a signoff bench reaches the cell through its four ports alone. Before this repair ``make wires`` did the same, and the block's only VSS label sat on the rail beside RFOUT. tests/cases/ground_probe.tcl measures what a drawn ground costs. It puts the RF wires of ``make wires`` into the extracted netlist, adds an inductance in series with single returns, and runs the sp and noise benches at the nine corners. On the extracted block of 8df6474, before the ground pins were drawn, the worst values over the corners were:
 
 .. list-table::
    :header-rows: 1
@@ -694,11 +699,127 @@ Every bench and ``make wires`` reference the ports to the cell's VSS, which they
      - 1.088
      - 1.91 dB
 
-Run: ``tclsh tests/cases/ground_probe.tcl LE CBYP CDEC ROUT INPUT TAG`` with the inductances of each row, in pH.
+Run: ``tclsh tests/cases/ground_probe.tcl LE CBYP CDEC ROUT INPUT TAG`` with the inductances of each row, in pH, at commit 8df6474.
 
-LE's return to the input's ground pins must therefore stay under about 20 pH and CBYP's under about 100 pH, and the input wiring can grow by about 50 pH. ``wires::bar_inductance`` gives about 12 pH for 60 um of a 100 um wide TopMetal2 plane and about 53 pH for 175 um of a 150 um wide one. In this floorplan LG sits above the HBT row and LE below it, each with its pins against Q1. LE's LA pin lands 142 um above the bottom edge and 175 um right of the left edge, hemmed in between LE's marker and the HBT row (a strip 6 um tall). Ground pins beside RFIN at any edge of the block are therefore more than 50 pH from LE's return, and ground pins beside RFOUT at the right edge are about 440 um (some 200 pH) from CBYP. The same holds for any placement that keeps both spirals against Q1 and the ports at the edges. LG's pins sit at the middle of a side 260 um long and LE's at the middle of a side 126 um long, so one of them, or the input wiring, is always about 130 um from the edge at which the port sits.
+LE's return to the input's ground pins must therefore stay under about 20 pH and CBYP's under about 100 pH, and the input wiring can grow by about 50 pH. LE's share cannot be taken up by drawing a smaller spiral, because signoff judges the block with an ideal ground and would then see too little Le. ``wires::bar_inductance`` gives about 12 pH for 60 um of a 100 um wide TopMetal2 plane and about 53 pH for 175 um of a 150 um wide one. In this floorplan LG sits above the HBT row and LE below it, each with its pins against Q1. LE's pins sit at the middle of a side 126 um long (the PCell's marker is 60 um wider than the spiral) and LG's at the middle of a side 260 um long, so LE's return lands at least 60 um from any edge of the block, and ground pins beside RFIN at an edge would be more than 50 pH from it. Ground pins beside RFOUT at the right edge would be about 440 um (some 200 pH) from CBYP.
 
-The ground pins, the plane and the ground bars in ``make wires`` are therefore not built, and issue 21's ground items stay open. A floorplan that meets them needs either the ports' reference planes at the core (ground, signal and ground pins inside the block, fed from the chip's edge by a coplanar line) or the HBT row at an edge with the input wiring drawn for in ``size``. Both were weighed with the figures above, and neither was drawn.
+The mend: the ports' reference planes at the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Of the two ways out that the earlier version of this section named, the ports' reference planes at the core was drawn; the other, the HBT row at an edge, would have moved LG, C2 and the output as well. Each port is a row of three pads on TopMetal2, a ground pad on VSS, the signal pad and a second ground pad, at the place where its returns land. The chip's line to a port ends on that row.
+
+- RFIN: the three pads stand on the level of the VSS rail between LE's marker and the HBT row, left of LE's pins. LE is drawn mirrored (M0), so that its LA pin lands on the right-hand ground pad (G1) while its LB pin still meets Q1's emitter wire. The left-hand ground pad (G2) is the end of the rail on the strap left of LE. The two ground pads join on a TopMetal2 bar below the signal pad, which keeps 2 um from the diagonal edge of LE's marker. The signal pad reaches C2's top plate on TopMetal1, under G2, and RFIN's old wire from the left edge is gone.
+- RFOUT: the signal pad stands on C1's bottom plate just past C1, between a ground pad over C1 and one beyond the signal pad, both dropped onto the VSS rail. RFOUT's 250 um wire to the right edge is gone, and with it most of RFOUT's wiring capacitance (66 fF before, 9.5 fF now). ROUT stands between CDEC's ground plate and C1's jumper, on Metal5 at both ends, and RDAMP's net dmp is labelled, so that ``make wires`` finds RDAMP in the extracted netlist.
+- The ground plane: right of LE the VSS rail tops a TopMetal2 plane that fills the bottom of the block under CBYP, the bias row and CDEC, down to the substrate tie strip. The kit's deck refuses any TopMetal2 wider than 30 um both ways without slits (Slt.c), so the plane is a mesh of bars about 19 um tall and 5 um apart, joined by 10 um straps about every 60 um. CBYP, CDEC, RDAMP and ROUT land on it. Left of LE the strap and the bottom strip join the RFIN pads to the plane.
+
+The layout records each ground pin (``layout::ground_pin``: port, net and place) and each return (``layout::ground_return``: where it lands, its port and the width of TopMetal2 that carries it). ``make wires`` gives each return its own straight bar on TopMetal2 (``wires::ground_bars``), as long as the path along x and y from its landing to the nearest ground pin of its port and as wide as that TopMetal2, by the same formula as the RF wires, and puts it in series between the return's device pin and VSS in its copy of the extracted netlist. LE returns to RFIN's pins; CBYP, CDEC, RDAMP (which carries CDAMP's current) and ROUT return to RFOUT's. A return over the plane is given the plane's height, 150 um, as its width. In the wired copy every ground pin is the subcircuit's VSS port, which the benches tie to their ground, so RFIN's source and RFOUT's load are each referenced to their ground pins, and the two pairs of pins are joined at the benches' ground, as a chip or a probe station joins them. The model has no impedance between the two pairs, and it leaves out the current that spreads through the plane from one return to another, the returns of the bias network and the substrate ties, and the resistance of the bars.
+
+``tclsh lib/wires.tcl estimate`` at commit 41dfb20 lists the bars:
+
+.. list-table::
+   :header-rows: 1
+
+   * - return
+     - length
+     - width
+     - inductance
+   * - LE to RFIN's ground pads
+     - 17.5 um
+     - 5.36 um
+     - 7.1 pH
+   * - CBYP to RFOUT's
+     - 203.6 um
+     - 150 um
+     - 67.0 pH
+   * - CDEC to RFOUT's
+     - 22.2 um
+     - 10 um
+     - 8.2 pH
+   * - RDAMP to RFOUT's
+     - 210.2 um
+     - 150 um
+     - 70.4 pH
+   * - ROUT to RFOUT's
+     - 19.0 um
+     - 6 um
+     - 7.7 pH
+
+With the bars and every RF wire, ``make wires`` passes every row at every corner. The worst values over the nine corners, without and with the wires, at commit 41dfb20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - without wires
+     - with wires and ground bars
+     - limit
+   * - S21
+     - 16.26 dB
+     - 16.10 dB (hbt_wcs_res_bcs_cap_wcs)
+     - at least 15 dB
+   * - S11
+     - -11.94 dB
+     - -11.50 dB (hbt_wcs_res_wcs_cap_wcs)
+     - at most -10 dB
+   * - S22
+     - -16.79 dB
+     - -15.40 dB (hbt_wcs_res_wcs_cap_wcs)
+     - at most -10 dB
+   * - mu
+     - 1.095
+     - 1.074 (hbt_wcs_res_wcs_cap_bcs)
+     - at least 1
+   * - NF
+     - 1.89 dB
+     - 1.91 dB (hbt_wcs_res_bcs_cap_wcs)
+     - at most 3.5 dB
+
+Before the repair, ``make wires`` at 8df6474 read S11 -11.14 dB and S22 -12.31 dB with an ideal ground; S22 gains most, from the RFOUT wire that is gone. The block was re-centred on its new extraction (``make parasitics design`` and a new extraction, three passes, until the sizing and the extraction agreed within 1 %): L1 is now 143 um across (1.302 nH), C1 0.181 pF and C2 2.42 pF. ``signoff run signoff/lna9g5.toml`` at commit 41dfb20 passes every binding row at every corner and with mismatch (SIGNOFF PASS); its figures are in the README.
+
+How much room is left was probed with more inductance on top of the bars (``tclsh tests/cases/ground_probe.tcl LE CBYP CDEC ROUT 0 TAG`` at commit 41dfb20, worst over the nine corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - added to the bars of ``make wires``
+     - S21
+     - S11
+     - S22
+     - mu
+   * - nothing
+     - 16.10 dB
+     - -11.50 dB
+     - -15.40 dB
+     - 1.074
+   * - LE 10 pH
+     - 15.85 dB
+     - -11.85 dB
+     - -15.37 dB
+     - 1.077
+   * - LE 20 pH
+     - 15.60 dB
+     - -11.06 dB
+     - -15.36 dB
+     - 1.079
+   * - CBYP 50 pH
+     - 16.14 dB
+     - -11.60 dB
+     - -15.29 dB
+     - 1.008
+   * - CBYP 100 pH
+     - 16.19 dB
+     - -11.72 dB
+     - -15.18 dB
+     - 0.831
+   * - CDEC and ROUT 50 pH each
+     - 16.13 dB
+     - -11.42 dB
+     - -13.68 dB
+     - 1.063
+
+Stability is the row closest to its limit. CBYP's return is the longest that matters, because Q2's base bypass stands at the left end of the bias row, about 200 um from RFOUT's pins, and about 50 pH more on it takes mu to 1. The estimate gives that return the plane's full height; were the current to keep to the rail's 12 um, the bar would read about 120 pH and mu would fall under 1. This is the weakest assumption of the check, and it is not measured: no field solver was run on the plane. Bringing CBYP nearer RFOUT's pins would lengthen Q2's base wire by as much.
+
+The chip reaches each port on its own line to its row of pads. The block leaves TopMetal2 free above and left of RFIN's signal pad up to the g1 wire, and only an 8 um gap between RFOUT's pads and L1's marker, so a line on TopMetal2 reaches RFOUT's signal pad from the right along that gap, or passes under a ground pad on TopMetal1. A re-sized block is drawn with the same rows of pads, but no signoff configuration judges it (R32).
 
 C1. Supply inductance and the output tank
 -----------------------------------------
@@ -736,6 +857,6 @@ The extracted netlist holds the spirals and the wiring capacitance, but no wirin
 
 On the first layout the case held badly. The emitter return ran from LE through a bridge and a strap past CBYP to the VSS rail at the bottom, about 120 pH against LE's 83 pH, and with the wires S21 fell to 12.61 dB and S11 rose to -6.28 dB. The VSS rail now runs under the HBT row, so that LE's LA pin lands on it, and the emitter return is 6.6 pH. Q2's base reaches CBYP through 30 pH, and CBYP's plate lands on the rail. With every listed wire in place, the worst S21 is 16.01 dB, S11 -10.55 dB, S22 -11.00 dB and NF 1.97 dB, and every row passes.
 
-``size`` does not yet count the wires in Le, Lg and L1, so the listed miss design-wire-1 stays. The check takes the VSS rail as an ideal ground, and leaves out wire resistance, the coupling between wires that are not in line, and the via stacks. The ground itself is R29 and R34.
+``size`` does not yet count the wires in Le, Lg and L1, so the listed miss design-wire-1 stays. The check leaves out wire resistance, the coupling between wires that are not in line, and the via stacks. Since the ground repair it no longer takes the VSS rail as an ideal ground: each return has its own bar to its port's ground pins, see `Ground return (R29, R34)`_.
 
 Run: ``make wires`` at commit ea6e33d.

@@ -20,7 +20,7 @@ sources, and run the tests and the sign-off:
 `make test` builds the block from its committed sources, runs the tcltest
 suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
-runs `make wires`, the own check of the RF wires' inductance, and ends with `make em`, the own
+runs `make wires`, the own check of the RF wires' and the ground returns' inductance, and ends with `make em`, the own
 check of the current density of every DC path.
 `.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 1862 s at commit 64c322f (SIGNOFF PASS, 306 tests passed, 4 listed misses).
 
@@ -34,7 +34,7 @@ check of the current density of every DC path.
 | extract | `make extract` | `build/extracted/lna9g5.spice`, KLayout-PEX's netlist with the inductors |
 | parasitics | `make parasitics` | `designs/lna9g5/parasitics.tcl`, the wiring capacitance of the tuned nets from the current extraction |
 | loop | `lambdamatch loop -netlist FILE -header FILE` | the bias loop's phase margin and unity-gain frequency in a netlist; signoff runs it as the loop bench |
-| wires | `make wires` | the sp and noise figures with the RF wires' inductance, against the limits |
+| wires | `make wires` | the sp and noise figures with the RF wires' inductance and a ground bar for each return, against the limits |
 | em | `make em` | the current of every DC path of the layout against the kit's current-density limits, in build/em/report.md |
 | sweep | `lambdamatch sweep ...` | not built yet |
 | set | `lambdamatch set ...` | not built yet |
@@ -74,9 +74,9 @@ refuses three re-sized blocks:
 
 | f0 | marker | where |
 |---|---|---|
-| 7 GHz (the example above) | TM2.bR, two TopMetal2 wires 4.78 um apart | about (258.2, 164.0) um |
+| 7 GHz (the example above) | TM2.bR, two TopMetal2 wires 4.78 um apart | about (253.2, 164.0) um |
 | 5.8 GHz | MIM.e and TM1.b, RFEED's TopMetal1 strap against a CDEC plate | about (580.0, 188.0) um |
-| 22 GHz | TM2.bR, two TopMetal2 wires 4.23 um apart | about (195.7, 147.0) um |
+| 22 GHz | TM2.bR, two TopMetal2 wires 4.23 um apart | about (198.3, 147.0) um |
 
 To see them, size, emit and draw the block as above into a scratch folder and run
 the kit's deck on its GDS, for example at 5.8 GHz:
@@ -87,7 +87,7 @@ the kit's deck on its GDS, for example at 5.8 GHz:
     $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
         --path=build/lna5g8/build/lna5g8.gds --topcell=lna5g8 --run_dir=build/drc5g8 --no_density
 
-The blocks at 9.5, 12 and 16 GHz draw clean.
+The blocks at 9.5, 12 and 16 GHz draw clean. The table and that line come from these commands at commit 41dfb20, with 12 and 16 GHz drawn the same way; run_drc.py runs the deck's recommended rules too, such as TM2.bR, which signoff's drc check does not.
 
 To open a schematic in xschem, start it from the design's xschem folder with the
 kit's xschemrc and `PDK=ihp-sg13g2` in the environment. With another PDK value
@@ -116,44 +116,51 @@ at the left to RFOUT at the right, and the bias network is drawn below it.
 
 | port | direction | use |
 |---|---|---|
-| RFIN | in | RF input, 50 ohm, DC blocked |
-| RFOUT | out | RF output, 50 ohm, DC blocked |
+| RFIN | in | RF input, 50 ohm, DC blocked; a signal pad between two VSS ground pads, left of LE's pins |
+| RFOUT | out | RF output, 50 ohm, DC blocked; a signal pad just past C1, between two VSS ground pads |
 | VCC | supply | 2.5 V |
-| VSS | supply | ground and substrate |
+| VSS | supply | ground and substrate; the four ground pads beside RFIN and RFOUT |
 
-Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` on the work tree of commit 8df6474:
+The ports' reference planes are at the core, where the returns land: each RF
+port is a row of three TopMetal2 pads (ground, signal, ground), and the chip's
+line to the port ends on that row. LE's return lands on one of RFIN's ground
+pads, and CBYP, CDEC, RDAMP and ROUT land on a TopMetal2 ground plane under the
+bias row that runs to RFOUT's. doc/design_review.rst (Ground return) tells why
+the pads are not at the block's edge.
+
+Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` at commit 41dfb20:
 
 | row | worst value | where | limit |
 |---|---|---|---|
-| S21 at 9.5 GHz | 16.25 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| S21 at 9.5 GHz | 16.26 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
 | NF at 9.5 GHz | 1.89 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| S11 from 9 to 10 GHz | -11.95 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22 at 9.5 GHz | -17.16 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
-| supply current | 6.38 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| S11 from 9 to 10 GHz | -11.94 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22 at 9.5 GHz | -16.79 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| supply current | 6.37 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
 | largest VCE at VCC = 2.75 V | 1.352 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
-| least mu from 0.5 to 30 GHz | 1.082 | hbt_bcs_res_wcs_cap_bcs | at least 1 |
-| S21, mismatch | 16.13 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| S11, mismatch | -11.46 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22, mismatch | -16.02 dB | hbt_bcs_res_bcs_cap_bcs | at most -10 dB |
-| NF, mismatch | 1.94 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| supply current, mismatch | 7.40 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
-| VCE, mismatch | 1.359 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
-| S12 (stretch) | -43.18 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
-| input P1dB (stretch) | -19.23 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
-| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.424 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
+| least mu from 0.5 to 30 GHz | 1.095 | hbt_wcs_res_wcs_cap_bcs | at least 1 |
+| S21, mismatch | 16.12 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| S11, mismatch | -11.16 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22, mismatch | -15.67 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| NF, mismatch | 1.92 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| supply current, mismatch | 7.26 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| VCE, mismatch | 1.361 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
+| S12 (stretch) | -43.94 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
+| input P1dB (stretch) | -19.49 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
+| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.433 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
 | peak VCE at start-up, VCC = 2.75 V (stretch) | 1.480 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (69.91 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margins of the binding rows are those of S11 at the slow hot corners and S21 at the slow hot corner with res bcs, 1.46 dB and 1.13 dB with mismatch. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. doc/design_review.rst tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, and how RFEED was raised for the VCE peaks under mismatch, with the sensitivity, crossing and VCE runs.
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (67.85 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margins of the binding rows are those of S21 and S11 under mismatch at the slow hot corners, 1.12 dB and 1.16 dB. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. doc/design_review.rst tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, how RFEED was raised for the VCE peaks under mismatch, and how the ground pins and plane were drawn, with the sensitivity, crossing, VCE and ground runs.
 
-Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. On the same work tree all 350 paths pass, and the least margin is 15.1 % on Q1D's collector plate (1.570 mA against 1.849 mA at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15). Q2's collector carries 7.02 mA at most there. doc/current-density.md gives the limits, the derating and how the paths are drawn.
+Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. At commit 41dfb20 all 353 paths pass, and the least margin is 15.1 % on Q1D's collector plate (1.570 mA against 1.849 mA at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15). doc/current-density.md gives the limits, the derating and how the paths are drawn.
 
-The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist. `make wires` stands in for it. It estimates each RF wire of the layout template as a straight bar, puts it in series in a copy of the extracted netlist, and runs the sp and noise benches at all nine corners. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. On the same work tree every row still passes with the wires, the thinnest being S11 at -11.14 dB, S22 at -12.31 dB and S21 at 16.06 dB. S22 loses most, because the RFOUT wire from C1 to the edge of the block is about 250 um long. The check takes the VSS rail as an ideal ground and leaves out wire resistance and the coupling between wires that are not in line. Signoff judges the block with an ideal ground as well: every bench ties the cell's VSS to the ports' ground. The block has no ground pins beside RFIN and RFOUT yet, and doc/design_review.rst (Ground return) gives what a drawn ground would cost and why this floorplan cannot place such pins close enough to LE's return.
+The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist, and signoff judges the block with an ideal ground: every bench ties the cell's VSS to the ports' ground, since a signoff bench reaches the cell through its four ports alone. `make wires` judges the drawn wiring and the drawn ground instead. It estimates each RF wire of the layout template as a straight bar, and gives each return (LE's to RFIN's ground pads; CBYP's, CDEC's, RDAMP's and ROUT's to RFOUT's) its own bar on TopMetal2 from its landing to the nearest ground pad of its port. It puts them in series in a copy of the extracted netlist, in which each port's source or load is referenced to its ground pads, and runs the sp and noise benches at all nine corners against the specification's limits; it fails `make test` when a row misses. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. At commit 41dfb20 every row passes with the wires and the ground bars, the thinnest being mu at 1.074, S11 at -11.50 dB and S21 at 16.10 dB. CBYP's bar (67 pH) is the one that matters most: about 50 pH more on it takes mu to 1. The check leaves out wire resistance, the coupling between wires that are not in line, the current that spreads through the plane from one return to another, and any impedance between RFIN's and RFOUT's ground pads, which the benches join.
 
 `lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.50 mA, and 7.78 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model, draws LG at or under the wanted value and sets C2 for -3 ohm of input reactance at typical, because the slow hot corner pulls the input resonance down further than the fast cold one pushes it up. It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.5 degrees at worst on the schematic.
 
-The layout is 302,480 um² and passes the kit's KLayout DRC deck and LVS with its three spirals.
+The layout is 299,999 um² (672.5 x 446.1 um) and passes the kit's KLayout DRC deck and LVS with its three spirals.
 
-Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.497 V at most at 8df6474).
+Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.497 V at most at 41dfb20).
 
 ## Sign-off
 

@@ -51,7 +51,7 @@ A path's current is the sum of its terminals' currents. The extracted netlist ha
 
 ## Results
 
-`make em` on the work tree of commit 8df6474 passes every one of the 350 paths. The least margins are:
+`make em` at commit 41dfb20 passes every one of the 353 paths; at 8df6474 it passed all 350, with the same least margins. The ground repair added the three paths of RFIN's ground pads (LE's current, 6.8 mA at most, through TopMetal2 at 66 % margin or more). The least margins are:
 
 | path | drawn | limit | worst | case |
 |---|---|---|---|---|
