@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics schematic-png wires em crossings sensitivity vce-peaks check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks check misses signoff test clean
 
 all: netlist gds extract
 
@@ -60,6 +60,14 @@ schematic-png: doc/lna9g5_schematic.png
 doc/lna9g5_schematic.png: $(DESIGN)/xschem/lna9g5.sch lib/schematic_png.sh
 	bash lib/schematic_png.sh $< $@
 
+# HBT tables from the kit's models, one ngspice job for each Nx and corner, as
+# many at once as there are cores; sweep/ holds the committed copy, which
+# signoff's rebuilt check holds equal to these
+SWEEP := npn13G2 -nx 1:8 -vce 1.0 -corners "typ fast slow" -f "5.8G 9.5G"
+sweep: build/sweep/npn13G2_typ.csv
+build/sweep/npn13G2_typ.csv: lib/sweep.tcl lib/ngspice.tcl lib/units.tcl lib/cli.tcl lambdamatch
+	./lambdamatch sweep $(SWEEP) -out build/sweep
+
 # Own check of sp and noise with the RF wires' inductance in series
 wires: build/extracted/lna9g5.spice
 	tclsh lib/wires.tcl check
@@ -87,7 +95,7 @@ check: all
 misses: all
 	LAMBDAMATCH_FULL=1 tclsh tests/all.tcl misses
 
-signoff: all emit
+signoff: all emit sweep
 	signoff run signoff/lna9g5.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

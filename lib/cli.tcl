@@ -2,7 +2,7 @@
 
 namespace eval cli {
     variable commands {
-        sweep  {built 0 about "HBT tables from the kit's models"}
+        sweep  {built 1 about "HBT tables from the kit's models"}
         size   {built 1 about "size the LNA from a specification"}
         emit   {built 1 about "write the schematic, symbol and benches"}
         layout {built 1 about "write the KLayout script and, with -run, the GDS"}

@@ -29,8 +29,8 @@ test cli-3 "an unknown command" -body {
 } -result {1 {lambdamatch: unknown command 'frobnicate' (try lambdamatch -help)}}
 
 test cli-4 "a command not built yet says so" -body {
-    lambdamatch sweep npn13G2
-} -result {1 {lambdamatch: 'sweep' is not built yet}}
+    lambdamatch set
+} -result {1 {lambdamatch: 'set' is not built yet}}
 
 test cli-5 "an unknown option" -body {
     lambdamatch size -f0 9.5G -gain 20
@@ -201,9 +201,10 @@ test cli-30 "suffixes are read as SPICE reads them, in either case" -body {
     lindex [refused size -f0 90g -rs 0.05K] 1
 } -match glob -result {{lambdamatch: size: -f0 90 GHz needs an LE of about *}}
 
-test cli-31 "sweep -help and set -help say that the command is not built yet, and exit 0" -body {
-    list [lrange [refused sweep -help] 0 1] [lrange [refused set -help] 0 1]
-} -result {{0 {{lambdamatch sweep: HBT tables from the kit's models; this command is not built yet}}} {0 {{lambdamatch set: single-event transient study; this command is not built yet}}}}
+test cli-31 "set -help says that the command is not built yet, sweep -help gives the usage, and both exit 0" -body {
+    list [lindex [refused sweep -help] 0] [string match "usage: lambdamatch sweep DEVICE *" [lindex [refused sweep -help] 1 0]] \
+        [lrange [refused set -help] 0 1]
+} -result {0 1 {0 {{lambdamatch set: single-event transient study; this command is not built yet}}}}
 
 test cli-32 "lambdamatch run through a link on PATH finds its lib folder" -setup {
     set bin [file join $cli_scratch bin]

@@ -19,7 +19,7 @@ sources, and run the tests and the sign-off:
 
 `make test` builds the block from its committed sources, runs the tcltest
 suites and the listed misses (tests that fail and are kept, which never fail the
-run), runs `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
+run), runs `make sweep` and `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 runs `make wires`, the own check of the RF wires' and the ground returns' inductance, and ends with `make em`, the own
 check of the current density of every DC path.
 `.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 1862 s at commit 64c322f (SIGNOFF PASS, 306 tests passed, 4 listed misses).
@@ -36,7 +36,7 @@ check of the current density of every DC path.
 | loop | `lambdamatch loop -netlist FILE -header FILE` | the bias loop's phase margin and unity-gain frequency in a netlist; signoff runs it as the loop bench |
 | wires | `make wires` | the sp and noise figures with the RF wires' inductance and a ground bar for each return, against the limits |
 | em | `make em` | the current of every DC path of the layout against the kit's current-density limits, in build/em/report.md |
-| sweep | `lambdamatch sweep ...` | not built yet |
+| sweep | `make sweep`, or `lambdamatch sweep npn13G2 -nx 1:8 -vce 1.0 -corners {typ fast slow} -out DIR` | for each corner, `DIR/npn13G2_CORNER.csv` (fT, gm, Cpi, Cmu, NFmin, Rn, Yopt and beta against Jc, for each Nx and frequency) and a plot of fT and NFmin, `.svg`; sweep/ holds the committed copy |
 | set | `lambdamatch set ...` | not built yet |
 
 Run the tool from the project's root as `./lambdamatch COMMAND` (or
@@ -180,6 +180,7 @@ cell, the benches and the project's own rows.
 |---|---|
 | doc/inductor-model.md | the spiral model of inductor2 and what it leaves out |
 | doc/current-density.md | the current-density limits, their derating to 125 C, how the DC paths are drawn, and `make em` |
+| doc/sweep.md | how `sweep` measures each figure, the noise reference of ngspice's sp analysis, and the proofs of fT and NFmin |
 | doc/design_review.rst | the review table: every finding of the design review of the plan and of the second review, its severity, the fix or the reason for none, and the test or run that covers it, with the longer write-ups below it |
 | signoff/pending | every item that is not built or not met yet, with its reason |
 
