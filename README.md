@@ -162,6 +162,10 @@ The layout is 299,999 um² (672.5 x 446.1 um) and passes the kit's KLayout DRC d
 
 Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.497 V at most at 41dfb20).
 
+## The HBT tables
+
+`make sweep` runs `lambdamatch sweep npn13G2 -nx 1:8 -vce 1.0 -corners {typ fast slow} -f {5.8G 9.5G}` into build/sweep: 24 ngspice jobs, one for each Nx and corner, as many at once as there are cores. Each table holds, for each Nx and frequency, 21 current densities from 0.1 to 80 mA/um2 with the operating point, beta, gm, Cpi, Cmu, fT, NFmin, Rn and the optimum source admittance. NFmin and Rn are referred to a source at 290 K, because ngspice's sp analysis refers them to the circuit's temperature. A full sweep of Nx 1 to 8 at three corners took 5.3 s on two cores (`taskset -c 2,3 make sweep` at commit 51ee1e3). The peak fT is 350 GHz at typ, 492 GHz at fast and 243 GHz at slow, each at 41 mA/um2. doc/sweep.md tells how each figure is taken and gives the two proofs: fT from h21 against gm / (2 pi (Cpi + Cmu)) within 4 % at one point per corner, and NFmin from sp against a source-pull fit of nine `.noise` runs within 0.01 dB at the slow corner. `size` does not read the tables yet.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. It judges what the project
