@@ -22,7 +22,7 @@ setup:
 size: $(FRESH)/sizing.tcl
 # The committed wiring capacitance is read, never the current extraction, so that
 # make has no cycle from the extraction back to the sizing
-$(FRESH)/sizing.tcl: $(LIB) models/inductor.spice $(DESIGN)/parasitics.tcl
+$(FRESH)/sizing.tcl: $(LIB) models/inductor.spice $(DESIGN)/parasitics.tcl $(wildcard sweep/*.csv)
 	@mkdir -p $(FRESH)
 	./lambdamatch size $(SPEC) -o $@
 

@@ -63,6 +63,8 @@ proc size::help {} {
         "  -vcc VOLT     supply, 2 to 3.3 (2.5)" \
         "  -icc AMP      supply current limit at the worst corner, bias included, 3m to 20m (8m)" \
         "  -nx N         emitter size of each of Q1's five instances, 1 to 10 (chosen from the noise optimum)" \
+        "  -sweep DIR    HBT tables of lambdamatch sweep at typ, fast and slow (sweep/ in the tool's folder);" \
+        "                they must hold f0 and Q1's Nx" \
         "  -spec FILE    specification with the corners (signoff/lna9g5.limits.toml in the tool's folder)" \
         "  -parasitics FILE" \
         "                wiring capacitance of the tuned nets from an extraction" \
@@ -204,7 +206,7 @@ proc size::main {argv} {
     if {"-help" in $argv} {
         cli::help [help]
     }
-    set options [cli::options size $argv [list f0 "" band "" rs 50 vcc 2.5 icc 8m nx auto spec [default_spec] o [default_output] kit ihp-sg13g2 parasitics ""]]
+    set options [cli::options size $argv [list f0 "" band "" rs 50 vcc 2.5 icc 8m nx auto spec [default_spec] o [default_output] kit ihp-sg13g2 parasitics "" sweep [default_sweep]]]
     if {[dict get $options kit] ne "ihp-sg13g2"} {
         error "size: unknown kit '[dict get $options kit]' (only ihp-sg13g2 is installed)"
     }
@@ -234,6 +236,7 @@ proc size::main {argv} {
     if {$nx ne "auto" && (![string is integer -strict $nx] || $nx < 1 || $nx > 10)} {
         error "size: -nx must be an integer from 1 to 10"
     }
+    set tables [tables [dict get $options sweep] [dict get $target f0]]
     set output [dict get $options o]
     check_output $output
     set corners [spec::corners [dict get $options spec]]
@@ -249,7 +252,7 @@ proc size::main {argv} {
     set saved $::ngspice::base
     set ::ngspice::base $runs
     try {
-        set sizing [run $target $nx $corners $wiring]
+        set sizing [run $target $nx $corners $wiring $tables]
     } on error {message options} {
         if {[file isdirectory $runs]} {
             append message "\n(the ngspice runs of this sizing are kept in $runs)"
@@ -334,8 +337,238 @@ proc size::wiring {path} {
     return $wiring
 }
 
+# The HBT tables: sweep/ beside the tool
+proc size::default_sweep {} {
+    return [file join $::ngspice::root sweep]
+}
+
+# The corners of the sweep tables, as the block's decks run them
+proc size::table_corners {} {
+    return {
+        typ  {name typ hbt typ res typ cap typ mos tt temp 27 vdd 2.5}
+        fast {name fast hbt bcs res typ cap typ mos ff temp -40 vdd 2.5}
+        slow {name slow hbt wcs res typ cap typ mos ss temp 125 vdd 2.5}
+    }
+}
+
+# Rows of the tables at every corner, refused when a table is missing or holds no f0
+proc size::tables {dir f0} {
+    set tables [dict create]
+    dict for {corner spec} [table_corners] {
+        set path [file join $dir npn13G2_$corner.csv]
+        if {![file exists $path]} {
+            error "size: no sweep table $path (run lambdamatch sweep npn13G2 -out [file normalize $dir])"
+        }
+        if {[catch {sweep::read $path} rows]} {
+            error "size: $rows"
+        }
+        set held [lsort -real -unique [lmap row $rows {dict get $row f_GHz}]]
+        set found 0
+        foreach f $held {
+            if {abs($f * 1e9 / $f0 - 1) < 1e-6} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "size: the sweep tables in $dir hold [join $held {, }] GHz but not f0 = [units::format $f0 Hz];\
+                rerun lambdamatch sweep with -f [string map {" " ""} [units::format $f0 {} 6]]"
+        }
+        dict set tables $corner $rows
+    }
+    return $tables
+}
+
+# Figures of one Nx at f0 and a current density (mA/um2), interpolated on log Jc
+proc size::table_figures {rows nx f0 jc} {
+    set points {}
+    foreach row $rows {
+        if {[dict get $row nx] == $nx && abs([dict get $row f_GHz] * 1e9 / $f0 - 1) < 1e-6} {
+            lappend points $row
+        }
+    }
+    if {![llength $points]} {
+        error "size: the sweep tables hold no Nx = $nx at [units::format $f0 Hz]; rerun lambdamatch sweep with -nx 1:$nx or more"
+    }
+    set points [lsort -real -command [list apply {{a b} {
+        expr {[dict get $a jc_mA_per_um2] < [dict get $b jc_mA_per_um2] ? -1 : 1}}}] $points]
+    set low [dict get [lindex $points 0] jc_mA_per_um2]
+    set high [dict get [lindex $points end] jc_mA_per_um2]
+    if {$jc < $low || $jc > $high} {
+        error [format "size: Q1 at %.3g mA/um2 is outside the sweep tables' %.3g to %.3g mA/um2 for Nx = %d" $jc $low $high $nx]
+    }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set ja [dict get $a jc_mA_per_um2]
+        set jb [dict get $b jc_mA_per_um2]
+        if {$jc >= $ja && $jc <= $jb} {
+            set t [expr {$jb > $ja ? log($jc / $ja) / log($jb / $ja) : 0.0}]
+            set result [dict create jc_mA_per_um2 $jc]
+            foreach column {gm_mS cpi_fF cmu_fF ft_GHz nfmin_dB rn_ohm gopt_mS bopt_mS beta} {
+                dict set result $column [expr {[dict get $a $column] + $t * ([dict get $b $column] - [dict get $a $column])}]
+            }
+            return $result
+        }
+    }
+    error "size: no table interval holds $jc mA/um2"
+}
+
+# Step 2 from the tables: each Nx that keeps Q1's area at or under Q2's, at its
+# share of the aimed current at every corner; the one whose worst corner puts
+# the optimum source resistance of the five instances nearest Rs
+proc size::choose_nx_tables {target ic tables} {
+    variable q1_count
+    variable q2_nx
+    set rs [dict get $target rs]
+    set f0 [dict get $target f0]
+    set best ""
+    for {set nx 1} {$nx * $q1_count <= $q2_nx} {incr nx} {
+        set worst ""
+        set cells {}
+        dict for {corner rows} $tables {
+            set jc [expr {$ic / $q1_count * 1e3 / ($nx * 0.07 * 0.9)}]
+            set figures [table_figures $rows $nx $f0 $jc]
+            set g [expr {[dict get $figures gopt_mS] * 1e-3 * $q1_count}]
+            set b [expr {[dict get $figures bopt_mS] * 1e-3 * $q1_count}]
+            set ropt [expr {$g / ($g * $g + $b * $b)}]
+            set distance [expr {abs(log($ropt / $rs))}]
+            lappend cells [format "%s NFmin %.2f dB Ropt %.0f ohm" $corner [dict get $figures nfmin_dB] $ropt]
+            if {$worst eq "" || $distance > $worst} {
+                set worst $distance
+            }
+        }
+        step "emitter" [format "%d x Nx = %d at %s (%.2f mA/um2): %s" $q1_count $nx [units::format $ic A] $jc [join $cells {; }]]
+        if {$best eq "" || $worst < $best_distance} {
+            set best $nx
+            set best_distance $worst
+        }
+    }
+    step "emitter" "$q1_count x Nx = $best, area [format %.3f [expr {$q1_count * $best * 0.07 * 0.9}]] um2, Ropt nearest Rs at the worst corner of the tables"
+    return $best
+}
+
+# Estimates of Re(Zin), NF and gain from the tables at Q1's current at each
+# corner, each beside ngspice's figure on the block with its bias network, its
+# spiral models and its wiring capacitance. The input is worked as a network of
+# the table's device figures (the five instances in parallel):
+#   the device: Zbe + Ze + gm Zbe Ze, Zbe from Cpi and Cex across base and
+#   emitter, Ze LE's inductance and loss beside e1's wiring capacitance; at the
+#   base Cmu and b1's wiring to ground; then LG with its loss, g1's wiring and C2
+#   NF: the five instances' Fmin + Rn / Gs |Ys - Yopt|^2, with Zopt moved by
+#   -j w Le (the emitter's lossless feedback) and Ys the source as the base sees
+#   it through C2, g1's wiring, LG and b1's wiring, plus LG's loss at the
+#   corner's temperature, against a source at 290 K
+#   gain: the collector current that the source drives through that network,
+#   into R2 || w L1 Q(L1) shared with a matched load, G = |ic / vs|^2 Rs R2'
+proc size::estimates {sizing tables} {
+    variable pi
+    set f0 [dict get $sizing f0]
+    set w [expr {2 * $pi * $f0}]
+    set rs [dict get $sizing rs]
+    set nx [dict get $sizing q1 nx]
+    set count [dict get $sizing q1 count]
+    set le [dict get $sizing le l]
+    set lg [dict get $sizing lg l]
+    set l1 [dict get $sizing l1 l]
+    set cex [dict get $sizing cex c]
+    set c2 [dict get $sizing c2 c]
+    set r2 [dict get $sizing r2 r]
+    set wiring [dict create b1 0.0 e1 0.0 g1 0.0 {b1 e1} 0.0]
+    if {[dict exists $sizing wiring]} {
+        foreach {nets c} [dict get $sizing wiring] {
+            if {[dict exists $wiring $nets]} {
+                dict set wiring $nets $c
+            }
+        }
+    }
+    foreach key {lg le l1} {
+        set geometry($key) [lmap part {w s d nr_r} {dict get $sizing $key $part}]
+    }
+    set rlg [spiral::series_r {*}$geometry(lg) $f0]
+    set rle [spiral::series_r {*}$geometry(le) $f0]
+    set tank [expr {$w * $l1 * [spiral::q_at $f0 {*}$geometry(l1)]}]
+    set r2p [expr {$r2 * $tank / ($r2 + $tank)}]
+    set corners [table_corners]
+    dict for {name rows} $tables {
+        set corner [dict get $corners $name]
+        set ic1 [dict get [operating_point $sizing $corner "" model] ic1]
+        set jc [expr {$ic1 / $count * 1e3 / ($nx * 0.07 * 0.9)}]
+        set t [table_figures $rows $nx $f0 $jc]
+        set gm [expr {[dict get $t gm_mS] * 1e-3 * $count}]
+
+        # input network
+        set zbe [cap_z $w [expr {[dict get $t cpi_fF] * 1e-15 * $count + $cex + [dict get $wiring {b1 e1}]}]]
+        set ze [parallel [list $rle [expr {$w * $le}]] [cap_z $w [dict get $wiring e1]]]
+        set zdev [cadd [cadd $zbe $ze] [cmul [list $gm 0.0] [cmul $zbe $ze]]]
+        set zb [parallel $zdev [cap_z $w [expr {[dict get $t cmu_fF] * 1e-15 * $count + [dict get $wiring b1]}]]]
+        set zlg [cadd $zb [list $rlg [expr {$w * $lg}]]]
+        set zg [parallel $zlg [cap_z $w [dict get $wiring g1]]]
+        set zin [cadd $zg [cap_z $w $c2]]
+
+        # gain: the collector current per volt of the source
+        set iport [cdiv {1.0 0.0} [cadd [list $rs 0.0] $zin]]
+        set vb [cmul [cdiv [cmul $iport $zg] $zlg] $zb]
+        set ic [cmul [list $gm 0.0] [cmul [cdiv $vb $zdev] $zbe]]
+        set gain [expr {10 * log10(([lindex $ic 0] ** 2 + [lindex $ic 1] ** 2) * $rs * $r2p)}]
+
+        # noise
+        set fmin [expr {pow(10.0, [dict get $t nfmin_dB] / 10.0)}]
+        set rn [expr {[dict get $t rn_ohm] / $count}]
+        set zopt [cdiv {1.0 0.0} [list [expr {[dict get $t gopt_mS] * 1e-3 * $count}] [expr {[dict get $t bopt_mS] * 1e-3 * $count}]]]
+        set yopt [cdiv {1.0 0.0} [cadd $zopt [list 0.0 [expr {-$w * $le}]]]]
+        set zsource [parallel [cadd [list $rs 0.0] [cap_z $w $c2]] [cap_z $w [dict get $wiring g1]]]
+        set ys [cdiv {1.0 0.0} [parallel [cadd $zsource [list $rlg [expr {$w * $lg}]]] [cap_z $w [dict get $wiring b1]]]]
+        set f1 [expr {$fmin + $rn / [lindex $ys 0] * (([lindex $ys 0] - [lindex $yopt 0]) ** 2 + ([lindex $ys 1] - [lindex $yopt 1]) ** 2)}]
+        set kelvin [expr {[dict get $corner temp] + 273.15}]
+        set rsource [lindex $zsource 0]
+        set nf [expr {10 * log10(1 + $rlg * $kelvin / (290.0 * $rsource) + ($f1 - 1) * ($rsource + $rlg) / $rsource)}]
+
+        set sim [ports $sizing model $corner]
+        set simnf [noise_figure $sizing model $corner]
+        step "estimate" [format "%s: Q1 %s (%.2f mA/um2), Re(Zin) %.1f ohm beside %.1f, NF %.2f dB beside %.2f, gain %.2f dB beside S21 %.2f" \
+            $name [units::format $ic1 A] $jc [lindex $zin 0] [dict get $sim rin] $nf $simnf $gain [dict get $sim s21]]
+        dict set sizing report estimate_$name [dict create rin [lindex $zin 0] rin_ngspice [dict get $sim rin] nf $nf \
+            nf_ngspice $simnf gain $gain s21_ngspice [dict get $sim s21] ic1 $ic1]
+    }
+    return $sizing
+}
+
+# Complex numbers as {re im}
+proc size::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc size::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc size::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set m [expr {$br * $br + $bi * $bi}]
+    if {$m == 0} {
+        error "size: division by a zero impedance"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $m}] [expr {($ai * $br - $ar * $bi) / $m}]]
+}
+
+# Two impedances in parallel; an open (a capacitance of 0) leaves the other
+proc size::parallel {a b} {
+    if {$b eq "open"} {
+        return $a
+    }
+    return [cdiv [cmul $a $b] [cadd $a $b]]
+}
+
+proc size::cap_z {w c} {
+    if {$c <= 0} {
+        return open
+    }
+    return [list 0.0 [expr {-1.0 / ($w * $c)}]]
+}
+
 # Steps of the sizing
-proc size::run {target nx corners {wiring {}}} {
+proc size::run {target nx corners {wiring {}} {tables {}}} {
     variable pi
     set f0 [dict get $target f0]
     set w0 [expr {2 * $pi * $f0}]
@@ -351,10 +584,17 @@ proc size::run {target nx corners {wiring {}}} {
 
     # Choose the emitter from the noise optimum
     set ic_target [expr {0.66 * [dict get $target icc]}]
-    if {$nx eq "auto"} {
+    if {$nx eq "auto" && [dict size $tables]} {
+        set nx [choose_nx_tables $target $ic_target $tables]
+    } elseif {$nx eq "auto"} {
         set nx [choose_nx $target $ic_target]
     } else {
         step "emitter" "Nx = $nx given"
+    }
+    if {[dict size $tables]} {
+        foreach corner [dict keys $tables] {
+            table_figures [dict get $tables $corner] $nx [dict get $target f0] 1.0
+        }
     }
     set sizing [initial $target $nx]
     if {[llength $wiring]} {
@@ -383,6 +623,9 @@ proc size::run {target nx corners {wiring {}}} {
     # Compensate the bias loop, then check the whole block
     set sizing [compensation $sizing $corners]
     set sizing [check $sizing $target $corners]
+    if {[dict size $tables]} {
+        set sizing [estimates $sizing $tables]
+    }
     return $sizing
 }
 
@@ -542,7 +785,7 @@ proc size::deck {title sizing corner body {inductors ideal} {vcc ""}} {
 }
 
 # Operating point: currents and voltages that the bias steps need
-proc size::operating_point {sizing corner {vcc ""}} {
+proc size::operating_point {sizing corner {vcc ""} {inductors ideal}} {
     set body [string map [list @IC1 [summed $sizing Q1 ic] @IC3 [summed $sizing Q3 ic]] {
 rin in 0 50
 rout out 0 50
@@ -560,11 +803,14 @@ let vsg = v(vcc) - v(xdut.pg)
 let vd = v(xdut.d4)
 print icc ic1 ic3 ib2 idiv vce1 vce2 vsg vd
 .endc}]
-    return [ngspice::run [deck "operating point" $sizing $corner $body ideal $vcc] {icc ic1 ic3 ib2 idiv vce1 vce2 vsg vd}]
+    return [ngspice::run [deck "operating point" $sizing $corner $body $inductors $vcc] {icc ic1 ic3 ib2 idiv vce1 vce2 vsg vd}]
 }
 
 # Ports at f0: Zin, Zout and the S parameters
-proc size::ports {sizing {inductors ideal}} {
+proc size::ports {sizing {inductors ideal} {corner ""}} {
+    if {$corner eq ""} {
+        set corner [ngspice::typical]
+    }
     set f0 [dict get $sizing f0]
     set body [string map [list @F0 $f0] {
 vp1 in 0 dc 0 ac 1 portnum 1 z0 50
@@ -583,11 +829,14 @@ let s11 = db(s_1_1)
 let s22 = db(s_2_2)
 print rin xin rout xout s21 s11 s22
 .endc}]
-    return [ngspice::run [deck "ports" $sizing [ngspice::typical] $body $inductors] {rin xin rout xout s21 s11 s22}]
+    return [ngspice::run [deck "ports" $sizing $corner $body $inductors] {rin xin rout xout s21 s11 s22}]
 }
 
 # Noise figure at f0 from a noiseless source resistor
-proc size::noise_figure {sizing {inductors ideal}} {
+proc size::noise_figure {sizing {inductors ideal} {corner ""}} {
+    if {$corner eq ""} {
+        set corner [ngspice::typical]
+    }
     set f0 [dict get $sizing f0]
     set rs [dict get $sizing rs]
     set body [string map [list @F0 $f0 @RS $rs] {
@@ -601,7 +850,7 @@ setplot noise1
 let nf = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * @RS))
 print nf
 .endc}]
-    return [dict get [ngspice::run [deck "noise" $sizing [ngspice::typical] $body $inductors] {nf}] nf]
+    return [dict get [ngspice::run [deck "noise" $sizing $corner $body $inductors] {nf}] nf]
 }
 
 # Small-signal figures of npn13G2 instances in parallel at a collector current

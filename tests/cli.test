@@ -248,7 +248,7 @@ test cli-35 "layout of a folder without a sizing names emit as the missing step"
     lindex [refused layout designs/nope] 1
 } -result {{lambdamatch: layout: designs/nope holds no sizing.tcl (run lambdamatch emit -dir designs/nope first)}}
 
-test cli-36 "size writes to build/sizing.tcl by default, prints one table of the elements in ASCII, and leaves no run folder" -constraints full -setup {
+test cli-36 "size writes to build/sizing.tcl by default, prints one table of the elements in ASCII and its three estimates beside ngspice, and leaves no run folder" -constraints full -setup {
     set default [file join $root build sizing.tcl]
     file delete $default
     set before [glob -nocomplain -directory $cli_runs *]
@@ -260,14 +260,12 @@ test cli-36 "size writes to build/sizing.tcl by default, prints one table of the
     set lines [split $output \n]
     set start [lsearch $lines "element *"]
     set rows [lmap line [lrange $lines [expr {$start + 1}] end] {expr {[regexp {^([A-Z][A-Z0-9]*) } $line -> name] ? $name : [continue]}}]
-    set pending [ngspice::read_file [file join $root signoff pending]]
-    regexp {wT x Le \(([0-9.]+) ohm\)} $pending -> listed
-    regexp {Re\(Zin\) = wT x Le gives ([0-9.]+) ohm} $output -> printed
     list $status [file exists $default] [file exists [file join $cli_scratch sizing.tcl]] \
         [string match "*next: lambdamatch emit -dir DIR -from $default *" $output] \
         [regexp {[^\x00-\x7f]} $output] $rows [regexp { 1 turns} $output] [llength [lsearch -all $lines {spiral *LE *}]] \
-        [expr {[lsort [glob -nocomplain -directory $cli_runs *]] eq [lsort $before]}] [expr {$listed eq $printed}]
-} -result {0 1 0 1 0 {Q1 Q2 Q3 Q4 Q5 Q6 LG LE L1 C2 CEX CBYP C1 CDEC CDAMP CCOMP CB3 R1 R3 R2 RFEED RBLEED ROUT RDAMP RB1 RB3 RREF RF MP1 MP2 MF} 0 1 1 1}
+        [expr {[lsort [glob -nocomplain -directory $cli_runs *]] eq [lsort $before]}] \
+        [llength [lsearch -all $lines {estimate *Re(Zin) * beside *, NF * beside *, gain * beside S21 *}]]
+} -result {0 1 0 1 0 {Q1 Q2 Q3 Q4 Q5 Q6 LG LE L1 C2 CEX CBYP C1 CDEC CDAMP CCOMP CB3 R1 R3 R2 RFEED RBLEED ROUT RDAMP RB1 RB3 RREF RF MP1 MP2 MF} 0 1 1 3}
 
 test cli-37 "a sizing that fails keeps its run folder and names it" -constraints full -setup {
     set parasitics [file join $cli_scratch huge.tcl]
@@ -295,8 +293,28 @@ test cli-38 "layout -run of a re-sized folder named lna9g5 leaves the flagship's
         [expr {([file exists $flagship] ? [file mtime $flagship] : "absent") eq $before}]
 } -result {0 1 1}
 
+# Sweep tables at another frequency, for sizings away from the committed ones
+proc cli_tables {f} {
+    global cli_scratch
+    set out [file join $cli_scratch sweep-$f]
+    lassign [refused sweep npn13G2 -nx 1:2 -f $f -out $out] code lines
+    if {$code != 0} {
+        error "sweep at $f failed: [join $lines \n]"
+    }
+    return $out
+}
+
+test cli-42 "an f0 that the sweep tables do not hold is refused with a hint to sweep it" -body {
+    lindex [refused size -f0 7G -o [file join $cli_scratch s7.tcl]] 1
+} -match glob -result {{lambdamatch: size: the sweep tables in * hold 5.8, 9.5 GHz but not f0 = 7 GHz; rerun lambdamatch sweep with -f 7G}}
+
+test cli-43 "Nx 10 passes the range and is refused by tables that stop at 8; Nx 11 is refused by the range" -constraints full -body {
+    list [lindex [refused size -f0 9.5G -nx 10 -o [file join $cli_scratch s10.tcl]] 1] \
+        [lindex [refused size -f0 9.5G -nx 11 -o [file join $cli_scratch s11.tcl]] 1]
+} -match glob -result {{*size: the sweep tables hold no Nx = 10 at 9.5 GHz; rerun lambdamatch sweep with -nx 1:10 or more*} {{lambdamatch: size: -nx must be an integer from 1 to 10}}}
+
 test cli-40 "at 4 GHz the refined L1 is refused by name, and the runs are kept and named" -constraints full -body {
-    lassign [refused size -f0 4G -o [file join $cli_scratch s4.tcl]] code lines
+    lassign [refused size -f0 4G -sweep [cli_tables 4G] -o [file join $cli_scratch s4.tcl]] code lines
     set kept [lindex [regexp -inline {kept in (\S+)\)} [join $lines \n]] 1]
     set exists [expr {$kept ne "" && [file isdirectory $kept]}]
     file delete -force $kept
@@ -308,7 +326,7 @@ test cli-41 "at 22 GHz Cex is drawn as the smallest MIM, so that layout draws it
     set from [file join $cli_scratch s22.tcl]
     set dir [file join $cli_scratch lna22g]
     file delete -force $dir
-    lassign [refused size -f0 22G -o $from] code lines
+    lassign [refused size -f0 22G -sweep [cli_tables 22G] -o $from] code lines
     set cex [dict get [size::read $from] cex]
     lassign [refused emit -dir $dir -from $from] emitted
     lassign [refused layout $dir] drawn

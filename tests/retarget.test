@@ -42,7 +42,8 @@ proc read_text {path} {
 
 test retarget-1 "a 7 GHz block sized, emitted and drawn elsewhere carries its own name and band" -constraints full -body {
     set before [flagship_sums]
-    tool $scratch size -f0 7G -rs 50 -vcc 2.5 -icc 8m -o s7.tcl
+    tool $scratch sweep npn13G2 -nx 1:2 -f 7G -out sweep7
+    tool $scratch size -f0 7G -rs 50 -vcc 2.5 -icc 8m -sweep sweep7 -o s7.tcl
     tool $scratch emit -dir lna7g0 -from s7.tcl
     tool $scratch layout lna7g0 -run
     set design [file join $scratch lna7g0]

@@ -3,9 +3,14 @@
 package require tcltest 2.5
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {units cli spec ngspice topology netlist size} {
+foreach part {units cli spec ngspice topology netlist spiral size sweep} {
     source [file join $root lib $part.tcl]
 }
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    testConstraint full [expr {[info exists env(LAMBDAMATCH_FULL)] && $env(LAMBDAMATCH_FULL) eq "1"}]
+    testConstraint knownMiss [expr {"misses" in $argv}]
+}
+set size_sweep [file join $root sweep]
 
 # Re(Zin) = 16.6 ohm + 0.707 ohm/pH x Le reaches 50 ohm at (50 - 16.6) / 0.707 = 47.24 pH
 test size-le-1 "Le from a made-up intercept and slope" -body {
@@ -142,5 +147,96 @@ test size-instances-3 "five Q1 instances and one Q3 give a replica ratio of ten"
 test size-instances-4 "the operating point sums Ic over Q1's instances" -body {
     size::summed {q1 {nx 2 count 2}} Q1 ic
 } -result {@q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic]}
+
+# The sweep tables that size reads
+test size-tables-1 "the committed tables hold 9.5 GHz at every corner, and 7 GHz is refused with a hint" -body {
+    set tables [size::tables $size_sweep 9.5e9]
+    list [dict keys $tables] [catch {size::tables $size_sweep 7e9} message] \
+        [string match "size: the sweep tables in * hold 5.8, 9.5 GHz but not f0 = 7 GHz; rerun lambdamatch sweep with -f 7G" $message]
+} -result {{typ fast slow} 1 1}
+
+test size-tables-2 "a folder without tables is refused" -body {
+    size::tables [file join $root build test no-such-sweep] 9.5e9
+} -returnCodes error -match glob -result "size: no sweep table */no-such-sweep/npn13G2_typ.csv (run lambdamatch sweep npn13G2 -out *)"
+
+# The table's own rows at 0.999992 and 1.39686 mA/um2 for Nx = 1 at 9.5 GHz (typ);
+# at their geometric mean the interpolation gives the mean of their figures
+test size-tables-3 "a row's Jc reads back its figures, and log-Jc interpolation halves between two rows" -body {
+    set rows [dict get [size::tables $size_sweep 9.5e9] typ]
+    set points [lmap row $rows {expr {[dict get $row nx] == 1 && [dict get $row f_GHz] == 9.5 ? $row : [continue]}}]
+    set a [lindex $points 9]
+    set b [lindex $points 10]
+    set at [size::table_figures $rows 1 9.5e9 [dict get $a jc_mA_per_um2]]
+    set mid [size::table_figures $rows 1 9.5e9 [expr {sqrt([dict get $a jc_mA_per_um2] * [dict get $b jc_mA_per_um2])}]]
+    list [expr {abs([dict get $at ft_GHz] - [dict get $a ft_GHz]) < 1e-9}] \
+        [expr {abs([dict get $mid ft_GHz] - ([dict get $a ft_GHz] + [dict get $b ft_GHz]) / 2) < 1e-6}]
+} -result {1 1}
+
+test size-tables-4 "a Jc past the tables and an Nx that they do not hold are refused" -body {
+    set rows [dict get [size::tables $size_sweep 9.5e9] typ]
+    list [catch {size::table_figures $rows 2 9.5e9 81.0} a] [string match "size: Q1 at 81 mA/um2 is outside the sweep tables' 0.1 to 80 mA/um2 for Nx = 2" $a] \
+        [catch {size::table_figures $rows 9 9.5e9 1.0} b] $b
+} -result {1 1 1 {size: the sweep tables hold no Nx = 9 at 9.5 GHz; rerun lambdamatch sweep with -nx 1:9 or more}}
+
+test size-tables-5 "from the tables at the three corners Nx = 2 puts the five instances' Ropt nearest 50 ohm" -body {
+    size::choose_nx_tables {rs 50.0 f0 9.5e9} 5.28e-3 [size::tables $size_sweep 9.5e9]
+} -result 2
+
+test size-complex-1 "the network helpers: 50 ohm parallel 50 ohm, a capacitor's impedance and an open" -body {
+    list [size::parallel {50.0 0.0} {50.0 0.0}] [lmap v [size::cap_z [expr {2 * 3.14159265358979 * 1e9}] 1e-12] {format %.3f $v}] \
+        [size::parallel {50.0 0.0} [size::cap_z 1e9 0.0]]
+} -result {{25.0 0.0} {0.000 -159.155} {50.0 0.0}}
+
+# The proofs: each estimate of size beside ngspice on the committed block, with
+# its bias network, spiral models and wiring capacitance, at the three corners
+# of the tables
+set size_estimates {}
+proc size_estimates {} {
+    global root size_sweep size_estimates
+    if {[llength $size_estimates]} {
+        return $size_estimates
+    }
+    set sizing [size::read [file join $root designs lna9g5 sizing.tcl]]
+    set saved $::ngspice::base
+    set ::ngspice::base [file join $root build test size]
+    try {
+        set sizing [size::estimates $sizing [size::tables $size_sweep [dict get $sizing f0]]]
+    } finally {
+        set ::ngspice::base $saved
+    }
+    set size_estimates [dict get $sizing report]
+    return $size_estimates
+}
+
+test size-proof-zin "Re(Zin) from the tables is ngspice's AC input resistance within 15 % at each corner" -constraints full -body {
+    set result {}
+    foreach corner {typ fast slow} {
+        set e [dict get [size_estimates] estimate_$corner]
+        set ratio [expr {[dict get $e rin] / [dict get $e rin_ngspice]}]
+        puts [format "size.test: %s Re(Zin) %.1f ohm, ngspice %.1f ohm (%.3f)" $corner [dict get $e rin] [dict get $e rin_ngspice] $ratio]
+        lappend result $corner [expr {abs($ratio - 1) < 0.15}]
+    }
+    set result
+} -result {typ 1 fast 1 slow 1}
+
+test size-proof-nf "NF from the tables is ngspice's .noise within 0.5 dB at each corner" -constraints full -body {
+    set result {}
+    foreach corner {typ fast slow} {
+        set e [dict get [size_estimates] estimate_$corner]
+        puts [format "size.test: %s NF %.2f dB, ngspice %.2f dB" $corner [dict get $e nf] [dict get $e nf_ngspice]]
+        lappend result $corner [expr {abs([dict get $e nf] - [dict get $e nf_ngspice]) < 0.5}]
+    }
+    set result
+} -result {typ 1 fast 1 slow 1}
+
+test size-proof-gain "the gain from the tables is ngspice's S21 within 2 dB at each corner" -constraints full -body {
+    set result {}
+    foreach corner {typ fast slow} {
+        set e [dict get [size_estimates] estimate_$corner]
+        puts [format "size.test: %s gain %.2f dB, ngspice S21 %.2f dB" $corner [dict get $e gain] [dict get $e s21_ngspice]]
+        lappend result $corner [expr {abs([dict get $e gain] - [dict get $e s21_ngspice]) < 2.0}]
+    }
+    set result
+} -result {typ 1 fast 1 slow 1}
 
 cleanupTests

@@ -48,10 +48,13 @@ milli: write `m` or `meg`. `size` draws for 25 to 100 ohm of `-rs`, 2 to 3.3 V o
 ngspice runs go to `build/run/size-PID`, which is removed when the sizing
 succeeds and kept, and named, when it fails.
 
-A design folder holds one cell, named after the folder. To size and draw a
-7 GHz variant beside the flagship:
+A design folder holds one cell, named after the folder. `size` reads the HBT
+tables of `sweep` (sweep/ by default, or `-sweep DIR`), which must hold f0, so a
+frequency other than 5.8 or 9.5 GHz needs its own tables first. To size and draw
+a 7 GHz variant beside the flagship:
 
-    ./lambdamatch size -f0 7G -rs 50 -vcc 2.5 -icc 8m -o build/s7.tcl
+    ./lambdamatch sweep npn13G2 -nx 1:2 -f 7G -out build/sweep7
+    ./lambdamatch size -f0 7G -rs 50 -vcc 2.5 -icc 8m -sweep build/sweep7 -o build/s7.tcl
     ./lambdamatch emit -dir designs/lna7g0 -from build/s7.tcl
     ./lambdamatch layout designs/lna7g0 -run
 
