@@ -188,6 +188,7 @@ cell, the benches and the project's own rows.
 | doc/inductor-model.md | the spiral model of inductor2 and what it leaves out |
 | doc/current-density.md | the current-density limits, their derating to 125 C, how the DC paths are drawn, and `make em` |
 | doc/sweep.md | how `sweep` measures each figure, the noise reference of ngspice's sp analysis, and the proofs of fT and NFmin |
+| doc/datasheet.md | the sizing of lna9g5 element by element, Q1's emitter from the tables, the currents at every corner, and size's estimates of Re(Zin), NF and gain beside ngspice |
 | doc/design_review.rst | the review table: every finding of the design review of the plan and of the second review, its severity, the fix or the reason for none, and the test or run that covers it, with the longer write-ups below it |
 | signoff/pending | every item that is not built or not met yet, with its reason |
 
