@@ -290,7 +290,7 @@ Severity is high where the finding breaks a binding row of the specification at 
      - high
      - CDEC, and CDAMP in series with RDAMP, at L1's supply pin, see `C1. Supply inductance and the output tank`_
      - design.test design-supply-1 and design-supply-3; the rows s21_supply_wire, s11_supply_wire, s22_supply_wire, stability_supply_wire and nf_supply_wire at every corner
-     - met. design-supply-2 is a listed miss since the current-density repair, because the bare schematic lacks the sizing's wiring capacitance on c2 and reads S22 at -9.58 dB at tt.
+     - met. design-supply-2 was a listed miss from the current-density repair (S22 -9.58 dB at tt on the bare schematic, which lacks the sizing's wiring capacitance on c2) until the ground repair; at 41dfb20 it reads -10.04 dB and is a test of the full suite again.
    * - C2
      - a wire over a turn of a spiral shorts it without changing its nets
      - medium
@@ -830,7 +830,7 @@ The block therefore carries CDEC, a 4 pF MIM capacitor from VCC to VSS, and a se
 
 Run: ``LAMBDAMATCH_FULL=1 tclsh tests/all.tcl -file design.test`` at commit ea6e33d.
 
-CDEC was raised to 28 pF in four instances at 64cd381, and L1 reaches it along the vf bridge since dc8d18b (see `Drive and start-up (R19, R20)`_ and `The tuned nets`_). Since the current-density repair, design-supply-2 is a listed miss. The sizing centres L1 with the extracted wiring capacitance on c2, which the bare schematic lacks, so there S22 reads -9.58 dB at tt. design-supply-3 runs the same case with that capacitance and passes.
+CDEC was raised to 28 pF in four instances at 64cd381, and L1 reaches it along the vf bridge since dc8d18b (see `Drive and start-up (R19, R20)`_ and `The tuned nets`_). From the current-density repair until the ground repair, design-supply-2 was a listed miss: the sizing centres L1 with the extracted wiring capacitance on c2, which the bare schematic lacks, so there S22 read -9.58 dB at tt. After the ground repair it reads -10.04 dB (``LAMBDAMATCH_FULL=1 tclsh tests/all.tcl -file design.test`` at 2c727ab), and it runs in the full suite again, with little room. design-supply-3 runs the same case with that capacitance and passes.
 
 C2. Inductor shorted by its own wiring
 --------------------------------------

@@ -30,12 +30,14 @@ test design-supply-1 "S22 through the supply wire fails without CDEC and CDAMP" 
     expr {$bare > -10}
 } -result 1
 
-# Listed miss since the current-density repair. The sizing centres L1 with the
-# extracted wiring capacitance on c2 (55.7 fF), which the bare schematic lacks, so
-# its output tank sits above 9.5 GHz and S22 reads -9.58 dB at tt. design-supply-3
-# runs the same case with the wiring, and signoff's s22_supply_wire row runs it on
-# the extracted netlist at every corner.
-test design-supply-2 "S22 through the supply wire passes with CDEC and CDAMP" -constraints knownMiss -body {
+# The sizing centres L1 with the extracted wiring capacitance on c2 (56.6 fF),
+# which the bare schematic lacks, so its output tank sits a little above 9.5 GHz.
+# This case was a listed miss from the current-density repair (S22 -9.58 dB at
+# tt) until the ground repair took RFOUT's long wire away; it now reads about
+# -10.04 dB, with little room. design-supply-3 runs the same case with the
+# wiring, and signoff's s22_supply_wire row runs it on the extracted netlist at
+# every corner.
+test design-supply-2 "S22 through the supply wire passes with CDEC and CDAMP" -constraints full -body {
     set decoupled [dict get [bench_on sp_wire $sizing s22_db] s22_db]
     puts [format "design.test: S22 at 9.5 GHz with 0.5 nH of supply wire, decoupled: %.2f dB" $decoupled]
     expr {$decoupled < -10}
