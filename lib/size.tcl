@@ -342,13 +342,17 @@ proc size::default_sweep {} {
     return [file join $::ngspice::root sweep]
 }
 
-# The corners of the sweep tables, as the block's decks run them
+# The corners of the sweep tables, as the block's decks run them: the sweep's
+# HBT section and temperature, with typical res and cap and the MOS corner that
+# the specification pairs with that HBT corner
 proc size::table_corners {} {
-    return {
-        typ  {name typ hbt typ res typ cap typ mos tt temp 27 vdd 2.5}
-        fast {name fast hbt bcs res typ cap typ mos ff temp -40 vdd 2.5}
-        slow {name slow hbt wcs res typ cap typ mos ss temp 125 vdd 2.5}
+    set result [dict create]
+    foreach {name mos} {typ tt fast ff slow ss} {
+        set pair [dict get $::sweep::corners $name]
+        dict set result $name [dict create name $name hbt [dict get $pair hbt] res typ cap typ mos $mos \
+            temp [dict get $pair temp] vdd 2.5]
     }
+    return $result
 }
 
 # Rows of the tables at every corner, refused when a table is missing or holds no f0
@@ -389,7 +393,7 @@ proc size::table_figures {rows nx f0 jc} {
     if {![llength $points]} {
         error "size: the sweep tables hold no Nx = $nx at [units::format $f0 Hz]; rerun lambdamatch sweep with -nx 1:$nx or more"
     }
-    set points [lsort -real -command [list apply {{a b} {
+    set points [lsort -command [list apply {{a b} {
         expr {[dict get $a jc_mA_per_um2] < [dict get $b jc_mA_per_um2] ? -1 : 1}}}] $points]
     set low [dict get [lindex $points 0] jc_mA_per_um2]
     set high [dict get [lindex $points end] jc_mA_per_um2]
@@ -424,7 +428,7 @@ proc size::choose_nx_tables {target ic tables} {
         set worst ""
         set cells {}
         dict for {corner rows} $tables {
-            set jc [expr {$ic / $q1_count * 1e3 / ($nx * 0.07 * 0.9)}]
+            set jc [expr {$ic / $q1_count * 1e3 / [sweep::area npn13G2 $nx]}]
             set figures [table_figures $rows $nx $f0 $jc]
             set g [expr {[dict get $figures gopt_mS] * 1e-3 * $q1_count}]
             set b [expr {[dict get $figures bopt_mS] * 1e-3 * $q1_count}]
@@ -441,7 +445,7 @@ proc size::choose_nx_tables {target ic tables} {
             set best_distance $worst
         }
     }
-    step "emitter" "$q1_count x Nx = $best, area [format %.3f [expr {$q1_count * $best * 0.07 * 0.9}]] um2, Ropt nearest Rs at the worst corner of the tables"
+    step "emitter" "$q1_count x Nx = $best, area [format %.3f [expr {$q1_count * [sweep::area npn13G2 $best]}]] um2, Ropt nearest Rs at the worst corner of the tables"
     return $best
 }
 
@@ -490,7 +494,7 @@ proc size::estimates {sizing tables} {
     dict for {name rows} $tables {
         set corner [dict get $corners $name]
         set ic1 [dict get [operating_point $sizing $corner "" model] ic1]
-        set jc [expr {$ic1 / $count * 1e3 / ($nx * 0.07 * 0.9)}]
+        set jc [expr {$ic1 / $count * 1e3 / [sweep::area npn13G2 $nx]}]
         set t [table_figures $rows $nx $f0 $jc]
         set gm [expr {[dict get $t gm_mS] * 1e-3 * $count}]
 

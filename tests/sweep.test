@@ -178,7 +178,7 @@ test sweep-ref-3 "ngspice's sp noise figure of a resistor at 125 C is referred t
         ".end"} \n]
     set printed [dict get [ngspice::run $deck {nf} $folder] nf]
     set referred [expr {10 * log10(1 + (pow(10, $printed / 10) - 1) * [sweep::reference_scale 125])}]
-    sweep_report [format "ngspice prints %.4f dB; against 290 K %.4f dB, by hand 3.753 dB" $printed $referred]
+    sweep_report [format "ngspice prints %.4f dB; against 290 K %.4f dB, the formula's 3.753 dB" $printed $referred]
     list [format %.3f $printed] [format %.3f $referred]
 } -result {3.010 3.753}
 
@@ -269,7 +269,7 @@ test sweep-table-1 "each committed table holds Nx 1 to 8 at 5.8 and 9.5 GHz, 21 
     set result
 } -result {typ 336 {1 2 3 4 5 6 7 8} {5.8 9.5} fast 336 {1 2 3 4 5 6 7 8} {5.8 9.5} slow 336 {1 2 3 4 5 6 7 8} {5.8 9.5}}
 
-# gm at the lowest current against Ic / (kT/q), the ideal junction by hand
+# gm at the lowest current against Ic / (kT/q), the ideal junction's formula
 test sweep-gm-1 "gm at the lowest current is Ic over kT/q within 10 % at each corner" -body {
     set result {}
     foreach {corner celsius} {typ 27 fast -40 slow 125} {

@@ -121,7 +121,7 @@ proc wires_typical {} {
 }
 
 # 2e-7 H/m x 100e-6 m x (ln(2 x 100 / 8) + 0.5 + 0.2235 x 8 / 100) = 74.74 pH
-test wires-bar-1 "a bar of 100 x 5 x 3 um has the hand-worked 74.74 pH" -body {
+test wires-bar-1 "a bar of 100 x 5 x 3 um has the 74.74 pH worked out in the comment above" -body {
     set henry [wires::bar_inductance 100 5 3]
     wires_report [format "bar 100 x 5 x 3 um: %.3f pH" [expr {$henry * 1e12}]]
     expr {abs($henry - 74.74e-12) < 0.1e-12}
@@ -145,11 +145,11 @@ set wires_pins_case {{RFIN VSS 100.0 50.0} {RFIN VSS 140.0 50.0} {RFOUT VSS 400.
 
 # 2e-7 H/m x 52e-6 m x (ln(2 x 52 / 11) + 0.5 + 0.2235 x 11 / 52) = 29.06 pH,
 # for a return 40 um right of and 12 um below the nearer RFIN pin, 8 um wide
-test wires-ground-1 "a ground bar has the inductance of its path worked out by hand" -body {
+test wires-ground-1 "a ground bar has the inductance of its path worked out in the test" -body {
     set bar [lindex [wires::ground_bars $wires_pins_case {{{LE to RFIN ground} RFIN 180.0 38.0 8.0}}] 0]
     lassign $bar name net layer length width henry
     set hand [expr {2e-7 * 52e-6 * (log(2.0 * 52 / 11) + 0.5 + 0.2235 * 11 / 52)}]
-    wires_report [format "ground bar %.1f um x %.1f um: %.3f pH, by hand %.3f pH" $length $width \
+    wires_report [format "ground bar %.1f um x %.1f um: %.3f pH, in the test %.3f pH" $length $width \
         [expr {$henry * 1e12}] [expr {$hand * 1e12}]]
     list $name $net $layer $length [expr {abs($henry - $hand) < 0.01e-12}] [expr {abs($hand - 29.06e-12) < 0.01e-12}]
 } -result {{LE to RFIN ground} VSS TopMetal2 52.0 1 1}
