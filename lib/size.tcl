@@ -415,7 +415,8 @@ proc size::table_figures {rows nx f0 jc} {
     error "size: no table interval holds $jc mA/um2"
 }
 
-# Step 2 from the tables: each Nx that keeps Q1's area at or under Q2's, at its
+# Step 2 from the tables: each Nx that keeps Q1's area at or under Q2's (a lower
+# current density costs about 0.7 dB of gain at the slow hot corner), at its
 # share of the aimed current at every corner; the one whose worst corner puts
 # the optimum source resistance of the five instances nearest Rs
 proc size::choose_nx_tables {target ic tables} {
@@ -588,10 +589,10 @@ proc size::run {target nx corners {wiring {}} {tables {}}} {
 
     # Choose the emitter from the noise optimum
     set ic_target [expr {0.66 * [dict get $target icc]}]
-    if {$nx eq "auto" && [dict size $tables]} {
-        set nx [choose_nx_tables $target $ic_target $tables]
+    if {$nx eq "auto" && ![dict size $tables]} {
+        error "size: choosing Q1's Nx needs the sweep tables"
     } elseif {$nx eq "auto"} {
-        set nx [choose_nx $target $ic_target]
+        set nx [choose_nx_tables $target $ic_target $tables]
     } else {
         step "emitter" "Nx = $nx given"
     }
@@ -891,28 +892,6 @@ print ropt nfmin_db cin cmu
 .endc
 .end}]
     return [ngspice::run $deck {ropt nfmin_db gm cin cmu}]
-}
-
-# Step 2: the emitter whose noise optimum lies nearest Rs. Q1's area stays at
-# or under Q2's, because a lower current density costs about 0.7 dB of gain at
-# the slow hot corner.
-proc size::choose_nx {target ic} {
-    variable q1_count
-    variable q2_nx
-    set rs [dict get $target rs]
-    set best ""
-    for {set nx 1} {$nx * $q1_count <= $q2_nx} {incr nx} {
-        set figures [transistor $nx $ic [dict get $target f0] $q1_count]
-        set distance [expr {abs(log([dict get $figures ropt] / $rs))}]
-        step "emitter" [format "%d x Nx = %d at %s: NFmin %.2f dB, Ropt %s" $q1_count $nx [units::format $ic A] \
-            [dict get $figures nfmin_db] [units::format [dict get $figures ropt] ohm]]
-        if {$best eq "" || $distance < $best_distance} {
-            set best $nx
-            set best_distance $distance
-        }
-    }
-    step "emitter" "$q1_count x Nx = $best, area [format %.3f [expr {$q1_count * $best * 0.07 * 0.9}]] um2, Ropt nearest Rs"
-    return $best
 }
 
 # Steps 6 and 7: mirror ratio for the current limit, divider for the hot corner
