@@ -23,8 +23,10 @@ namespace eval spiral {
 
     variable rf_frequency 9.5e9
 
-    # DRC-clean inductor2 geometries in um (w s d nr_r), each drawn alone
-    # by the SG13_dev PCell and passed by the kit's KLayout deck
+    # DRC-clean inductor2 geometries in um (w s d nr_r), drawn by the SG13_dev
+    # PCell and passed by the kit's KLayout deck: test spiral-5.3 checks all of
+    # them on one sheet in each make check, and tests/cases/spiral_drc.tcl
+    # checks each alone (106 clean in 9 min on 3 jobs, 24 Dec 2026)
     variable clean_um {
         {2 2.1 15.48 1} {2 2.1 15.98 1} {2 2.1 16.48 1} {2 2.1 16.98 1}
         {2 2.1 17.48 1} {2 2.1 18.48 1}

@@ -406,4 +406,81 @@ test spiral-5.2 {the kit's LVS deck reads w, s, d and nr_r back within 1 %} -con
     set problems
 } -result {}
 
+# Kit DRC on every listed geometry, in one layout and one run of the deck, with
+# the refused geometry among them so that the run shows it sees markers
+
+proc listed_um {} {
+    return $::spiral::clean_um
+}
+
+test spiral-5.3 {kit DRC on one sheet passes every listed geometry and flags the refused one in its own cell} -constraints drc -body {
+    set started [clock milliseconds]
+    set listed [listed_um]
+    report "kit DRC on a sheet of [llength $listed] listed geometries and one refused"
+    set results [spiraldrc::sheet [list {*}$listed $drc_refused] [file join $root build spiral drc-sheet]]
+    report "sheet drawn and checked in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    set problems {}
+    foreach geometry $listed {
+        if {[dict size [dict get $results $geometry]]} {
+            lappend problems "{$geometry}: [dict get $results $geometry]"
+        }
+    }
+    set counts [dict get $results $drc_refused]
+    if {![dict exists $counts topmetal2_drw_Angle45] || ![dict exists $counts topmetal2_drw_Offgrid]} {
+        lappend problems "{$drc_refused}: expected Angle45 and Offgrid markers, got $counts"
+    }
+    list [llength $listed] $problems
+} -result {106 {}}
+
+# Attribution of the sheet's markers, on written report text
+set sheet_cells [dict create \
+    G001_a [dict create geometry {3 2.1 20 1} box {0 0 86 87}] \
+    G002_b [dict create geometry {5 2.1 50 2} box {150 0 290 140}]]
+
+proc sheet_item {cell rule {value "edge-pair: (10,20;10,20)/(10,20;10,20)"}} {
+    return "  <item>\n   <tags />\n   <category>$rule</category>\n   <cell>$cell</cell>\n   <values>\n    <value>$value</value>\n   </values>\n  </item>\n"
+}
+
+proc sheet_report {items} {
+    return "<report-database>\n <items>\n[join $items {}] </items>\n</report-database>\n"
+}
+
+test spiral-5.4 {markers go to their own cell's geometry, with unequal counts in both orders} -body {
+    set text [sheet_report [list [sheet_item G002_b r_Offgrid] [sheet_item G001_a r_Angle45] [sheet_item G002_b r_Offgrid]]]
+    set first [spiraldrc::sheet_markers $text $sheet_cells {{3 2.1 20 1} {5 2.1 50 2}}]
+    set text [sheet_report [list [sheet_item G001_a r_Offgrid] [sheet_item G002_b r_Angle45] [sheet_item G001_a r_Offgrid]]]
+    set second [spiraldrc::sheet_markers $text $sheet_cells {{3 2.1 20 1} {5 2.1 50 2}}]
+    list $first $second
+} -result {{{3 2.1 20 1} {r_Angle45 1} {5 2.1 50 2} {r_Offgrid 2}} {{3 2.1 20 1} {r_Offgrid 2} {5 2.1 50 2} {r_Angle45 1}}}
+
+test spiral-5.5 {a marker in TOP goes to the geometry whose box holds it, just inside the edge} -body {
+    set text [sheet_report [list [sheet_item TOP r_Space "edge-pair: (150.0,139.9;151,139.9)/(150,1;151,1)"]]]
+    spiraldrc::sheet_markers $text $sheet_cells {{3 2.1 20 1} {5 2.1 50 2}}
+} -result {{3 2.1 20 1} {} {5 2.1 50 2} {r_Space 1}}
+
+test spiral-5.6 {a marker in TOP just outside every box fails} -body {
+    set text [sheet_report [list [sheet_item TOP r_Space "polygon: (149.9,10;149.9,12;149,12)"]]]
+    spiraldrc::sheet_markers $text $sheet_cells {{3 2.1 20 1} {5 2.1 50 2}}
+} -returnCodes error -result {spiral_drc: r_Space marker at (149.9, 10) in TOP belongs to no geometry}
+
+test spiral-5.7 {a marker in a cell that the sheet did not draw fails} -body {
+    spiraldrc::sheet_markers [sheet_report [list [sheet_item inductor2 r_Offgrid]]] $sheet_cells {{3 2.1 20 1} {5 2.1 50 2}}
+} -returnCodes error -result {spiral_drc: r_Offgrid marker in cell inductor2, which the sheet did not draw}
+
+test spiral-5.8 {a truncated report, a report without items and a marker without a rule fail} -body {
+    set text [sheet_report [list [sheet_item G001_a r_Offgrid]]]
+    set answers {}
+    foreach bad [list [string range $text 0 end-25] "<report-database>\n</report-database>\n" \
+        [string map {<category>r_Offgrid</category> {}} $text]] {
+        catch {spiraldrc::sheet_markers $bad $sheet_cells {{3 2.1 20 1}}} message
+        lappend answers [string range $message 0 40]
+    }
+    set answers
+} -result {{spiral_drc: truncated DRC report} {spiral_drc: the DRC report has no items s} {spiral_drc: a marker without rule or cell}}
+
+test spiral-5.9 {an unreadable line of the sheet fails, and so does a sheet that drew nothing} -body {
+    list [catch {spiraldrc::sheet_cells "cell G001 3 2.1 20 1 0 0 86"} first] $first \
+        [catch {spiraldrc::sheet_cells "spiral_sheet: nothing"} second] $second
+} -result {1 {spiral_drc: unreadable sheet line 'cell G001 3 2.1 20 1 0 0 86'} 1 {spiral_drc: the sheet drew no cell}}
+
 cleanupTests
