@@ -1603,7 +1603,7 @@ proc layout::plan {sizing} {
     ground_return "ROUT to RFOUT ground" RFOUT $xroc [expr {$yrout - 0.28}] 6.0
 
     # VCC: rail on top, strap down to RFEED, and a second strap between the
-    # spirals with a short bar to the bias feed
+    # spirals with a bar to the bias feed
     set yvtop [expr {$ytop + 10.0}]
     rect TopMetal2 0 $ytop $xright $yvtop
     text $vcc TopMetal2 [expr {$xright / 2.0}] [expr {$ytop + 5.0}]
@@ -1611,10 +1611,17 @@ proc layout::plan {sizing} {
     dc "VCC strap to RFEED" $vcc TopMetal2 10.0 RFEED.P
     set biasvcc {R1.P MP1.S MP2.S MF.D}
     dc "VCC rail" $vcc TopMetal2 10.0 [concat RFEED.P $biasvcc]
-    rect TopMetal2 $xvs [expr {$yvcc - 2.5}] [expr {$xvs + 10.0}] $ytop
+    # The bar to the bias feed keeps 5 um from the c2 wire below it, which is
+    # wider than 2.5 um and may run beside it for more than 50 um (TM2.bR)
+    set ybar0 [expr {max($yvcc - 2.5, $yc2l + $wo / 2.0 + 5.0)}]
+    if {$yvcc + 2.5 - $ybar0 < 3.0} {
+        error [format "layout: the VCC bar under LG is only %.2f um tall beside the c2 wire" [expr {$yvcc + 2.5 - $ybar0}]]
+    }
+    rect TopMetal2 $xvs $ybar0 [expr {$xvs + 10.0}] $ytop
     set xv0 [expr {min($xvs, $xfeed - 2.5)}]
     set xv1 [expr {max($xvs + 10.0, $xfeed + 2.5)}]
-    rect TopMetal2 $xv0 [expr {$yvcc - 2.5}] $xv1 [expr {$yvcc + 2.5}]
+    rect TopMetal2 $xv0 $ybar0 $xv1 [expr {$yvcc + 2.5}]
+    dc "bias VCC bar" $vcc TopMetal2 [format %.2f [expr {$yvcc + 2.5 - $ybar0}]] $biasvcc
     dstack "bias VCC feed top" $vcc $biasvcc $xfeed $yvcc TopMetal1 TopMetal2 1 1 1 1 1 1
     dc "bias VCC strap" $vcc TopMetal2 10.0 $biasvcc
     set yfeed [expr {$rowy0 + 0.5}]

@@ -37,16 +37,33 @@ namespace eval size {
     # Four fingers in the reference PMOS keep its VSG near threshold, so that the
     # MOS corner moves the reference current less
     variable mirror_fingers 4
+    # Cex brings the effective fT, from the midpoints of the three table
+    # corners' gm and Cpi + Cmu, down to ft_ratio x f0
     variable ft_ratio 10.0
-    # The slow hot corner pulls the input resonance down further than the fast
-    # cold one pushes it up, so at typical it sits a little above f0. The wiring
-    # capacitance from -parasitics is in the sizing's decks, so the aim holds the
-    # corners alone (it was -6 ohm before the wiring was counted).
+    # Aim of Im(Zin) at typical when Lg is first set; centre_input then sets C2
+    # between the specification's corners
     variable input_reactance -3.0
-    variable input_resistance 1.0
+    # The worst S11 over the band at the specification's corners, in the
+    # sizing's decks, must keep this much under the specification's limit, or
+    # Cex is raised by cex_step and the input sized again, at most cex_raises
+    # times. Mismatch took 0.9 dB off the worst corner's S11 after extraction
+    # (signoff at 41dfb20: -11.94 dB at the corners, -11.16 dB with mismatch).
+    variable s11_margin 1.0
+    variable cex_step 1.25
+    variable cex_raises 3
+    # C2 is searched from this much more series reactance than the typical
+    # centring gives to twice that C2, and at most c2_most. C2 is a DC block;
+    # a larger plate adds wiring capacitance at g1 and c2, which asks for a
+    # still larger C2: without the ceiling three rounds of make parasitics and
+    # make design ran C2 from 3.1 to 4.2, 5.8 and 8.0 pF (24 Dec 2026).
+    variable c2_span 30.0
+    variable c2_most 3e-12
+    variable c2_steps 10
     # The worst corner plus three sigma of mismatch, from fixed-seed samples, aims at 97 % of -icc
     variable spread_samples 30
     variable spread_aim 0.97
+    # Count of the S11 band runs, for their folders
+    variable band_runs 0
 }
 
 proc size::help {} {
@@ -232,6 +249,8 @@ proc size::main {argv} {
     if {[dict get $options band] ne ""} {
         set band [parse_band [dict get $options band] [dict get $target f0]]
     }
+    dict set target band $band
+    dict set target s11_max [s11_limit [dict get $options spec]]
     set nx [dict get $options nx]
     if {$nx ne "auto" && (![string is integer -strict $nx] || $nx < 1 || $nx > 10)} {
         error "size: -nx must be an integer from 1 to 10"
@@ -609,18 +628,38 @@ proc size::run {target nx corners {wiring {}} {tables {}}} {
     # Set the bias so that the worst corner keeps within the current limit
     set sizing [bias $sizing $target $corners]
 
-    # Lower the input Q with Cex
-    set sizing [input_capacitance $sizing $target]
+    # Lower the input Q with Cex, from the tables between the corners
+    if {![dict size $tables]} {
+        error "size: Cex and the input's centring need the sweep tables"
+    }
+    set sizing [input_capacitance $sizing $target $tables]
 
-    # Le from the simulated Re(Zin), Lg from the resonance
-    set sizing [input_match $sizing $target]
-
-    # Output tank and match
-    set sizing [output_match $sizing $target]
-
-    # Map the coils to drawn spirals, then set the input reactance with C2
-    set sizing [spirals $sizing $target]
-    set sizing [centre_input $sizing]
+    # Le from the simulated Re(Zin), Lg from the resonance; the output tank and
+    # match; the coils on drawn spirals; LE and C2 centred between the table
+    # corners. Where the worst corner's S11 keeps too little margin, Cex lowers
+    # the input Q further and the steps run again.
+    variable cex_raises
+    variable cex_step
+    variable s11_margin
+    set base $sizing
+    for {set raise 0} {1} {incr raise} {
+        set sizing [input_match $base $target]
+        set sizing [output_match $sizing $target]
+        set sizing [spirals $sizing $target]
+        set sizing [centre_input $sizing $target $corners]
+        lassign [dict get $sizing report corner_s11] worst corner
+        set aim [expr {[dict get $target s11_max] - $s11_margin}]
+        if {![needs_lower_q $worst $aim]} {
+            break
+        }
+        if {$raise == $cex_raises} {
+            error [format "size: S11 at the %s corner is %.2f dB over the band with Cex raised %d times, over the aim of %.1f dB" \
+                $corner $worst $raise $aim]
+        }
+        set cex [expr {$cex_step * [dict get $base cex c]}]
+        step "input" [format "worst S11 %.2f dB at %s is over the aim of %.1f dB: Cex raised to %s" $worst $corner $aim [units::format $cex F]]
+        dict set base cex [cap $cex Cex]
+    }
     set tau [expr {[dict get $sizing rb1 r] * [dict get $sizing c2 c]}]
     step "input" "Rbias x C2 = [units::format $tau s]; benches settle for a count of it"
     dict set sizing report tau $tau
@@ -858,42 +897,6 @@ print nf
     return [dict get [ngspice::run [deck "noise" $sizing $corner $body $inductors] {nf}] nf]
 }
 
-# Small-signal figures of npn13G2 instances in parallel at a collector current
-proc size::transistor {nx ic f0 {count 1}} {
-    set devices {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend devices "xq$index c b e 0 npn13G2 Nx=$nx"
-    }
-    set deck [string map [list @DEVICES [join $devices \n] @IC $ic @F0 $f0 @LOW [expr {$f0 / 100.0}] @CORNER [ngspice::corner_lines [ngspice::typical]]] {* lambdamatch size: npn13G2 at a current
-@CORNER
-vb bb 0 0.9
-lb bb b 1
-ie e 0 dc @IC
-ce e 0 1
-vc cc 0 1.3
-lc cc c 1
-@DEVICES
-cb b p1 1
-cc c p2 1
-vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
-.control
-set num_threads=1
-sp lin 1 @LOW @LOW 0
-let gm = real(y_2_1)
-print gm
-sp lin 1 @F0 @F0 1
-let zopt = 50 * (1 + sopt) / (1 - sopt)
-let ropt = real(zopt)
-let nfmin_db = real(nfmin)
-let cin = imag(y_1_1) / (2 * pi * @F0)
-let cmu = -imag(y_1_2) / (2 * pi * @F0)
-print ropt nfmin_db cin cmu
-.endc
-.end}]
-    return [ngspice::run $deck {ropt nfmin_db gm cin cmu}]
-}
-
 # Steps 6 and 7: mirror ratio for the current limit, divider for the hot corner
 proc size::bias {sizing target corners} {
     set limit [dict get $target icc]
@@ -1042,19 +1045,60 @@ proc size::current_spread {sizing corner count} {
     return [spread [lmap job $jobs {dict get $results [lindex $job 0] icc}]]
 }
 
-# Cex brings the effective fT down to 10 f0, which widens the input match over corners and keeps Le above the smallest spiral
-proc size::input_capacitance {sizing target} {
+# Q1 at each table corner, at that corner's own Ic1 under the sized bias:
+# a dict from corner to {ic1 jc gm cin}, cin being Cpi + Cmu of the instances
+proc size::corner_devices {sizing tables} {
+    set f0 [dict get $sizing f0]
+    set nx [dict get $sizing q1 nx]
+    set count [dict get $sizing q1 count]
+    set corners [table_corners]
+    set result [dict create]
+    dict for {name rows} $tables {
+        set ic1 [dict get [operating_point $sizing [dict get $corners $name]] ic1]
+        set jc [expr {$ic1 / $count * 1e3 / [sweep::area npn13G2 $nx]}]
+        set t [table_figures $rows $nx $f0 $jc]
+        dict set result $name [dict create ic1 $ic1 jc $jc gm [expr {[dict get $t gm_mS] * 1e-3 * $count}] \
+            cin [expr {([dict get $t cpi_fF] + [dict get $t cmu_fF]) * 1e-15 * $count}]]
+    }
+    return $result
+}
+
+# Midpoints between the least and the greatest gm and Cin over the corners: {gm cin}
+proc size::corner_mid {devices} {
+    if {![dict size $devices]} {
+        error "size: no corners to centre between"
+    }
+    foreach key {gm cin} {
+        set values {}
+        dict for {name figures} $devices {
+            if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]] || [dict get $figures $key] <= 0} {
+                error "size: $key at the $name corner is no positive number"
+            }
+            lappend values [dict get $figures $key]
+        }
+        set mid($key) [expr {([tcl::mathfunc::min {*}$values] + [tcl::mathfunc::max {*}$values]) / 2.0}]
+    }
+    return [list $mid(gm) $mid(cin)]
+}
+
+# Cex brings the effective fT down to ft_ratio x f0 between the corners, from
+# the midpoints of the table corners' gm and Cpi + Cmu at Q1's current there.
+# The lower input Q widens the match over corners and keeps Le above the
+# smallest spiral.
+proc size::input_capacitance {sizing target tables} {
     variable pi
-    set f0 [dict get $target f0]
-    set ic [dict get $sizing report ic1]
-    set figures [transistor [dict get $sizing q1 nx] $ic $f0 [dict get $sizing q1 count]]
-    set gm [dict get $figures gm]
-    set cin [dict get $figures cin]
-    set ft [expr {$gm / (2 * $pi * $cin)}]
     variable ft_ratio
+    set f0 [dict get $target f0]
+    set devices [corner_devices $sizing $tables]
+    dict for {name figures} $devices {
+        dict with figures {
+            step "input" [format "%-4s Q1 at %s (%.2f mA/um2): gm %s, Cpi + Cmu %s, fT %s" $name [units::format $ic1 A] $jc \
+                [units::format $gm S] [units::format $cin F] [units::format [expr {$gm / (2 * $pi * $cin)}] Hz]]
+        }
+    }
+    lassign [corner_mid $devices] gm cin
     set wanted [expr {$gm / (2 * $pi * $ft_ratio * $f0) - $cin}]
-    step "input" [format "Q1 at %s: gm %s, Cpi + Cmu %s, fT %s" [units::format $ic A] \
-        [units::format $gm S] [units::format $cin F] [units::format $ft Hz]]
+    step "input" [format "between the corners: gm %s, Cpi + Cmu %s" [units::format $gm S] [units::format $cin F]]
     variable cmim_area
     variable cmim_edge
     variable cmim_side
@@ -1064,11 +1108,37 @@ proc size::input_capacitance {sizing target} {
         dict set sizing cex [cap $least Cex]
     } else {
         dict set sizing cex [cap $wanted Cex]
-        step "input" "Cex [units::format $wanted F] for an effective fT of [units::format [expr {$ft_ratio * $f0}] Hz]"
+        step "input" "Cex [units::format $wanted F] for an effective fT of [units::format [expr {$ft_ratio * $f0}] Hz] between the corners"
     }
+    set cex [dict get $sizing cex c]
+    step "input" "effective fT with Cex: [join [lmap {name figures} $devices {
+        format {%s %s} $name [units::format [expr {[dict get $figures gm] / (2 * $pi * ([dict get $figures cin] + $cex))}] Hz]}] {, }]"
     dict set sizing report gm $gm
     dict set sizing report cin $cin
     return $sizing
+}
+
+# Whether the worst S11 over the corners and the band is over its aim
+proc size::needs_lower_q {worst aim} {
+    foreach {name value} [list "worst S11" $worst "S11 aim" $aim] {
+        if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
+            error "size: $name '$value' is no number"
+        }
+    }
+    return [expr {$worst > $aim}]
+}
+
+# The s11 row's limit in the specification
+proc size::s11_limit {path} {
+    foreach row [spec::limits $path] {
+        if {[dict exists $row name] && [dict get $row name] eq "s11"} {
+            if {![dict exists $row max] || ![string is double -strict [dict get $row max]]} {
+                error "size: the specification's s11 row has no numeric max"
+            }
+            return [dict get $row max]
+        }
+    }
+    error "size: the specification $path has no s11 row"
 }
 
 proc size::set_coil {sizing key l} {
@@ -1278,14 +1348,85 @@ proc size::spirals {sizing target} {
     return $sizing
 }
 
-# The drawn spirals carry less loss than the ideal coils, so Le is picked
-# again from the clean spirals for Re(Zin) = Rs with the spiral model, and C2
-# takes up the reactance
-proc size::centre_input {sizing} {
+# {worst corner} of S11 in dB over the band at each of the corners, with the
+# spiral model, two runs at a time
+proc size::corner_s11 {sizing corners band} {
+    lassign $band low high
+    set body [string map [list @LOW $low @HIGH $high] {
+vp1 in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 out 0 dc 0 ac 0 portnum 2 z0 50
+.control
+set num_threads=1
+sp lin 11 @LOW @HIGH
+let s11 = db(s_1_1)
+let worst = vecmax(s11)
+print worst
+.endc}]
+    variable band_runs
+    set jobs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set folder [file join [ngspice::run_base] size-band-[pid]-[incr band_runs]]
+        file delete -force $folder
+        file mkdir $folder
+        ngspice::write_file [file join $folder deck.sp] [deck "S11 over the band" $sizing $corner $body model]
+        lappend jobs [list $name $folder {worst}]
+    }
+    set results [ngspice::run_all $jobs 2 ""]
+    set pairs {}
+    foreach job $jobs {
+        lappend pairs [lindex $job 0] [dict get $results [lindex $job 0] worst]
+    }
+    return [greatest $pairs]
+}
+
+# Least of a function of one variable on [low, high] by golden-section
+# search, count steps: {x value}. The function must have one least there.
+proc size::golden {function low high count} {
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+        error "size: golden-section search needs low under high, not '$low' and '$high'"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "size: golden-section search needs a positive step count, not '$count'"
+    }
+    set r [expr {(sqrt(5.0) - 1) / 2}]
+    set a $low
+    set b $high
+    set c [expr {$b - $r * ($b - $a)}]
+    set d [expr {$a + $r * ($b - $a)}]
+    set fc [{*}$function $c]
+    set fd [{*}$function $d]
+    for {set step 1} {$step <= $count} {incr step} {
+        if {$fc <= $fd} {
+            set b $d
+            set d $c
+            set fd $fc
+            set c [expr {$b - $r * ($b - $a)}]
+            set fc [{*}$function $c]
+        } else {
+            set a $c
+            set c $d
+            set fc $fd
+            set d [expr {$a + $r * ($b - $a)}]
+            set fd [{*}$function $d]
+        }
+    }
+    return [expr {$fc <= $fd ? [list $c $fc] : [list $d $fd]}]
+}
+
+# The drawn spirals carry less loss than the ideal coils, so LE is picked
+# again from the clean spirals with the spiral model, and C2 takes up the
+# reactance, both between the specification's corners: LE for the least
+# worst-corner mismatch of Re(Zin) to Rs at f0, then C2, first with Im(Zin) at
+# the aim at typical, then searched for the least worst S11 over the band at
+# any corner
+proc size::centre_input {sizing target corners} {
     variable pi
     variable input_reactance
-    variable input_resistance
-    set rs [expr {$input_resistance * [dict get $sizing rs]}]
+    variable c2_span
+    variable c2_steps
+    set rs [dict get $sizing rs]
+    set band [dict get $target band]
     set wanted [dict get $sizing le wanted]
     set best {}
     foreach geometry [spiral::geometries] {
@@ -1297,30 +1438,64 @@ proc size::centre_input {sizing} {
             dict set trial le $part [dict get $geometry $part]
         }
         dict set trial le l [dict get $geometry L]
-        set rin [dict get [ports $trial model] rin]
-        if {$best eq {} || abs($rin - $rs) < abs([lindex $best 0] - $rs)} {
-            set best [list $rin $trial]
+        set pairs {}
+        set rins {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set rin [dict get [ports $trial model $corner] rin]
+            lappend pairs $name [expr {abs($rin - $rs) / ($rin + $rs)}]
+            lappend rins $name $rin
+        }
+        lassign [greatest $pairs] gamma
+        if {$best eq {} || $gamma < [lindex $best 0]} {
+            set best [list $gamma $trial $rins]
         }
     }
     if {$best eq {}} {
         error "size: no clean spiral within 0.8 to 1.5 times the wanted Le of [units::format $wanted H]"
     }
-    lassign $best rin sizing
-    step "spiral" [format "LE  %s wanted, drawn as %s: %s, for Re(Zin) %.1f ohm with the spiral model" \
-        [units::format $wanted H] [coil_text [dict get $sizing le]] [units::format [dict get $sizing le l] H] $rin]
+    lassign $best gamma sizing rins
+    set sorted [lsort -real -stride 2 -index 1 $rins]
+    step "spiral" [format "LE  %s wanted, drawn as %s: %s, for Re(Zin) from %.1f ohm at %s to %.1f ohm at %s with the spiral model" \
+        [units::format $wanted H] [coil_text [dict get $sizing le]] [units::format [dict get $sizing le l] H] \
+        [lindex $sorted 1] [lindex $sorted 0] [lindex $sorted end] [lindex $sorted end-1]]
 
     set w0 [expr {2 * $pi * [dict get $sizing f0]}]
     for {set pass 1} {$pass <= 3} {incr pass} {
         set here [ports $sizing model]
         set xc2 [expr {-1.0 / ($w0 * [dict get $sizing c2 c])}]
-        set target [expr {$xc2 + $input_reactance - [dict get $here xin]}]
-        if {$target >= 0} {
+        set aim [expr {$xc2 + $input_reactance - [dict get $here xin]}]
+        if {$aim >= 0} {
             error "size: C2 cannot bring the input reactance to [format %.1f $input_reactance] ohm"
         }
-        step "input" [format "pass %d with the spirals: Zin %.1f %+.1fj ohm, C2 %s to %s" $pass \
-            [dict get $here rin] [dict get $here xin] [units::format [dict get $sizing c2 c] F] [units::format [expr {-1.0 / ($w0 * $target)}] F]]
-        dict set sizing c2 [cap [expr {-1.0 / ($w0 * $target)}] C2]
+        step "input" [format "pass %d with the spirals: Zin %.1f %+.1fj ohm at typical, C2 %s to %s" $pass \
+            [dict get $here rin] [dict get $here xin] [units::format [dict get $sizing c2 c] F] [units::format [expr {-1.0 / ($w0 * $aim)}] F]]
+        dict set sizing c2 [cap [expr {-1.0 / ($w0 * $aim)}] C2]
     }
+
+    # C2's reactance moved by dx ohm, searched for the least worst S11, from
+    # c2_span ohm more capacitive to C2 doubled or c2_most
+    variable c2_most
+    set xc2 [expr {-1.0 / ($w0 * [dict get $sizing c2 c])}]
+    set high [expr {min(-0.5 * $xc2, -1.0 / ($w0 * $c2_most) - $xc2)}]
+    if {$high <= -$c2_span} {
+        error "size: C2 of [units::format [dict get $sizing c2 c] F] at typical leaves no room under its ceiling of [units::format $c2_most F]"
+    }
+    set start [corner_s11 $sizing $corners $band]
+    set function [list apply {{sizing corners band w0 xc2 dx} {
+        dict set sizing c2 [size::cap [expr {-1.0 / ($w0 * ($xc2 + $dx))}]]
+        return [lindex [size::corner_s11 $sizing $corners $band] 0]
+    }} $sizing $corners $band $w0 $xc2]
+    lassign [golden $function -$c2_span $high $c2_steps] dx worst
+    if {$worst < [lindex $start 0]} {
+        dict set sizing c2 [cap [expr {-1.0 / ($w0 * ($xc2 + $dx))}] C2]
+    }
+    set result [corner_s11 $sizing $corners $band]
+    step "input" [format "C2 %s between the corners: worst S11 over %s to %s %.2f dB at %s (%.2f dB at %s centred at typical)" \
+        [units::format [dict get $sizing c2 c] F] [units::format [lindex $band 0] Hz] [units::format [lindex $band 1] Hz] \
+        {*}$result {*}$start]
+    dict set sizing report corner_s11 $result
+    dict set sizing report corner_s11_typical $start
     return $sizing
 }
 

@@ -187,6 +187,68 @@ test size-complex-1 "the network helpers: 50 ohm parallel 50 ohm, a capacitor's 
         [size::parallel {50.0 0.0} [size::cap_z 1e9 0.0]]
 } -result {{25.0 0.0} {0.000 -159.155} {50.0 0.0}}
 
+# Cex between the corners: midpoints of the least and greatest gm and Cin
+test size-mid-1 "midpoints of gm and Cin, with the greatest corner first and last" -body {
+    set first [size::corner_mid [dict create fast {gm 0.12 cin 60e-15} typ {gm 0.10 cin 70e-15} slow {gm 0.08 cin 80e-15}]]
+    set last [size::corner_mid [dict create slow {gm 0.08 cin 80e-15} typ {gm 0.10 cin 70e-15} fast {gm 0.12 cin 60e-15}]]
+    list [lmap v $first {format %.4g $v}] [lmap v $last {format %.4g $v}]
+} -result {{0.1 7e-14} {0.1 7e-14}}
+
+test size-mid-2 "the midpoint is of the extremes, not the mean" -body {
+    lmap v [size::corner_mid [dict create a {gm 0.1 cin 60e-15} b {gm 0.1 cin 61e-15} c {gm 0.1 cin 100e-15}]] {format %.4g $v}
+} -result {0.1 8e-14}
+
+test size-mid-3 "no corners, a garbled gm and a missing Cin fail" -body {
+    list [catch {size::corner_mid {}} a] $a [catch {size::corner_mid {typ {gm x cin 1e-13}}} b] $b \
+        [catch {size::corner_mid {typ {gm 0.1}}} c] $c
+} -result {1 {size: no corners to centre between} 1 {size: gm at the typ corner is no positive number} 1 {size: cin at the typ corner is no positive number}}
+
+test size-lowq-1 "the input Q is lowered just over the aim, not just under it" -body {
+    list [size::needs_lower_q -11.99 -12.0] [size::needs_lower_q -12.01 -12.0] [size::needs_lower_q -12.0 -12.0]
+} -result {1 0 0}
+
+test size-lowq-2 "a garbled S11 fails" -body {
+    size::needs_lower_q nan -12.0
+} -returnCodes error -result {size: worst S11 'nan' is no number}
+
+test size-golden-1 "golden-section search finds a least left and right of the middle" -body {
+    set left [size::golden {apply {x {expr {($x + 7.0) ** 2 + 1.0}}}} -30.0 4.0 20]
+    set right [size::golden {apply {x {expr {($x - 3.0) ** 2}}}} -30.0 4.0 20]
+    list [format %.2f [lindex $left 0]] [format %.2f [lindex $left 1]] [format %.2f [lindex $right 0]]
+} -result {-7.00 1.00 3.00}
+
+test size-golden-2 "a least at the high end is approached, not passed" -body {
+    set found [size::golden {apply {x {expr {-$x}}}} 0.0 1.0 10]
+    list [expr {[lindex $found 0] > 0.98 && [lindex $found 0] <= 1.0}]
+} -result {1}
+
+test size-golden-3 "a reversed range and a zero step count fail" -body {
+    list [catch {size::golden {apply {x {expr {$x}}}} 1.0 0.0 5} a] $a [catch {size::golden {apply {x {expr {$x}}}} 0.0 1.0 0} b] $b
+} -result {1 {size: golden-section search needs low under high, not '1.0' and '0.0'} 1 {size: golden-section search needs a positive step count, not '0'}}
+
+test size-s11-1 "the s11 limit is read from the locked specification" -body {
+    size::s11_limit [file join $root signoff lna9g5.limits.toml]
+} -result {-10}
+
+test size-s11-2 "a specification without an s11 row fails" -setup {
+    set path [file join [makeDirectory size-s11] nos11.toml]
+    set channel [open $path w]
+    puts $channel "\[\[spec\]\]\nname = \"s21\"\nmin = 15\n"
+    close $channel
+} -body {
+    size::s11_limit $path
+} -cleanup {
+    removeDirectory size-s11
+} -returnCodes error -match glob -result {size: the specification */nos11.toml has no s11 row}
+
+test size-centre-1 "the committed sizing centred C2 between the nine corners no worse than at typical" -body {
+    set report [dict get [size::read [file join $root designs lna9g5 sizing.tcl]] report]
+    lassign [dict get $report corner_s11] worst corner
+    lassign [dict get $report corner_s11_typical] start
+    puts [format "size.test: worst S11 over the band at the nine corners %.2f dB at %s, %.2f dB centred at typical" $worst $corner $start]
+    expr {$worst <= $start}
+} -result {1}
+
 # The proofs: each estimate of size beside ngspice on the committed block, with
 # its bias network, spiral models and wiring capacitance, at the three corners
 # of the tables

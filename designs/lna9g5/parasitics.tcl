@@ -4,14 +4,13 @@
 # capacitors between them. lambdamatch size -parasitics reads it; a test in make
 # test fails when the extraction moves past
 # 10 % (or 2 fF) from it.
-RFIN 1.4496e-14
-g1 2.6751e-14
-b1 1.5471e-14
-e1 2.2699e-14
-c2 5.6619e-14
-RFOUT 9.5090e-15
-b1 e1 6.6924e-15
-g1 b1 1.5715e-15
-g1 e1 8.6835e-17
-RFIN g1 3.6028e-15
-c2 RFOUT 1.3337e-15
+RFIN 1.5471e-14
+g1 2.7113e-14
+b1 1.5219e-14
+e1 2.2757e-14
+c2 5.1399e-14
+RFOUT 9.5003e-15
+b1 e1 6.5652e-15
+RFIN e1 2.4239e-18
+RFIN g1 4.8993e-15
+c2 RFOUT 1.3404e-15

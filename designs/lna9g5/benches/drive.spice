@@ -9,7 +9,7 @@ rload rfout 0 50.0
 set num_threads=1
 save v(rfout) v(xdut.c2) v(xdut.c3) v(xdut.d4) v(xdut.d5) v(xdut.e1) v(xdut.x1) v(xdut.x3)
 let tstep = 1 / (32 * 9.5e+09)
-let tstop = (27007 + 1) * tstep
+let tstop = (32799 + 1) * tstep
 tran $&tstep $&tstop 0 $&tstep
 let vce_q1 = vecmax(v(xdut.x1) - v(xdut.e1))
 let vce_q2 = vecmax(v(xdut.c2) - v(xdut.x1))

@@ -12,8 +12,8 @@ setplot const
 let rs = 50.0
 let f0 = 9.5e+09
 let tstep = 1 / (32 * f0)
-let first = 26496
-let last = 27007
+let first = 32288
+let last = 32799
 let tstop = (last + 1) * tstep
 * stage 0 small signal, 1 drive level, 2 stepping up, 3 bisecting, 4 done
 let stage = 0

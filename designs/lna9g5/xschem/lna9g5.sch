@@ -14,13 +14,13 @@ C {sg13g2_pr/npn13G2.sym} 40 600 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 h
 C {sg13g2_pr/npn13G2.sym} 0 480 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 hide_texts=true}
 C {sg13g2_pr/npn13G2.sym} -380 550 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 hide_texts=true}
 C {sg13g2_pr/npn13G2.sym} -380 640 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 hide_texts=true}
-C {sg13g2_pr/inductor.sym} -100 0 3 1 {name=LG m=1 value=1.5118e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000163 nr_r=2 hide_texts=true}
-C {sg13g2_pr/inductor.sym} 540 110 0 0 {name=LE m=1 value=1.10087e-10 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=5e-05 nr_r=1 hide_texts=true}
+C {sg13g2_pr/inductor.sym} -100 0 3 1 {name=LG m=1 value=1.603e-09 footprint=1206 device=inductor spiceprefix=X w=5e-06 s=2.1e-06 d=8.5e-05 nr_r=3 hide_texts=true}
+C {sg13g2_pr/inductor.sym} 540 110 0 0 {name=LE m=1 value=1.00058e-10 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=4.6e-05 nr_r=1 hide_texts=true}
 C {sg13g2_pr/inductor.sym} 420 -310 0 1 {name=L1 m=1 value=1.3025e-09 footprint=1206 device=inductor spiceprefix=X w=8e-06 s=2.1e-06 d=0.000143 nr_r=2 hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} -240 0 3 0 {name=C2 model=cap_cmim w=4.011e-05 l=4.011e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 460 90 2 0 {name=CEX model=cap_cmim w=8.36e-06 l=8.36e-06 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} -240 0 3 0 {name=C2 model=cap_cmim w=4.4285e-05 l=4.4285e-05 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 460 90 2 0 {name=CEX model=cap_cmim w=7.925e-06 l=7.925e-06 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 320 -140 0 0 {name=CBYP model=cap_cmim w=5.1585e-05 l=5.1585e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.094e-05 l=1.094e-05 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.0915e-05 l=1.0915e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 300 -310 0 0 {name=CDECA model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 210 -310 0 0 {name=CDECB model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 120 -310 0 0 {name=CDECC model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
@@ -53,11 +53,11 @@ N -180 -80 -220 -80 {lab=vb}
 C {lab_pin.sym} -220 -80 0 0 {name=l2 sig_type=std_logic lab=vb}
 C {gnd.sym} -70 30 0 0 {name=l3 lab=VSS global=false}
 T {C2} -255 -40 0 0 0.2 0.2 {}
-T {2.42 pF} -255 -27.5 0 0 0.2 0.2 {layer=13}
+T {2.95 pF} -255 -27.5 0 0 0.2 0.2 {layer=13}
 T {RB1} -168 -40 0 0 0.2 0.2 {}
 T {9 kΩ} -168 -27.5 0 0 0.2 0.2 {layer=13}
 T {LG} -125 22 0 0 0.2 0.2 {}
-T {1.51 nH} -125 34.5 0 0 0.2 0.2 {layer=13}
+T {1.6 nH} -125 34.5 0 0 0.2 0.2 {layer=13}
 N 20 -30 20 -60 {lab=x1}
 N 20 30 20 60 {lab=e1}
 N -20 0 -20 120 {lab=b1}
@@ -111,9 +111,9 @@ C {lab_wire.sym} 500 60 0 0 {name=l10 sig_type=std_logic lab=e1}
 N 540 140 570 140 {lab=VSS}
 C {gnd.sym} 540 140 0 0 {name=l11 lab=VSS global=false}
 T {CEX} 470 85 0 0 0.2 0.2 {}
-T {106 fF} 470 97.5 0 0 0.2 0.2 {layer=13}
+T {95.5 fF} 470 97.5 0 0 0.2 0.2 {layer=13}
 T {LE} 552 95 0 0 0.2 0.2 {}
-T {110 pH} 552 107.5 0 0 0.2 0.2 {layer=13}
+T {100 pH} 552 107.5 0 0 0.2 0.2 {layer=13}
 N 20 -60 120 -60 {lab=x1}
 N 120 -60 220 -60 {lab=x1}
 N 220 -60 320 -60 {lab=x1}
@@ -149,7 +149,7 @@ T {1.3 nH} 432 -312.5 0 0 0.2 0.2 {layer=13}
 T {R2} 512 -320 0 0 0.2 0.2 {}
 T {300 Ω} 512 -307.5 0 0 0.2 0.2 {layer=13}
 T {C1} 575 -320 0 0 0.2 0.2 {}
-T {181 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
+T {180 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
 T {ROUT} 692 -260 0 0 0.2 0.2 {}
 T {1 kΩ} 692 -247.5 0 0 0.2 0.2 {layer=13}
 T {RFEED} 472 -400 0 0 0.2 0.2 {}

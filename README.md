@@ -159,7 +159,7 @@ Every DC path of the layout is drawn for the largest current that it carries, an
 
 The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist, and signoff judges the block with an ideal ground: every bench ties the cell's VSS to the ports' ground, since a signoff bench reaches the cell through its four ports alone. `make wires` judges the drawn wiring and the drawn ground instead. It estimates each RF wire of the layout template as a straight bar, and gives each return (LE's to RFIN's ground pads; CBYP's, CDEC's, RDAMP's and ROUT's to RFOUT's) its own bar on TopMetal2 from its landing to the nearest ground pad of its port. It puts them in series in a copy of the extracted netlist, in which each port's source or load is referenced to its ground pads, and runs the sp and noise benches at all nine corners against the specification's limits; it fails `make test` when a row misses. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. At commit 41dfb20 every row passes with the wires and the ground bars, the thinnest being mu at 1.074, S11 at -11.50 dB and S21 at 16.10 dB. CBYP's bar (67 pH) is the one that matters most: about 50 pH more on it takes mu to 1. The check leaves out wire resistance, the coupling between wires that are not in line, the current that spreads through the plane from one return to another, and any impedance between RFIN's and RFOUT's ground pads, which the benches join.
 
-`lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.50 mA, and 7.78 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It picks LE again from the clean spirals for Re(Zin) = Rs with the spiral model, draws LG at or under the wanted value and sets C2 for -3 ohm of input reactance at typical, because the slow hot corner pulls the input resonance down further than the fast cold one pushes it up. It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.5 degrees at worst on the schematic.
+`lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.50 mA, and 7.78 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It sets Cex from the sweep tables at their three corners (typ at 27 C, fast at -40 C, slow at 125 C), for an effective fT of 10 f0 at the midpoints of the corners' gm and Cpi + Cmu at Q1's current there. It picks LE again from the clean spirals for the least worst-corner mismatch of Re(Zin) to Rs at the specification's nine corners with the spiral model, and draws LG at or under the wanted value. It sets C2 for -3 ohm of input reactance at typical, then searches C2 (up to twice that, and at most 3 pF) for the least worst S11 over the band at the nine corners. Where that worst S11 keeps less than 1 dB under the specification's limit, it raises Cex by 25 % and sizes the input again, at most three times; at 9.5 GHz it does not need to (-11.55 dB at hbt_bcs_res_bcs_cap_bcs in the sizing's decks). It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.5 degrees at worst on the schematic.
 
 The layout is 299,999 um² (672.5 x 446.1 um) and passes the kit's KLayout DRC deck and LVS with its three spirals.
 
