@@ -315,4 +315,252 @@ test bench-vce-4 "a bench whose HBT node is missing from the block fails" -const
     settle_on $dut
 } -returnCodes error -match glob -result "*ngspice*"
 
+# Proof of the sp bench: S parameters at f0 from the port voltages of two AC
+# runs, one port driven each by a 2 V EMF behind 50 ohm and the other loaded
+# by 50 ohm, so that the incident wave is 1 V: with port 1 driven S11 = V1 - 1
+# and S21 = V2, with port 2 driven S22 = V2 - 1 and S12 = V1
+
+# The emitted sp bench, printing S11 at f0 and the four phases at f0 as well
+proc sp_with_phases {subckt} {
+    set extra [join {
+        "let f_at = real(frequency[90])"
+        "let s11_db = s11db[90]"
+        "let p11 = cph(s_1_1) * 180 / pi"
+        "let p21 = cph(s_2_1) * 180 / pi"
+        "let p12 = cph(s_1_2) * 180 / pi"
+        "let p22 = cph(s_2_2) * 180 / pi"
+        "let s11_deg = p11[90]"
+        "let s21_deg = p21[90]"
+        "let s12_deg = p12[90]"
+        "let s22_deg = p22[90]"
+        "print f_at s11_db s11_deg s21_deg s12_deg s22_deg"
+    } \n]
+    set deck [ngspice::deck sp [ngspice::typical] $subckt]
+    if {![string match "*\nprint s21_db s11_max_db*" $deck]} {
+        error "the sp bench no longer prints its figures where this proof adds its own"
+    }
+    set deck [string map [list "\nprint s21_db s11_max_db" "\n$extra\nprint s21_db s11_max_db"] $deck]
+    return [ngspice::run $deck {f_at s11_db s11_deg s21_deg s12_deg s22_deg s21_db s12_db s22_db}]
+}
+
+# Port voltages at 9.5 GHz with one port driven: {v1re v1im v2re v2im}
+proc ac_ports {subckt driven} {
+    set here [expr {$driven == 1 ? "rfin" : "rfout"}]
+    set there [expr {$driven == 1 ? "rfout" : "rfin"}]
+    set lines [list "* sp proof: port $driven driven" {*}[ngspice::preamble [ngspice::typical] $subckt 0 {}] \
+        "xdut rfin rfout vcc 0 lna9g5" "vcc vcc 0 2.5" "vs src 0 dc 0 ac 2" "rsrc src $here 50" "rload $there 0 50" \
+        ".control" "set num_threads=1" "ac lin 1 9.5e9 9.5e9" \
+        "let v1re = real(v(rfin))" "let v1im = imag(v(rfin))" "let v2re = real(v(rfout))" "let v2im = imag(v(rfout))" \
+        "print v1re v1im v2re v2im" ".endc" ".end"]
+    set figures [ngspice::run [join $lines \n] {v1re v1im v2re v2im}]
+    return [lmap key {v1re v1im v2re v2im} {dict get $figures $key}]
+}
+
+# dB and degrees of a complex number {re im}
+proc db_deg {c} {
+    lassign $c re im
+    return [list [expr {10 * log10($re * $re + $im * $im)}] [expr {atan2($im, $re) * 180 / 3.141592653589793}]]
+}
+
+# Difference of two angles in degrees, within -180 to 180
+proc angle_diff {a b} {
+    set d [expr {fmod($a - $b, 360.0)}]
+    if {$d > 180} { set d [expr {$d - 360}] }
+    if {$d < -180} { set d [expr {$d + 360}] }
+    return $d
+}
+
+# The four S parameters of the bench beside those of the AC runs, as a list of
+# problems: more than 0.05 dB or 1 degree apart
+proc sp_proof {subckt label} {
+    set bench [sp_with_phases $subckt]
+    if {abs([dict get $bench f_at] - 9.5e9) > 1.0} {
+        error "the sp bench's index 90 is at [dict get $bench f_at] Hz, not 9.5 GHz"
+    }
+    lassign [ac_ports $subckt 1] v1re v1im v2re v2im
+    set ac(11) [list [expr {$v1re - 1.0}] $v1im]
+    set ac(21) [list $v2re $v2im]
+    lassign [ac_ports $subckt 2] v1re v1im v2re v2im
+    set ac(22) [list [expr {$v2re - 1.0}] $v2im]
+    set ac(12) [list $v1re $v1im]
+    set problems {}
+    foreach s {11 21 12 22} {
+        lassign [db_deg $ac($s)] db deg
+        set bdb [dict get $bench s${s}_db]
+        set bdeg [dict get $bench s${s}_deg]
+        puts [format "bench.test: %s S%s: sp %.3f dB %.2f deg, AC %.3f dB %.2f deg" $label $s $bdb $bdeg $db $deg]
+        if {abs($bdb - $db) > 0.05 || abs([angle_diff $bdeg $deg]) > 1.0} {
+            lappend problems "S$s: sp $bdb dB $bdeg deg, AC $db dB $deg deg"
+        }
+    }
+    return $problems
+}
+
+test bench-sp-proof-1 "the block's S parameters at 9.5 GHz at tt from the sp bench are those from the AC port voltages within 0.05 dB and 1 degree" -constraints full -body {
+    set sizing [size::read [file join $::root designs lna9g5 sizing.tcl]]
+    sp_proof [netlist::spice $sizing model] "block at tt"
+} -result {}
+
+# A made-up non-reciprocal two-port: 50 ohm at each port, 0.1 S forward and
+# 1 mS reverse transconductance. Its S matrix by hand, S = (I - Z0 Y)(I + Z0 Y)^-1
+# with Y = [[0.02 0.001] [0.1 0.02]], is [[0.25 -0.1] [-10 0.25]] / 3.75:
+# S21 8.52 dB at 180 degrees, S12 -31.48 dB at 180 degrees, S11 = S22 -23.52 dB
+set one_way {.subckt lna9g5 RFIN RFOUT VCC VSS
+r1 RFIN VSS 50
+r2 RFOUT VSS 50
+g21 RFOUT VSS RFIN VSS 0.1
+g12 RFIN VSS RFOUT VSS 0.001
+.ends}
+
+proc s_by_hand {y11 y12 y21 y22} {
+    set a11 [expr {1 - 50 * $y11}]; set a12 [expr {-50 * $y12}]
+    set a21 [expr {-50 * $y21}]; set a22 [expr {1 - 50 * $y22}]
+    set b11 [expr {1 + 50 * $y11}]; set b12 [expr {50 * $y12}]
+    set b21 [expr {50 * $y21}]; set b22 [expr {1 + 50 * $y22}]
+    set det [expr {$b11 * $b22 - $b12 * $b21}]
+    set i11 [expr {$b22 / $det}]; set i12 [expr {-$b12 / $det}]
+    set i21 [expr {-$b21 / $det}]; set i22 [expr {$b11 / $det}]
+    return [list [expr {$a11 * $i11 + $a12 * $i21}] [expr {$a11 * $i12 + $a12 * $i22}] \
+        [expr {$a21 * $i11 + $a22 * $i21}] [expr {$a21 * $i12 + $a22 * $i22}]]
+}
+
+test bench-sp-proof-2 "on a one-way two-port the sp bench reads S21 and S12 as worked by hand, not swapped" -constraints full -body {
+    lassign [s_by_hand 0.02 0.001 0.1 0.02] s11 s12 s21 s22
+    set bench [sp_with_phases $one_way]
+    set result {}
+    foreach name {s21 s12 s22} value [list $s21 $s12 $s22] {
+        set hand [expr {20 * log10(abs($value))}]
+        puts [format "bench.test: one-way two-port %s: bench %.3f dB, hand %.3f dB" $name [dict get $bench ${name}_db] $hand]
+        lappend result $name [expr {abs([dict get $bench ${name}_db] - $hand) < 0.05}]
+    }
+    lappend result s21_deg [expr {abs([angle_diff [dict get $bench s21_deg] 180.0]) < 1.0}]
+    set result
+} -result {s21 1 s12 1 s22 1 s21_deg 1}
+
+test bench-sp-proof-3 "the AC proof itself catches S21 and S12 swapped: one-way two-port, its reverse as the reference" -constraints full -body {
+    set reverse [string map {"g21 RFOUT VSS RFIN VSS 0.1" "g21 RFOUT VSS RFIN VSS 0.001" "g12 RFIN VSS RFOUT VSS 0.001" "g12 RFIN VSS RFOUT VSS 0.1"} $one_way]
+    set bench [sp_with_phases $one_way]
+    lassign [ac_ports $reverse 1] v1re v1im v2re v2im
+    lassign [db_deg [list $v2re $v2im]] swapped
+    expr {abs([dict get $bench s21_db] - $swapped) > 30}
+} -result 1
+
+# Proof of the noise bench on the block: .sp noise's NF at 50 ohm is referred
+# to the circuit's temperature (300.15 K at tt), the bench's to 290 K, so the
+# two differ by the factor on F - 1 at most
+test bench-noise-proof-1 "the block's nf_db at tt is .sp noise's NF at 50 ohm within 0.2 dB" -constraints full -body {
+    set sizing [size::read [file join $::root designs lna9g5 sizing.tcl]]
+    set subckt [netlist::spice $sizing model]
+    set bench [dict get [ngspice::run [ngspice::deck noise [ngspice::typical] $subckt] {nf_db}] nf_db]
+    set lines [list "* noise proof: sp noise" {*}[ngspice::preamble [ngspice::typical] $subckt 0 {}] \
+        "xdut rfin rfout vcc 0 lna9g5" "vcc vcc 0 2.5" \
+        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50" "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" "set num_threads=1" "sp lin 1 9.5e9 9.5e9 1" "let nf_sp = real(NF)" "print nf_sp" ".endc" ".end"]
+    set sp [dict get [ngspice::run [join $lines \n] {nf_sp}] nf_sp]
+    puts [format "bench.test: block at tt: noise bench %.3f dB, .sp noise %.3f dB" $bench $sp]
+    expr {abs($bench - $sp) < 0.2}
+} -result 1
+
+# Proof of the supply bench: icc_ma against the branch currents of every DC
+# path from VCC, each read by a 0 V source put in series in a copy of the block
+test bench-supply-proof-1 "the block's icc_ma at tt is the sum of its five VCC branch currents within 0.1 %" -constraints full -body {
+    set sizing [size::read [file join $::root designs lna9g5 sizing.tcl]]
+    set subckt [netlist::spice $sizing model]
+    set icc [dict get [ngspice::run [ngspice::deck supply [ngspice::typical] $subckt] {icc_ma}] icc_ma]
+    set lines {}
+    set meters {}
+    set others {}
+    foreach line [split $subckt \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        if {[string match .* $name] || "VCC" ni [lrange $words 1 end]} {
+            lappend lines $line
+        } elseif {$name in {xr1 xrfeed xmp1 xmp2 xmf}} {
+            lappend lines [regsub -all {(^|\s)VCC(?=\s|$)} $line "\\1vcc_$name"] "vam_$name VCC vcc_$name 0"
+            lappend meters $name
+        } else {
+            lappend lines $line
+            lappend others [lindex $words 0]
+        }
+    }
+    # Any other element on VCC must be a capacitor, which carries no current at DC
+    set stray [lsearch -all -inline -not -nocase -glob $others xc*]
+    if {[llength $stray]} {
+        error "elements on VCC that the proof does not meter: $stray"
+    }
+    set body [list "* supply proof" {*}[ngspice::preamble [ngspice::typical] [join $lines \n] 0 {}] \
+        "xdut rfin rfout vcc 0 lna9g5" "vcc vcc 0 2.5" "rin rfin 0 50" "rout rfout 0 50" \
+        ".control" "set num_threads=1" "op"]
+    foreach name $meters {
+        lappend body "let i_$name = i(v.xdut.vam_$name) * 1000"
+    }
+    set names [lmap name $meters {string cat i_ $name}]
+    lappend body "print [join $names]" ".endc" ".end"
+    set branches [ngspice::run [join $body \n] $names]
+    set sum 0.0
+    dict for {name value} $branches {
+        set sum [expr {$sum + $value}]
+    }
+    puts [format "bench.test: block at tt: icc_ma %.4f, branches %s, sum %.4f mA" $icc \
+        [join [lmap {name value} $branches {format "%s %.4f" $name $value}] ", "] $sum]
+    list [llength $meters] [expr {abs($sum / $icc - 1) < 1e-3}]
+} -result {5 1}
+
+# Proof of the stress bench. On the block: Q2's base from the divider R1, R3
+# over the Q4 and Q5 diodes, less the base currents of Q2 and Q6 through R1 || R3,
+# then VCE of Q1 = Vb2 - VBE2 - Ve1 and of Q3 = Vb2 - VBE6, each VBE from the
+# operating point; the bench's vce_max_v must be the greater of the two
+test bench-stress-proof-1 "the block's vce_max_v at tt is the greater VCE worked from the divider ratio and the VBEs within 5 mV" -constraints full -body {
+    set sizing [size::read [file join $::root designs lna9g5 sizing.tcl]]
+    set deck [ngspice::deck stress [ngspice::typical] [netlist::spice $sizing model]]
+    set extra [join {
+        "let vd4 = v(xdut.d4)"
+        "let vbe2 = v(xdut.b2) - v(xdut.x1)"
+        "let vbe6 = v(xdut.b2) - v(xdut.x3)"
+        "let ve1 = v(xdut.e1)"
+        "let ib = @q.xdut.xq2.qnpn13g2[ib] + @q.xdut.xq6.qnpn13g2[ib]"
+        "print vd4 vbe2 vbe6 ve1 ib"
+    } \n]
+    set deck [string map [list "\nprint vce_q1" "\n$extra\nprint vce_q1"] $deck]
+    set op [ngspice::run $deck {vd4 vbe2 vbe6 ve1 ib vce_q1 vce_q3 vce_max_v}]
+    set r1 [dict get $sizing r1 r]
+    set r3 [dict get $sizing r3 r]
+    set vcc 2.5
+    dict with op {
+        set vb2 [expr {$vd4 + ($vcc - $vd4) * $r3 / ($r1 + $r3) - $ib * $r1 * $r3 / ($r1 + $r3)}]
+        set q1 [expr {$vb2 - $vbe2 - $ve1}]
+        set q3 [expr {$vb2 - $vbe6}]
+    }
+    set hand [expr {max($q1, $q3)}]
+    puts [format "bench.test: block at tt: Vb2 by hand %.4f V, VCE Q1 %.4f (bench %.4f), Q3 %.4f (bench %.4f), vce_max_v %.4f, hand %.4f V" \
+        $vb2 $q1 [dict get $op vce_q1] $q3 [dict get $op vce_q3] [dict get $op vce_max_v] $hand]
+    expr {abs([dict get $op vce_max_v] - $hand) < 0.005}
+} -result 1
+
+# HBT nodes held by sources: VCE of Q1 = a, of Q2 0.25, of Q3 0.3, of Q4 and
+# Q5 0.2, of Q6 = b
+proc held_vce {a b} {
+    return [join [list ".subckt lna9g5 RFIN RFOUT VCC VSS" "r1 VCC VSS 2.5k" \
+        "ve1 e1 VSS 0.1" "vx1 x1 VSS [expr {0.1 + $a}]" "vc2 c2 VSS [expr {0.35 + $a}]" \
+        "vx3 x3 VSS 0.3" "vd4 d4 VSS 0.4" "vd5 d5 VSS 0.2" "vc3 c3 VSS [expr {0.3 + $b}]" ".ends"] \n]
+}
+
+proc stress_on {dut} {
+    set sizing [size::read [file join $::root tests cases sizing_draft.tcl]]
+    set lines [split [string map {{{vdd}} 2.5} [emit::bench stress $sizing]] \n]
+    return [ngspice::run [join [linsert $lines 1 $dut] \n] {vce_q1 vce_q6 vce_max_v}]
+}
+
+test bench-stress-pick-1 "the stress bench picks the greatest VCE with the greater first (Q1) and last (Q6)" -constraints full -body {
+    set first [stress_on [held_vce 1.0 0.5]]
+    set last [stress_on [held_vce 0.5 1.0]]
+    lmap figures [list $first $last] {format %.3f [dict get $figures vce_max_v]}
+} -result {1.000 1.000}
+
+test bench-stress-pick-2 "a VCE just over another is picked, and just under it is not" -constraints full -body {
+    set over [stress_on [held_vce 0.5 0.501]]
+    set under [stress_on [held_vce 0.5 0.499]]
+    lmap figures [list $over $under] {format %.3f [dict get $figures vce_max_v]}
+} -result {0.501 0.500}
+
 cleanupTests
