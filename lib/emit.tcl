@@ -54,7 +54,9 @@ proc emit::write {dir sizing from {cell lna9g5}} {
         dict set views [file join xschem $cell.sch] [xschem::schematic $sizing $cell]
         dict set views [file join xschem $cell.sym] [xschem::symbol $cell]
         foreach bench {sp noise supply stress sp_wire noise_wire settle p1db drive} {
-            dict set views [file join benches $bench.spice] [bench $bench $sizing $cell]
+            set text [bench $bench $sizing $cell]
+            dict set views [file join benches $bench.spice] $text
+            dict set views [file join xschem tb_$bench.sch] [xschem::testbench $text $cell $bench]
         }
     } problem]} {
         error "emit: $from: $problem"

@@ -680,8 +680,8 @@ proc size::step {name text} {
 proc size::report_header {target} {
     puts "lambdamatch size: [units::format [dict get $target f0] Hz], Rs [units::format [dict get $target rs] ohm],\
         VCC [units::format [dict get $target vcc] V], current limit [units::format [dict get $target icc] A]"
-    puts "Device figures come from small ngspice runs of npn13G2 on the kit's models at the typical corner,\
-        because the sweep tables are not built yet."
+    puts "Q1's figures (Nx, Cex and the estimates) come from the sweep tables at typ, fast and slow;\
+        Le, Lg, C2, the output and the bias from ngspice runs of the whole block on the kit's models."
     puts ""
 }
 

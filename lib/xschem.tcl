@@ -470,7 +470,7 @@ proc xschem::symbol {{cell lna9g5}} {
 }
 
 # Netlist a schematic with the kit's xschemrc into one SPICE file
-proc xschem::netlist {schematic output} {
+proc xschem::netlist {schematic output {subckt 1}} {
     if {[auto_execok xschem] eq ""} {
         error "xschem is not on PATH"
     }
@@ -481,10 +481,82 @@ proc xschem::netlist {schematic output} {
     set folder [file dirname [file normalize $output]]
     file mkdir $folder
     set ::env(PDK) ihp-sg13g2
-    set status [catch {exec xschem -q -x -n -s --rcfile $rc --tcl {set undo_type memory; set top_is_subckt 1} \
+    # The kit's xschemrc adds this folder to the symbol path, so that a
+    # testbench finds the block's symbol beside it
+    set ::env(XSCHEM_USER_LIBRARY_PATH) [file dirname [file normalize $schematic]]
+    set status [catch {exec xschem -q -x -n -s --rcfile $rc --tcl "set undo_type memory; set top_is_subckt $subckt" \
         -o $folder --netlist_filename [file tail $output] [file normalize $schematic] >& $output.log} message]
     if {$status || ![file exists $output] || [file size $output] == 0} {
         error "xschem did not netlist $schematic (see $output.log)"
     }
     return $output
+}
+
+# Escape a text for an xschem attribute value in double quotes
+proc xschem::quoted {text} {
+    return [string map [list "\\" "\\\\" "\"" "\\\"" "\{" "\\\{" "\}" "\\\}"] $text]
+}
+
+# Testbench schematic of a plain bench deck: the block's symbol as xdut, each
+# two-terminal element of the deck as a devices/ symbol with net labels on its
+# pins, the deck's comments as texts, and its control section in a code block,
+# so that the netlist that xschem writes runs as the plain deck does
+proc xschem::testbench {deck {cell lna9g5} {bench ""}} {
+    variable header
+    set lines [split [string trimright $deck \n] \n]
+    set title [string trimleft [lindex $lines 0] "* "]
+    set start [lsearch -exact $lines .control]
+    set stop [lsearch -exact $lines .end]
+    if {$start < 1 || $stop < $start} {
+        error "testbench: the deck has no .control section before .end"
+    }
+    set sheet [list $header "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend sheet "T {[quoted $title]} -200 -300 0 0 0.5 0.5 {}"
+    if {$bench ne ""} {
+        lappend sheet "T {written by lambdamatch emit from benches/$bench.spice, which it runs as} -200 -330 0 0 0.3 0.3 {}"
+    }
+    set x 300
+    set y -150
+    set dut 0
+    set labels 0
+    foreach line [lrange $lines 1 [expr {$start - 1}]] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set name [lindex $words 0]
+        if {[string index $name 0] eq "*"} {
+            lappend sheet "T {[quoted [string trimleft $line {* }]]} -200 [expr {-260 + 20 * [llength $sheet]}] 0 0 0.3 0.3 {}"
+            continue
+        }
+        set kind [string tolower [string index $name 0]]
+        if {$kind eq "x"} {
+            if {[llength $words] != 6 || [lindex $words 5] ne $cell} {
+                error "testbench: '$line' is not the block's instance"
+            }
+            incr dut
+            lappend sheet "C {$cell.sym} 0 0 0 0 {name=$name}"
+            foreach {pin dx dy} {1 -80 0 2 80 0 3 0 -60 4 0 60} {
+                lappend sheet "C {devices/lab_pin.sym} $dx $dy 0 0 {name=l[incr labels] sig_type=std_logic lab=[lindex $words $pin]}"
+            }
+            continue
+        }
+        set symbols {v vsource r res c capa l ind i isource}
+        if {![dict exists $symbols $kind] || [llength $words] < 4} {
+            error "testbench: no symbol for '$line'"
+        }
+        set symbol [dict get $symbols $kind]
+        set value [join [lrange $words 3 end]]
+        set extra [expr {$kind in {r c l} ? " m=1" : ""}]
+        lappend sheet "C {devices/$symbol.sym} $x $y 0 0 {name=$name value=\"[quoted $value]\"$extra}"
+        lappend sheet "C {devices/lab_pin.sym} $x [expr {$y - 30}] 0 0 {name=l[incr labels] sig_type=std_logic lab=[lindex $words 1]}"
+        lappend sheet "C {devices/lab_pin.sym} $x [expr {$y + 30}] 0 0 {name=l[incr labels] sig_type=std_logic lab=[lindex $words 2]}"
+        incr x 120
+    }
+    if {$dut != 1} {
+        error "testbench: the deck holds $dut instances of $cell, not one"
+    }
+    set code [join [lrange $lines $start [expr {$stop - 1}]] \n]
+    lappend sheet "C {devices/code_shown.sym} -200 200 0 0 {name=control only_toplevel=false value=\"[quoted $code]\"}"
+    return [join $sheet \n]
 }

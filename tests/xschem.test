@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {units cli spec ngspice topology netlist size xschem} {
+foreach part {units cli spec ngspice topology netlist size xschem emit} {
     source [file join $root lib $part.tcl]
 }
 set cases [file join $root tests cases]
@@ -223,6 +223,100 @@ test xschem-4.2 "every device of the sizing is drawn once, with the kit's attrib
         }
     }
     set missing
+} -result {}
+
+# Testbenches: each committed xschem testbench, netlisted by xschem, against
+# the committed plain deck, both on the committed block's schematic netlist at tt
+
+set tb_benches {sp noise supply stress sp_wire noise_wire settle p1db drive}
+
+# Figures of two runs that differ: dB figures by more than 0.01 dB, others by
+# more than 0.1 % (or 1e-9 where the plain figure is 0); a figure that only one
+# run printed is a difference too
+proc tb_differences {plain netlisted} {
+    set problems {}
+    if {![dict size $plain]} {
+        return [list "the plain deck printed no figure"]
+    }
+    foreach name [lsort -unique [concat [dict keys $plain] [dict keys $netlisted]]] {
+        if {![dict exists $plain $name] || ![dict exists $netlisted $name]} {
+            lappend problems "$name printed by one run only"
+            continue
+        }
+        set a [dict get $plain $name]
+        set b [dict get $netlisted $name]
+        if {[regexp {_dbm?$} $name]} {
+            set off [expr {abs($a - $b) > 0.01}]
+        } elseif {$a == 0} {
+            set off [expr {abs($b) > 1e-9}]
+        } else {
+            set off [expr {abs($b / $a - 1) > 1e-3}]
+        }
+        if {$off} {
+            lappend problems "$name: plain $a, netlisted $b"
+        }
+    }
+    return $problems
+}
+
+test xschem-6.1 "the comparison flags a dB figure 0.011 dB off but not 0.009 dB, a ratio just past 0.1 %, and a missing figure" -body {
+    list [tb_differences {s21_db 19.0 icc_ma 5.0} {s21_db 19.009 icc_ma 5.0049}] \
+        [tb_differences {s21_db 19.0 icc_ma 5.0} {s21_db 19.011 icc_ma 5.0051}] \
+        [tb_differences {s21_db 19.0 icc_ma 5.0} {s21_db 19.0}] [tb_differences {} {}]
+} -result {{} {{icc_ma: plain 5.0, netlisted 5.0051} {s21_db: plain 19.0, netlisted 19.011}} {{icc_ma printed by one run only}} {{the plain deck printed no figure}}}
+
+test xschem-6.2 "a deck with a three-terminal element or two instances of the block is refused" -body {
+    set bad1 "* t\nxdut a b c 0 lna9g5\nq1 a b c npn\n.control\n.endc\n.end"
+    set bad2 "* t\nxdut a b c 0 lna9g5\nxdut2 a b c 0 lna9g5\n.control\n.endc\n.end"
+    list [catch {xschem::testbench $bad1} a] $a [catch {xschem::testbench $bad2} b] $b
+} -result {1 {testbench: no symbol for 'q1 a b c npn'} 1 {testbench: the deck holds 2 instances of lna9g5, not one}}
+
+test xschem-6.3 "every bench's xschem testbench netlists to a deck that prints the plain deck's figures at tt" -constraints full -body {
+    set design [file join $::root designs lna9g5]
+    set block [file join $::root build netlist lna9g5.spice]
+    if {![file exists $block]} {
+        error "no schematic netlist at $block (run make netlist)"
+    }
+    set subckt [slurp $block]
+    set corner [ngspice::typical]
+    set folder [file join $::scratch tb]
+    file delete -force $folder
+    file mkdir $folder
+    # Netlist each testbench beside copies of the block's schematic and symbol
+    foreach name {lna9g5.sch lna9g5.sym} {
+        file copy -force [file join $design xschem $name] [file join $folder $name]
+    }
+    set jobs {}
+    foreach bench $::tb_benches {
+        set schematic [file join $design xschem tb_$bench.sch]
+        if {![file exists $schematic]} {
+            error "no testbench $schematic"
+        }
+        file copy -force $schematic [file join $folder tb_$bench.sch]
+        set netlisted [slurp [xschem::netlist [file join $folder tb_$bench.sch] [file join $folder out tb_$bench.spice] 0]]
+        set lines [split [string map [list {{vdd}} [dict get $corner vdd]] $netlisted] \n]
+        set deck [join [concat [lrange $lines 0 0] [ngspice::preamble $corner "" 0 {}] [lrange $lines 1 end]] \n]
+        set run [file join $folder run-xschem-$bench]
+        file mkdir $run
+        ngspice::write_file [file join $run deck.sp] $deck
+        lappend jobs [list xschem-$bench $run {}]
+        set run [file join $folder run-plain-$bench]
+        file mkdir $run
+        ngspice::write_file [file join $run deck.sp] [ngspice::deck $bench $corner $subckt]
+        lappend jobs [list plain-$bench $run {}]
+    }
+    progress "running [llength $jobs] decks, 2 at a time"
+    set results [ngspice::run_all $jobs 2 xschem]
+    set problems {}
+    foreach bench $::tb_benches {
+        set plain [dict get $results plain-$bench]
+        set netlisted [dict get $results xschem-$bench]
+        progress "$bench: [llength [dict keys $plain]] figures, [join [lrange [dict keys $plain] 0 3] {, }]"
+        foreach problem [tb_differences $plain $netlisted] {
+            lappend problems "$bench $problem"
+        }
+    }
+    set problems
 } -result {}
 
 cleanupTests
