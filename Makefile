@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks cace check misses signoff test clean
 
 all: netlist gds extract
 
@@ -88,6 +88,13 @@ vce-peaks: build/extracted/lna9g5.spice
 sensitivity: build/extracted/lna9g5.spice
 	tclsh lib/sensitivity.tcl -supply-corner hbt_bcs_res_bcs_cap_wcs -sp-corner hbt_bcs_res_wcs_cap_bcs -samples 60
 
+# CACE on the committed datasheet at the typical condition set, on the
+# schematic netlist that CACE makes from the committed schematic; its runs and
+# documentation go to build/cace. It exits non-zero when a row fails or a run
+# gives no result.
+cace: $(DESIGN)/cace/lna9g5.yaml
+	PDK=ihp-sg13g2 build/venv/cace/bin/cace $< -s schematic --no-plot -j 2 --no-progress-bar
+
 # Some suites read the built GDS and extracted netlist
 check: all
 	LAMBDAMATCH_FULL=1 tclsh tests/all.tcl
@@ -99,7 +106,7 @@ signoff: all emit sweep
 	signoff run signoff/lna9g5.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: check misses signoff wires em
+test: check misses signoff wires em cace
 
 clean:
 	rm -rf build

@@ -62,6 +62,14 @@ proc emit::write {dir sizing from {cell lna9g5}} {
         error "emit: $from: $problem"
     }
 
+    if {[catch {
+        dict for {path text} [cace $sizing $cell] {
+            dict set views $path $text
+        }
+    } problem]} {
+        error "emit: $from: $problem"
+    }
+
     set written {}
     if {[file normalize $from] ne [file normalize [file join $dir sizing.tcl]]} {
         lappend written [save [file join $dir sizing.tcl] [ngspice::read_file $from]]
@@ -434,4 +442,110 @@ print s21_db s11_max_db s22_db s12_db mu_min
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.txt s11db s21db s22db s12db}]
+}
+
+# The CACE datasheet and its xschem templates, one parameter for each bench
+# that carries a row of the specification, with the rows' limits (mismatch
+# rows left out: CACE runs the typical condition set here). Each template is
+# the bench's testbench with the corner, the spiral model and the block's
+# netlist as CACE conditions and includes, and the bench's figures written to
+# CACE's data file. Returns a dict from path (under the design folder) to text.
+proc emit::cace {sizing {cell lna9g5}} {
+    set figures {
+        sp {s21_db s11_max_db s22_db s12_db mu_min}
+        noise {nf_db}
+        supply {icc_ma}
+        stress {vce_max_v}
+        p1db {gain_ss_db ip1db_dbm}
+    }
+    set limits [spec::limits [size::default_spec]]
+    set views [dict create]
+    set lines [list "# written by lambdamatch emit: the CACE datasheet of $cell, limits from the specification's rows" \
+        "name: $cell" "description: cascode LNA at [format %g [expr {[dict get $sizing f0] / 1e9}]] GHz on IHP SG13G2" \
+        "PDK: ihp-sg13g2" "cace_format: 5.2" "authorship:" "  designer: lambdamatch emit" "  license: Apache 2.0" \
+        "paths:" "  root: .." "  schematic: xschem" "  templates: cace/templates" \
+        "  netlist: ../../build/cace/netlist" "  runs: ../../build/cace/runs" "  documentation: ../../build/cace/doc" \
+        "pins:"]
+    foreach {pin direction type} {RFIN input signal RFOUT output signal VCC inout power VSS inout ground} {
+        lappend lines "  $pin:" "    description: $pin of the block" "    direction: $direction" "    type: $type"
+    }
+    lappend lines "default_conditions:"
+    foreach {name value} {corner_hbt hbt_typ corner_res res_typ corner_cap cap_typ corner_mos mos_tt temperature 27 vdd 2.5} {
+        lappend lines "  $name:" "    typical: $value"
+    }
+    lappend lines "parameters:"
+    dict for {bench names} $figures {
+        set rows {}
+        set vdd ""
+        foreach row $limits {
+            if {[dict exists $row samples] || ![dict exists $row figure]} {
+                continue
+            }
+            lassign [split [dict get $row figure] .] on figure
+            if {$on ne $bench} {
+                continue
+            }
+            if {$figure ni $names} {
+                error "cace: the row [dict get $row name] reads $figure, which the $bench bench does not write"
+            }
+            lappend rows $figure $row
+            if {[dict exists $row at vdd]} {
+                set vdd [dict get $row at vdd]
+            }
+        }
+        lappend lines "  $bench:" "    display: $bench bench" "    spec:"
+        foreach figure $names {
+            lappend lines "      $figure:"
+            if {[dict exists $rows $figure]} {
+                set row [dict get $rows $figure]
+                lappend lines "        description: [dict get $row about]" "        unit: '[dict get $row unit]'"
+                foreach {key word} {min minimum max maximum} {
+                    if {[dict exists $row $key]} {
+                        lappend lines "        $word:" "          value: [dict get $row $key]"
+                        if {[dict exists $row stretch] && [dict get $row stretch]} {
+                            lappend lines "          fail: false"
+                        }
+                    }
+                }
+            } else {
+                lappend lines "        typical:" "          value: any"
+            }
+        }
+        lappend lines "    tool:" "      ngspice:" "        template: tb_$bench.sch" "        format: ascii" \
+            "        suffix: .data" "        variables: \[[join $names {, }]\]"
+        if {$vdd ne ""} {
+            lappend lines "    conditions:" "      vdd:" "        typical: $vdd"
+        }
+        dict set views [file join cace templates tb_$bench.sch] [xschem::testbench [cace_deck [bench $bench $sizing $cell] $names] $cell $bench]
+    }
+    dict set views [file join cace $cell.yaml] [join $lines \n]
+    return $views
+}
+
+# A plain bench deck as a CACE template deck
+proc emit::cace_deck {deck names} {
+    set lines [split [string map {{{vdd}} CACE{vdd}} $deck] \n]
+    set models CACE{PDK_ROOT}/CACE{PDK}/libs.tech/ngspice/models
+    set head [list ".lib $models/cornerHBT.lib CACE{corner_hbt}" ".lib $models/cornerRES.lib CACE{corner_res}" \
+        ".lib $models/cornerCAP.lib CACE{corner_cap}" ".lib $models/cornerMOShv.lib CACE{corner_mos}" \
+        ".temp CACE{temperature}" ".include CACE{root}/../../models/inductor.spice" ".include CACE{DUT_path}"]
+    set end [lsearch -exact $lines .endc]
+    if {$end < 0} {
+        error "cace: the bench has no .endc"
+    }
+    # CACE reads a result in the base unit and shows it in the row's unit, so
+    # a figure in mA goes to the data file in A; the line carries no quotes,
+    # which the template's substitution does not keep
+    set written {}
+    set added {}
+    foreach name $names {
+        if {[string match *_ma $name]} {
+            lappend added "let ${name}_in_a = $name / 1000"
+            lappend written "\$&${name}_in_a"
+        } else {
+            lappend written "\$&$name"
+        }
+    }
+    set lines [linsert $lines $end {*}$added "echo [join $written] > CACE{simpath}/CACE{filename}_CACE{N}.data"]
+    return [join [linsert $lines 1 {*}$head] \n]
 }

@@ -2,7 +2,8 @@
 # Debian packages of the flow
 set -euo pipefail
 
-packages=(tcl tcllib make rsync python3)
+# python3-tk and python3-venv for CACE, which imports tkinter through matplotlib
+packages=(tcl tcllib make rsync python3 python3-tk python3-venv)
 
 # Install only what is missing, so that a machine that has them needs no root
 missing=()

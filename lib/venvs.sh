@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# Python venvs for extraction
+# Python venvs for extraction and for CACE
 #
-# Usage: lib/venvs.sh [kpex]
+# Usage: lib/venvs.sh [kpex] [cace]
 # Run from the repository root or anywhere inside it. CI runs this as root with
 # an empty HOME, so pyenv is found through PYENV_ROOT, `pyenv root` or the
 # usual root install, never through ~.
@@ -10,6 +10,8 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 python_version=3.12
 kpex_venv="$root/build/venv/kpex"
+cace_venv="$root/build/venv/cace"
+cace_version=2.13.0
 
 say() { printf 'venvs: %s\n' "$*"; }
 fail() { printf 'venvs: error: %s\n' "$*" >&2; exit 1; }
@@ -77,11 +79,35 @@ install_kpex() {
     say "kpex venv ready after $(( $(date +%s) - start )) s"
 }
 
+# Check an existing cace venv
+cace_works() {
+    [[ -x "$cace_venv/bin/cace" ]] || return 1
+    [[ "$("$cace_venv/bin/cace" --version 2>/dev/null | tail -1)" == *"$cace_version"* ]]
+}
+
+# CACE from PyPI on the Debian Python, which has tkinter from python3-tk
+install_cace() {
+    local start
+    if cace_works; then
+        say "cace venv ready in build/venv/cace (cace $cace_version)"
+        return 0
+    fi
+    start=$(date +%s)
+    say "making build/venv/cace from /usr/bin/python3"
+    rm -rf "$cace_venv"
+    mkdir -p "$(dirname "$cace_venv")"
+    /usr/bin/python3 -m venv "$cace_venv"
+    "$cace_venv/bin/python" -m pip install --quiet --disable-pip-version-check "cace==$cace_version"
+    cace_works || fail "cace $cace_version installed but does not start (is python3-tk installed?)"
+    say "cace venv ready after $(( $(date +%s) - start )) s"
+}
+
 targets=("$@")
-[[ ${#targets[@]} -eq 0 ]] && targets=(kpex)
+[[ ${#targets[@]} -eq 0 ]] && targets=(kpex cace)
 for target in "${targets[@]}"; do
     case "$target" in
         kpex) install_kpex ;;
-        *) fail "unknown venv '$target' (known: kpex)" ;;
+        cace) install_cace ;;
+        *) fail "unknown venv '$target' (known: kpex, cace)" ;;
     esac
 done

@@ -499,7 +499,8 @@ proc xschem::quoted {text} {
 
 # Testbench schematic of a plain bench deck: the block's symbol as xdut, each
 # two-terminal element of the deck as a devices/ symbol with net labels on its
-# pins, the deck's comments as texts, and its control section in a code block,
+# pins, the deck's comments as texts, its dot lines (models, options) in one
+# code block and its control section in another,
 # so that the netlist that xschem writes runs as the plain deck does
 proc xschem::testbench {deck {cell lna9g5} {bench ""}} {
     variable header
@@ -519,12 +520,17 @@ proc xschem::testbench {deck {cell lna9g5} {bench ""}} {
     set y -150
     set dut 0
     set labels 0
+    set dots {}
     foreach line [lrange $lines 1 [expr {$start - 1}]] {
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words]} {
             continue
         }
         set name [lindex $words 0]
+        if {[string index $name 0] eq "."} {
+            lappend dots $line
+            continue
+        }
         if {[string index $name 0] eq "*"} {
             lappend sheet "T {[quoted [string trimleft $line {* }]]} -200 [expr {-260 + 20 * [llength $sheet]}] 0 0 0.3 0.3 {}"
             continue
@@ -555,6 +561,9 @@ proc xschem::testbench {deck {cell lna9g5} {bench ""}} {
     }
     if {$dut != 1} {
         error "testbench: the deck holds $dut instances of $cell, not one"
+    }
+    if {[llength $dots]} {
+        lappend sheet "C {devices/code_shown.sym} -200 100 0 0 {name=models only_toplevel=false value=\"[quoted [join $dots \n]]\"}"
     }
     set code [join [lrange $lines $start [expr {$stop - 1}]] \n]
     lappend sheet "C {devices/code_shown.sym} -200 200 0 0 {name=control only_toplevel=false value=\"[quoted $code]\"}"

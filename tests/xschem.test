@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {units cli spec ngspice topology netlist size xschem emit} {
+foreach part {units cli spec ngspice topology netlist spiral size xschem emit} {
     source [file join $root lib $part.tcl]
 }
 set cases [file join $root tests cases]
@@ -314,6 +314,40 @@ test xschem-6.3 "every bench's xschem testbench netlists to a deck that prints t
         progress "$bench: [llength [dict keys $plain]] figures, [join [lrange [dict keys $plain] 0 3] {, }]"
         foreach problem [tb_differences $plain $netlisted] {
             lappend problems "$bench $problem"
+        }
+    }
+    set problems
+} -result {}
+
+# The CACE datasheet and templates that emit writes
+proc cace_views {} {
+    return [emit::cace [size::read [file join $::root designs lna9g5 sizing.tcl]]]
+}
+
+test cace-1 "the datasheet carries the specification's limits: s11 at most -10, the stress bench at 2.75 V, ip1db as a stretch row that does not fail" -body {
+    set yaml [dict get [cace_views] [file join cace lna9g5.yaml]]
+    list [regexp {s11_max_db:\n[^\n]*\n[^\n]*\n        maximum:\n          value: -10\n} $yaml] \
+        [regexp {  stress:.*?    conditions:\n      vdd:\n        typical: 2.75\n} $yaml] \
+        [regexp {ip1db_dbm:\n[^\n]*\n[^\n]*\n        minimum:\n          value: -20\n          fail: false\n} $yaml] \
+        [regexp {mismatch} $yaml]
+} -result {1 1 1 0}
+
+test cace-2 "a template writes mA figures in A, with no quotes, to CACE's data file" -body {
+    set deck [emit::cace_deck "* t\nxdut a b vcc 0 lna9g5\nvcc vcc 0 {vdd}\n.control\nprint icc_ma\n.endc\n.end" {icc_ma nf_db}]
+    list [string match "*let icc_ma_in_a = icc_ma / 1000\necho \$&icc_ma_in_a \$&nf_db > CACE{simpath}/CACE{filename}_CACE{N}.data\n.endc*" $deck] \
+        [string match {*vcc vcc 0 CACE{vdd}*} $deck] [string first "\"" $deck]
+} -result {1 1 -1}
+
+test cace-3 "a deck without .endc is refused" -body {
+    emit::cace_deck "* t\nxdut a b vcc 0 lna9g5\n.control\n.end" {nf_db}
+} -returnCodes error -result {cace: the bench has no .endc}
+
+test cace-4 "the committed datasheet and templates are what emit writes" -body {
+    set problems {}
+    dict for {path text} [cace_views] {
+        set committed [file join $::root designs lna9g5 $path]
+        if {![file exists $committed] || [slurp $committed] ne "$text\n"} {
+            lappend problems $path
         }
     }
     set problems
