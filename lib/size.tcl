@@ -23,9 +23,12 @@ namespace eval size {
     # peak of Q2 stays under 1.5 V in the low-current mismatch samples of the
     # fast cold corner, for about 0.5 dB of input P1dB.
     variable rfeed_per_rs 2.2
-    # R2 across the output tank sets its loaded Q and, with C1's tap, the gain;
-    # at 6 Rs the slow hot corner keeps 1 dB of S21 over the limit after extraction
-    variable r2_per_rs 6.0
+    # R2 across the output tank sets its loaded Q and, with C1's tap, the gain.
+    # With Cex from the sweep tables (6ad0e6e) S21 rose by 0.5 dB at 6 Rs, and
+    # with it Q2's peak VCE under drive (1.515 V at worst over 30 mismatch
+    # samples at the fast cold corner, make vce-peaks) and the input P1dB fell
+    # under -20 dBm; 5.5 Rs takes that gain back
+    variable r2_per_rs 5.5
     variable rbleed_per_rs 120.0
     # The Q2 divider carries about 0.5 mA, which the contact bar of a 1 um rppd
     # head cannot take at 125 C, so R1 and R3 are drawn 2 um wide

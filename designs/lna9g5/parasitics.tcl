@@ -4,13 +4,13 @@
 # capacitors between them. lambdamatch size -parasitics reads it; a test in make
 # test fails when the extraction moves past
 # 10 % (or 2 fF) from it.
-RFIN 1.5471e-14
+RFIN 1.5470e-14
 g1 2.7113e-14
-b1 1.5219e-14
+b1 1.5216e-14
 e1 2.2757e-14
-c2 5.1399e-14
-RFOUT 9.5003e-15
+c2 5.1460e-14
+RFOUT 9.5980e-15
 b1 e1 6.5652e-15
 RFIN e1 2.4239e-18
 RFIN g1 4.8993e-15
-c2 RFOUT 1.3404e-15
+c2 RFOUT 1.2636e-15

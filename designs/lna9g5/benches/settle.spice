@@ -7,11 +7,11 @@ rout rfout 0 50.0
 set num_threads=1
 op
 let icc_op = -i(vcc)
-tran 20p 1.0615e-06
+tran 20p 1.06152e-06
 * Resample on the 20 ps grid so that the judged window is an index range
 linearize
 let icc = -i(vcc)
-let window = icc[39806,53075]
+let window = icc[39807,53076]
 let icc_avg = mean(window)
 let settle_error_pct = 100 * abs(icc_avg - op1.icc_op) / op1.icc_op
 let ripple_pct = 100 * (vecmax(window) - vecmin(window)) / icc_avg

@@ -20,7 +20,7 @@ C {sg13g2_pr/inductor.sym} 420 -310 0 1 {name=L1 m=1 value=1.3025e-09 footprint=
 C {sg13g2_pr/cap_cmim.sym} -240 0 3 0 {name=C2 model=cap_cmim w=4.4285e-05 l=4.4285e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 460 90 2 0 {name=CEX model=cap_cmim w=7.925e-06 l=7.925e-06 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 320 -140 0 0 {name=CBYP model=cap_cmim w=5.1585e-05 l=5.1585e-05 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.0915e-05 l=1.0915e-05 m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 590 -280 3 0 {name=C1 model=cap_cmim w=1.119e-05 l=1.119e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 300 -310 0 0 {name=CDECA model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 210 -310 0 0 {name=CDECB model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 120 -310 0 0 {name=CDECC model=cap_cmim w=6.826e-05 l=6.826e-05 m=1 spiceprefix=X hide_texts=true}
@@ -31,7 +31,7 @@ C {sg13g2_pr/cap_cmim.sym} 140 450 0 0 {name=CCOMP model=cap_cmim w=2.5765e-05 l
 C {sg13g2_pr/cap_cmim.sym} 180 560 0 0 {name=CB3 model=cap_cmim w=1.8205e-05 l=1.8205e-05 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/rppd.sym} -360 360 0 0 {name=R1 w=2e-06 l=1.2995e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} -360 460 0 0 {name=R3 w=2e-06 l=1.2995e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 500 -310 0 0 {name=R2 w=2e-06 l=2.045e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 500 -310 0 0 {name=R2 w=2e-06 l=1.85e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 460 -390 0 0 {name=RFEED w=2e-05 l=8.195e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 500 -30 0 0 {name=RBLEED w=1e-06 l=2.2945e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 680 -250 0 0 {name=ROUT w=1e-06 l=3.6e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 hide_texts=true}
@@ -147,9 +147,9 @@ C {gnd.sym} 680 -220 0 0 {name=l19 lab=VSS global=false}
 T {L1} 432 -325 0 0 0.2 0.2 {}
 T {1.3 nH} 432 -312.5 0 0 0.2 0.2 {layer=13}
 T {R2} 512 -320 0 0 0.2 0.2 {}
-T {300 Ω} 512 -307.5 0 0 0.2 0.2 {layer=13}
+T {275 Ω} 512 -307.5 0 0 0.2 0.2 {layer=13}
 T {C1} 575 -320 0 0 0.2 0.2 {}
-T {180 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
+T {190 fF} 575 -307.5 0 0 0.2 0.2 {layer=13}
 T {ROUT} 692 -260 0 0 0.2 0.2 {}
 T {1 kΩ} 692 -247.5 0 0 0.2 0.2 {layer=13}
 T {RFEED} 472 -400 0 0 0.2 0.2 {}
