@@ -18,9 +18,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R1
      - sizing at the typical corner alone misses S11 and NF at the extremes
      - high
-     - ``lambdamatch size`` lowers the input Q with Cex to an effective fT of 10 f0
-     - ``signoff run signoff/lna9g5.toml`` judges s11 and nf at all nine corners
-     - met on the extracted netlist; sweep tables at the corners are not built yet (issue 3)
+     - ``lambdamatch size`` takes Cex from the sweep tables at typ, fast and slow, for an effective fT of 10 f0 between the corners; it picks LE and searches C2 for the least worst S11 over the nine corners, and raises Cex where the worst corner keeps under 1 dB; see `Sizing between the corners (R1, issue 4)`_
+     - ``signoff run signoff/lna9g5.toml`` judges s11 and nf at all nine corners; size.test size-mid-1 to -3, size-lowq-1 and -2, size-golden-1 to -3, size-s11-1 and -2, size-centre-1; ``tclsh tests/cases/size_raise_probe.tcl OUT``
+     - met on the extracted netlist; a larger Cex does not narrow the spread of Re(Zin), which follows gm
    * - R2
      - sizing to 8 mA at typical breaks the current row at two corners
      - high
@@ -43,7 +43,7 @@ Severity is high where the finding breaks a binding row of the specification at 
      - a source resistor at temp=16.85 is not at 290 K, so the hot NF reads low
      - high
      - the source and load are noiseless (``noisy=0``), and NF is referred to 4 k 290 Rs
-     - bench.test bench-nf-1 and bench-nf-2 (a 3 dB pad reads 3.075 dB at 27 C and 3.741 dB at 125 C, as the pad formula in the test gives)
+     - bench.test bench-nf-1 and bench-nf-2 (a 3 dB pad reads 3.075 dB at 27 C and 3.741 dB at 125 C, as the pad formula in the test gives); bench-noise-proof-1 (the block's nf_db at tt, 1.119 dB, beside .sp noise's NF at 50 ohm, 1.085 dB, which is referred to 300 K)
      - done
    * - R6
      - the Le formula overshoots Re(Zin), from the same cause as R4
@@ -820,6 +820,100 @@ How much room is left was probed with more inductance on top of the bars (``tcls
 Stability is the row closest to its limit. CBYP's return is the longest that matters, because Q2's base bypass stands at the left end of the bias row, about 200 um from RFOUT's pins, and about 50 pH more on it takes mu to 1. The estimate gives that return the plane's full height; were the current to keep to the rail's 12 um, the bar would read about 120 pH and mu would fall under 1. This is the weakest assumption of the check, and it is not measured: no field solver was run on the plane. Bringing CBYP nearer RFOUT's pins would lengthen Q2's base wire by as much.
 
 The chip reaches each port on its own line to its row of pads. The block leaves TopMetal2 free above and left of RFIN's signal pad up to the g1 wire, and only an 8 um gap between RFOUT's pads and L1's marker, so a line on TopMetal2 reaches RFOUT's signal pad from the right along that gap, or passes under a ground pad on TopMetal1. A re-sized block is drawn with the same rows of pads, but no signoff configuration judges it (R32).
+
+Sizing between the corners (R1, issue 4)
+----------------------------------------
+
+Before this change ``size`` chose Q1's Nx from the sweep tables, but took Cex from a small ngspice run of Q1 at the typical corner and centred the input there alone (LE for Re(Zin) = Rs, C2 for -3 ohm of input reactance). Now it works the input against the corners as follows. The figures are those of ``make design`` (``lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl``) at commit b874731.
+
+- Cex from the tables. At each table corner ``size`` takes Q1's current under the sized bias and reads gm and Cpi + Cmu of the five instances from the tables: typ 97.05 mS and 70.33 fF (fT 219.6 GHz), fast 122.4 mS and 63.26 fF (307.9 GHz), slow 76.15 mS and 78.38 fF (154.6 GHz). Cex brings the effective fT at the midpoints of the corners' extremes (99.26 mS, 70.82 fF) to 10 f0: 95.47 fF, against 106.2 fF from the typical run before. The tables' gm at typ is 8 % under that of the old typical run at the same current (97.05 against 104.9 mS). A sweep at a VCE of 1.25 V instead of 1.0 V read 2.5 % less gm still, so the VCE of the tables is not the cause; the cause was not found.
+- LE is picked from the clean spirals for the least worst mismatch of Re(Zin) to Rs over the nine corners of the specification: 100.1 pH (w 8 um, d 46 um), with Re(Zin) from 40.8 ohm at hbt_wcs_res_wcs_cap_wcs to 61.6 ohm at hbt_bcs_res_bcs_cap_bcs. LG came out 1.653 nH wanted and is drawn at or under it, now as the 3-turn spiral w 5 um, d 85 um (1.603 nH), against the 2-turn d 163 um before.
+- C2 is first set for -3 ohm at typical (2.42 pF), then searched by golden-section steps for the least worst S11 from 9 to 10 GHz over the nine corners, up to twice that value and at most 3 pF: 2.949 pF, worst -11.54 dB at hbt_bcs_res_bcs_cap_bcs in the sizing's decks, against -11.21 dB when centred at typical. The fast cold corners want more C2 still. Without the ceiling, three rounds of ``make parasitics`` and ``make design`` on an earlier step of this change ran C2 from 3.1 to 4.2, 5.8 and 8.0 pF: a larger plate adds wiring capacitance at g1 and c2, which asks for a larger C2 again.
+- Where the worst of those corners keeps less than 1 dB under the s11 limit, ``size`` raises Cex by 25 % and sizes the input again, at most three times, and then refuses. At 9.5 GHz it does not raise. ``tclsh tests/cases/size_raise_probe.tcl OUT`` runs the committed command with the margin set to 3 dB and one raise allowed. On the sizing of 6ad0e6e the raise to 119.3 fF took LE to 115.1 pH and left the worst S11 at -11.55 dB, with Re(Zin) from 39.8 to 61.7 ohm, and the probe ended with the refusal line. The spread of Re(Zin) over the corners follows gm (76 to 122 mS from hot to cold), which Cex does not narrow, so a larger Cex buys no S11 at the worst corner here.
+
+The new LG let the block shrink from 303,820 um2 (R29's layout) to 264,333 um2. With LG's smaller marker, the VCC strap between the spirals moved left, and its bar to the bias feed ran 70 um beside the 8 um c2 wire at 4.23 um: the kit's recommended rule TM2.bR (5 um where one line is wider than 2.5 um and the run is over 50 um) flagged it in signoff's drc check. The bar now keeps 5 um from the c2 wire and is 4.23 um tall; ``make em`` counts it as its own path.
+
+With Cex at 95.47 fF the block had 0.5 dB more gain (commit 6ad0e6e: S21 16.78 dB at worst, against 16.26 dB at 41dfb20). ``signoff run signoff/lna9g5.toml`` there missed the stretch row ip1db (-20.18 dBm at hbt_bcs_res_wcs_cap_bcs, against at least -20), and ``make vce-peaks`` read Q2's peak VCE under a -20 dBm drive at 1.515 V at worst, with 9 of the 30 mismatch samples at the fast cold corner over 1.5 V, and 1.504 V at start-up under a tone at the fast corner (at 41dfb20: 1.463 V and 1.492 V). R2 across the output tank went from 6 Rs to 5.5 Rs (275 ohm) to take the gain back. After three rounds of ``make parasitics`` and ``make design`` the sizing and its extraction agree (C1 189.4 fF in the first round, 189.6 fF in the next two; the other elements unchanged). The table gives the extracted block's worst figures over the nine corners by ``signoff run signoff/lna9g5.toml`` at 41dfb20, at 6ad0e6e and at b874731, with the worst peaks of ``make vce-peaks``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - 41dfb20
+     - 6ad0e6e
+     - b874731
+   * - S21, worst corner
+     - 16.26 dB
+     - 16.78 dB
+     - 16.46 dB
+   * - NF
+     - 1.89 dB
+     - 1.93 dB
+     - 1.94 dB
+   * - S11 from 9 to 10 GHz
+     - -11.94 dB
+     - -11.65 dB
+     - -11.70 dB
+   * - S22
+     - -16.79 dB
+     - -17.47 dB
+     - -17.23 dB
+   * - mu
+     - 1.095
+     - 1.095
+     - 1.095
+   * - S21, mismatch
+     - 16.12 dB
+     - 16.63 dB
+     - 16.31 dB
+   * - S11, mismatch
+     - -11.16 dB
+     - -10.74 dB
+     - -10.78 dB
+   * - S22, mismatch
+     - -15.67 dB
+     - not kept
+     - -16.21 dB
+   * - NF, mismatch
+     - 1.92 dB
+     - not kept
+     - 1.98 dB
+   * - supply current, mismatch
+     - 7.26 mA
+     - 7.27 mA
+     - 7.27 mA
+   * - input P1dB (stretch)
+     - -19.49 dBm
+     - -20.18 dBm
+     - -19.83 dBm
+   * - peak VCE at -20 dBm (stretch)
+     - 1.433 V
+     - 1.483 V
+     - 1.430 V
+   * - peak VCE at start-up (stretch)
+     - 1.480 V
+     - 1.481 V
+     - 1.481 V
+   * - vce-peaks: drive, 30 samples, fast cold
+     - 1.463 V
+     - 1.515 V (9 over 1.5 V)
+     - 1.461 V
+   * - vce-peaks: start-up, 30 samples, slow hot
+     - 1.492 V
+     - 1.493 V
+     - 1.493 V
+   * - vce-peaks: start-up under a tone, slow
+     - 1.497 V
+     - 1.499 V
+     - 1.499 V
+   * - vce-peaks: start-up under a tone, fast
+     - 1.492 V
+     - 1.504 V
+     - 1.465 V
+
+The 6ad0e6e column's S22, NF and mismatch figures were not kept: the run's report was emptied by the next run before they were copied, and the README held only its other figures. The sign-off at 6ad0e6e was run on the work tree just before that commit, whose design files were the same; the others are ``signoff run signoff/lna9g5.toml`` on the work tree of the named commit, and ``make vce-peaks`` on its extraction (1020.8 s at b874731 with three runs at once). Every binding row passes at b874731 (SIGNOFF PASS, faults 4 of 4), and so do ``make wires`` (S11 -11.47 dB, mu 1.095, S21 16.25 dB with the wires and ground bars), ``make em`` (354 paths, least margin 14.8 %) and ``make crossings`` (S11 -14.10 dB, mu 1.095 at worst).
+
+What it costs: S11 under mismatch at the slow hot corner keeps 0.78 dB, against 1.16 dB at 41dfb20, and start-up under a tone at the slow corner keeps 1 mV under 1.5 V. The C2 search stops at its ceiling, where the fast cold corners still ask for more C2, while the worst S11 after extraction is at a slow hot corner; which change moved S11 there was not traced. The trade of R2 against the slow hot S21 was not searched beyond the one step.
 
 C1. Supply inductance and the output tank
 -----------------------------------------

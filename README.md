@@ -20,8 +20,8 @@ sources, and run the tests and the sign-off:
 `make test` builds the block from its committed sources, runs the tcltest
 suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `make sweep` and `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
-runs `make wires`, the own check of the RF wires' and the ground returns' inductance, and ends with `make em`, the own
-check of the current density of every DC path.
+runs `make wires`, the own check of the RF wires' and the ground returns' inductance, `make em`, the own
+check of the current density of every DC path, and `make cace`, CACE on the datasheet at the typical condition set.
 `.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 2052 s at commit 5d114e2 (SIGNOFF PASS, 378 tests passed, 3 listed misses, which still fail). That is within the 60 minutes that CI allows for every block together, but over the 900 s a block that it allows on two cores; signoff's spec step takes about 1200 s of it, and this is not mended.
 
 ## The flow
@@ -29,7 +29,7 @@ check of the current density of every DC path.
 | step | command | writes |
 |---|---|---|
 | size | `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl` | a printed table of the elements and `build/sizing.tcl` (or `-o FILE`) |
-| emit | `lambdamatch emit -dir designs/lna9g5 -from build/sizing.tcl` | the xschem schematic and symbol named after the folder, the benches, a copy of the sizing |
+| emit | `lambdamatch emit -dir designs/lna9g5 -from build/sizing.tcl` | the xschem schematic and symbol named after the folder, the benches and an xschem testbench for each, the CACE datasheet and its templates, a copy of the sizing |
 | layout | `lambdamatch layout designs/lna9g5 ?-run?` | `designs/lna9g5/layout/lna9g5.py`, and with `-run` `build/gds/lna9g5.gds` (`DIR/build/CELL.gds` for a folder other than `designs/CELL`) |
 | extract | `make extract` | `build/extracted/lna9g5.spice`, KLayout-PEX's netlist with the inductors |
 | parasitics | `make parasitics` | `designs/lna9g5/parasitics.tcl`, the wiring capacitance of the tuned nets from the current extraction |
@@ -96,6 +96,28 @@ To open a schematic in xschem, start it from the design's xschem folder with the
 kit's xschemrc and `PDK=ihp-sg13g2` in the environment. With another PDK value
 the kit's xschemrc stops at a dialog, and a headless run hangs there.
 
+`emit` also writes an xschem testbench for every bench,
+designs/lna9g5/xschem/tb_BENCH.sch, drawn from the plain deck: the block's
+symbol as xdut, each source, resistor or coil as a devices/ symbol with net
+labels, and the deck's control section in a code block. tests/xschem.test
+(xschem-6.3) netlists each with xschem and holds its figures to those of the
+plain deck at tt, within 0.01 dB or 0.1 %. signoff runs the plain decks.
+
+It writes a CACE datasheet as well, designs/lna9g5/cace/lna9g5.yaml: one
+parameter for each of the sp, noise, supply, stress and p1db benches, with the
+specification's limits for the rows that have no mismatch samples (the stretch
+rows are shown and do not fail), and a template for each under cace/templates,
+which is the bench's testbench with the corner, the spiral model and the block's
+netlist as CACE conditions and includes. `make setup` installs cace 2.13.0 from
+PyPI into build/venv/cace on the Debian Python (python3-tk gives it tkinter), and
+`make cace`, which `make test` runs, runs CACE on the committed datasheet at the
+typical condition set, on the schematic netlist that CACE makes from the
+committed schematic, and fails when a row fails. It took 81 s with two jobs at
+commit f8b4825, and every row passed: S21 19.14 dB, S11 -16.3 dB, S22 -10.0 dB,
+S12 -63.3 dB, mu 1.106, NF 1.119 dB, 5.794 mA, 1.344 V at 2.75 V and an input
+P1dB of -18.2 dBm. CACE runs neither the corners nor the mismatch samples here;
+signoff does, on the extracted netlist.
+
 `make design` runs size, emit and layout into `build/lna9g5` and copies the
 result over `designs/lna9g5`. The committed views must equal fresh ones, and
 signoff's rebuilt check holds them to that.
@@ -131,43 +153,43 @@ pads, and CBYP, CDEC, RDAMP and ROUT land on a TopMetal2 ground plane under the
 bias row that runs to RFOUT's. doc/design_review.rst (Ground return) tells why
 the pads are not at the block's edge.
 
-Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` at commit 41dfb20:
+Every row of the specification is met on the extracted netlist at all nine corners, and every mismatch row on 30 samples at each of the nine corners, by `signoff run signoff/lna9g5.toml` at commit b874731:
 
 | row | worst value | where | limit |
 |---|---|---|---|
-| S21 at 9.5 GHz | 16.26 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| NF at 9.5 GHz | 1.89 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| S11 from 9 to 10 GHz | -11.94 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22 at 9.5 GHz | -16.79 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| supply current | 6.37 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| S21 at 9.5 GHz | 16.46 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| NF at 9.5 GHz | 1.94 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| S11 from 9 to 10 GHz | -11.70 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22 at 9.5 GHz | -17.23 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| supply current | 6.39 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
 | largest VCE at VCC = 2.75 V | 1.352 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
 | least mu from 0.5 to 30 GHz | 1.095 | hbt_wcs_res_wcs_cap_bcs | at least 1 |
-| S21, mismatch | 16.12 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
-| S11, mismatch | -11.16 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| S22, mismatch | -15.67 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
-| NF, mismatch | 1.92 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
-| supply current, mismatch | 7.26 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
+| S21, mismatch | 16.31 dB | hbt_wcs_res_bcs_cap_wcs | at least 15 dB |
+| S11, mismatch | -10.78 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| S22, mismatch | -16.21 dB | hbt_wcs_res_wcs_cap_wcs | at most -10 dB |
+| NF, mismatch | 1.98 dB | hbt_wcs_res_bcs_cap_wcs | at most 3.5 dB |
+| supply current, mismatch | 7.27 mA | hbt_bcs_res_bcs_cap_wcs | at most 8 mA |
 | VCE, mismatch | 1.361 V | hbt_bcs_res_wcs_cap_wcs | at most 1.5 V |
-| S12 (stretch) | -43.94 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
-| input P1dB (stretch) | -19.49 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
-| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.433 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
-| peak VCE at start-up, VCC = 2.75 V (stretch) | 1.480 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
+| S12 (stretch) | -45.23 dB | hbt_bcs_res_wcs_cap_bcs | at most -30 dB |
+| input P1dB (stretch) | -19.83 dBm | hbt_bcs_res_wcs_cap_bcs | at least -20 dBm |
+| peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.430 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
+| peak VCE at start-up, VCC = 2.75 V (stretch) | 1.481 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (67.85 degrees at worst, at hbt_bcs_res_wcs_cap_bcs, against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margins of the binding rows are those of S21 and S11 under mismatch at the slow hot corners, 1.12 dB and 1.16 dB. The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. doc/design_review.rst tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, how RFEED was raised for the VCE peaks under mismatch, and how the ground pins and plane were drawn, with the sensitivity, crossing, VCE and ground runs.
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (68.12 degrees at worst against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margin of the binding rows is that of S11 under mismatch at the slow hot corner hbt_wcs_res_wcs_cap_wcs, 0.78 dB; it was 1.16 dB at 41dfb20, before the input was sized between the corners (doc/design_review.rst, Sizing between the corners). The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. doc/design_review.rst tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, how RFEED was raised for the VCE peaks under mismatch, and how the ground pins and plane were drawn, with the sensitivity, crossing, VCE and ground runs.
 
-Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. At commit 41dfb20 all 353 paths pass, and the least margin is 15.1 % on Q1D's collector plate (1.570 mA against 1.849 mA at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15). doc/current-density.md gives the limits, the derating and how the paths are drawn.
+Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. At commit b874731 all 354 paths pass, and the least margin is 14.8 % on Q1D's collector plate (at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15). doc/current-density.md gives the limits, the derating and how the paths are drawn.
 
-The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist, and signoff judges the block with an ideal ground: every bench ties the cell's VSS to the ports' ground, since a signoff bench reaches the cell through its four ports alone. `make wires` judges the drawn wiring and the drawn ground instead. It estimates each RF wire of the layout template as a straight bar, and gives each return (LE's to RFIN's ground pads; CBYP's, CDEC's, RDAMP's and ROUT's to RFOUT's) its own bar on TopMetal2 from its landing to the nearest ground pad of its port. It puts them in series in a copy of the extracted netlist, in which each port's source or load is referenced to its ground pads, and runs the sp and noise benches at all nine corners against the specification's limits; it fails `make test` when a row misses. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. At commit 41dfb20 every row passes with the wires and the ground bars, the thinnest being mu at 1.074, S11 at -11.50 dB and S21 at 16.10 dB. CBYP's bar (67 pH) is the one that matters most: about 50 pH more on it takes mu to 1. The check leaves out wire resistance, the coupling between wires that are not in line, the current that spreads through the plane from one return to another, and any impedance between RFIN's and RFOUT's ground pads, which the benches join.
+The signed netlist holds no wiring inductance, because signoff refuses an inductor element in an extracted netlist, and signoff judges the block with an ideal ground: every bench ties the cell's VSS to the ports' ground, since a signoff bench reaches the cell through its four ports alone. `make wires` judges the drawn wiring and the drawn ground instead. It estimates each RF wire of the layout template as a straight bar, and gives each return (LE's to RFIN's ground pads; CBYP's, CDEC's, RDAMP's and ROUT's to RFOUT's) its own bar on TopMetal2 from its landing to the nearest ground pad of its port. It puts them in series in a copy of the extracted netlist, in which each port's source or load is referenced to its ground pads, and runs the sp and noise benches at all nine corners against the specification's limits; it fails `make test` when a row misses. The emitter bar and base bus of Q1's five instances are listed at their energy-weighted lengths, since each instance draws a fifth of the current. At commit b874731 every row passes with the wires and the ground bars, the thinnest being mu at 1.095, S11 at -11.47 dB and S21 at 16.25 dB (at 41dfb20: 1.074, -11.50 dB and 16.10 dB). CBYP's bar (67 pH) is the one that matters most: about 50 pH more on it takes mu to 1. The check leaves out wire resistance, the coupling between wires that are not in line, the current that spreads through the plane from one return to another, and any impedance between RFIN's and RFOUT's ground pads, which the benches join.
 
 `lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.50 mA, and 7.78 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It sets Cex from the sweep tables at their three corners (typ at 27 C, fast at -40 C, slow at 125 C), for an effective fT of 10 f0 at the midpoints of the corners' gm and Cpi + Cmu at Q1's current there. It picks LE again from the clean spirals for the least worst-corner mismatch of Re(Zin) to Rs at the specification's nine corners with the spiral model, and draws LG at or under the wanted value. It sets C2 for -3 ohm of input reactance at typical, then searches C2 (up to twice that, and at most 3 pF) for the least worst S11 over the band at the nine corners. Where that worst S11 keeps less than 1 dB under the specification's limit, it raises Cex by 25 % and sizes the input again, at most three times; at 9.5 GHz it does not need to (-11.55 dB at hbt_bcs_res_bcs_cap_bcs in the sizing's decks). It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.5 degrees at worst on the schematic.
 
-The layout is 299,999 um² (672.5 x 446.1 um) and passes the kit's KLayout DRC deck and LVS with its three spirals.
+The layout is 264,427 um² (at commit b874731) and passes the kit's KLayout DRC deck and LVS with its three spirals.
 
-Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.497 V at most at 41dfb20).
+Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.499 V at most at b874731, at start-up under a tone at the slow corner).
 
 ## The HBT tables
 
-`make sweep` runs `lambdamatch sweep npn13G2 -nx 1:8 -vce 1.0 -corners {typ fast slow} -f {5.8G 9.5G}` into build/sweep: 24 ngspice jobs, one for each Nx and corner, as many at once as there are cores. Each table holds, for each Nx and frequency, 21 current densities from 0.1 to 80 mA/um2 with the operating point, beta, gm, Cpi, Cmu, fT, NFmin, Rn and the optimum source admittance. NFmin and Rn are referred to a source at 290 K, because ngspice's sp analysis refers them to the circuit's temperature. A full sweep of Nx 1 to 8 at three corners took 5.3 s on two cores (`taskset -c 2,3 make sweep` at commit 51ee1e3). The peak fT is 350 GHz at typ, 492 GHz at fast and 243 GHz at slow, each at 41 mA/um2. doc/sweep.md tells how each figure is taken and gives the two proofs: fT from h21 against gm / (2 pi (Cpi + Cmu)) within 4 % at one point per corner, and NFmin from sp against a source-pull fit of nine `.noise` runs within 0.01 dB at the slow corner. `size` does not read the tables yet.
+`make sweep` runs `lambdamatch sweep npn13G2 -nx 1:8 -vce 1.0 -corners {typ fast slow} -f {5.8G 9.5G}` into build/sweep: 24 ngspice jobs, one for each Nx and corner, as many at once as there are cores. Each table holds, for each Nx and frequency, 21 current densities from 0.1 to 80 mA/um2 with the operating point, beta, gm, Cpi, Cmu, fT, NFmin, Rn and the optimum source admittance. NFmin and Rn are referred to a source at 290 K, because ngspice's sp analysis refers them to the circuit's temperature. A full sweep of Nx 1 to 8 at three corners took 5.3 s on two cores (`taskset -c 2,3 make sweep` at commit 51ee1e3). The peak fT is 350 GHz at typ, 492 GHz at fast and 243 GHz at slow, each at 41 mA/um2. doc/sweep.md tells how each figure is taken and gives the two proofs: fT from h21 against gm / (2 pi (Cpi + Cmu)) within 4 % at one point per corner, and NFmin from sp against a source-pull fit of nine `.noise` runs within 0.01 dB at the slow corner. `size` reads the tables for Q1's Nx, Cex and its estimates (doc/datasheet.md).
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 The sizing of lna9g5 as `make design` writes it, that is
 `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl`,
-with the HBT tables of sweep/, at commit f8f8dd9. The measured rows of the
+with the HBT tables of sweep/, at commit b874731. The measured rows of the
 extracted block are in the README (`signoff run signoff/lna9g5.toml`).
 
 ## Elements
@@ -12,19 +12,19 @@ extracted block are in the README (`signoff run signoff/lna9g5.toml`).
 | Q1 | 5 x Nx 2 | 5 npn13G2 in parallel |
 | Q2 | Nx 10 | npn13G2 |
 | Q3, Q4, Q5, Q6 | Nx 1 | npn13G2 |
-| LG | 1.512 nH | inductor2 w 8 um s 2.1 um d 163 um, 2 turns |
-| LE | 110.1 pH | inductor2 w 8 um s 2.1 um d 50 um, 1 turn |
+| LG | 1.603 nH | inductor2 w 5 um s 2.1 um d 85 um, 3 turns |
+| LE | 100.1 pH | inductor2 w 8 um s 2.1 um d 46 um, 1 turn |
 | L1 | 1.302 nH | inductor2 w 8 um s 2.1 um d 143 um, 2 turns |
-| C2 | 2.419 pF | cmim 40.11 um x 40.11 um |
-| CEX | 106.2 fF | cmim 8.36 um x 8.36 um |
+| C2 | 2.949 pF | cmim 44.29 um x 44.29 um |
+| CEX | 95.47 fF | cmim 7.925 um x 7.925 um |
 | CBYP | 4 pF | cmim 51.59 um x 51.59 um |
-| C1 | 181.3 fF | cmim 10.94 um x 10.94 um |
+| C1 | 189.6 fF | cmim 11.19 um x 11.19 um |
 | CDEC | 28 pF | 4 x cmim 68.26 um x 68.26 um |
 | CDAMP | 4 pF | cmim 51.59 um x 51.59 um |
 | CCOMP | 1 pF | cmim 25.77 um x 25.77 um |
 | CB3 | 500 fF | cmim 18.21 um x 18.21 um |
 | R1, R3 | 1.719 kohm | rppd 2 um wide, 13 um long |
-| R2 | 300 ohm | rppd 2 um wide, 2.045 um long |
+| R2 | 275 ohm | rppd 2 um wide, 1.85 um long |
 | RFEED | 110 ohm | rppd 20 um wide, 8.195 um long |
 | RBLEED | 6 kohm | rppd 1 um wide, 22.95 um long |
 | ROUT | 1 kohm | rppd 1 um wide, 3.6 um long |
@@ -37,7 +37,7 @@ extracted block are in the README (`signoff run signoff/lna9g5.toml`).
 | MP2 | 210 um / 1 um | 21 fingers |
 | MF | 40 um / 1 um | 4 fingers |
 
-Rbias x C2 is 21.77 ns; the benches settle for a count of it.
+Rbias x C2 is 26.54 ns; the benches settle for a count of it.
 
 ## Q1's emitter from the tables
 
@@ -51,6 +51,29 @@ instances in parallel:
 
 Nx = 2 puts Ropt nearest 50 ohm at the worst corner of the tables. Q1's area
 stays at or under Q2's (Nx 10), so Nx 3 and more are not weighed.
+
+## The input between the corners
+
+Cex comes from the tables at Q1's current at each table corner under the sized
+bias (operating points with ideal coils):
+
+| corner | Q1 | gm | Cpi + Cmu | fT | effective fT with Cex |
+|---|---|---|---|---|---|
+| typ | 4.748 mA, 7.54 mA/um2 | 97.05 mS | 70.33 fF | 219.6 GHz | 93.16 GHz |
+| fast | 4.848 mA, 7.69 mA/um2 | 122.4 mS | 63.26 fF | 307.9 GHz | 122.7 GHz |
+| slow | 4.655 mA, 7.39 mA/um2 | 76.15 mS | 78.38 fF | 154.6 GHz | 69.71 GHz |
+
+At the midpoints of the corners' extremes (99.26 mS, 70.82 fF), Cex = 95.47 fF
+brings the effective fT to 10 f0 (95 GHz). LE (100.1 pH) is the clean spiral
+with the least worst mismatch of Re(Zin) to Rs over the nine corners of the
+specification (40.8 ohm at hbt_wcs_res_wcs_cap_wcs to 61.6 ohm at
+hbt_bcs_res_bcs_cap_bcs). C2 is set for -3 ohm of input reactance at typical
+(2.42 pF) and then searched for the least worst S11 from 9 to 10 GHz over the
+nine corners, at most 3 pF: 2.949 pF, worst -11.54 dB at hbt_bcs_res_bcs_cap_bcs
+in the sizing's decks, against -11.21 dB centred at typical. That keeps more
+than 1 dB under the s11 limit, so Cex is not raised. doc/design_review.rst
+(Sizing between the corners) gives the search's ceiling and a probe of the
+raise.
 
 ## Currents at every corner
 
@@ -75,9 +98,9 @@ bias network, spiral models and wiring capacitance, at the same corner.
 
 | corner | Q1 | Re(Zin) estimate | ngspice | NF estimate | ngspice | gain estimate | ngspice S21 |
 |---|---|---|---|---|---|---|---|
-| typ | 4.701 mA, 7.46 mA/um2 | 48.1 ohm | 50.4 ohm | 1.38 dB | 1.11 dB | 19.41 dB | 18.70 dB |
-| fast | 4.743 mA, 7.53 mA/um2 | 59.5 ohm | 60.1 ohm | 0.90 dB | 0.72 dB | 20.50 dB | 20.07 dB |
-| slow | 4.637 mA, 7.36 mA/um2 | 38.3 ohm | 42.8 ohm | 2.14 dB | 1.80 dB | 18.07 dB | 16.95 dB |
+| typ | 4.709 mA, 7.47 mA/um2 | 47.3 ohm | 50.3 ohm | 1.44 dB | 1.15 dB | 19.68 dB | 18.95 dB |
+| fast | 4.759 mA, 7.55 mA/um2 | 58.2 ohm | 59.8 ohm | 0.96 dB | 0.75 dB | 20.83 dB | 20.39 dB |
+| slow | 4.639 mA, 7.36 mA/um2 | 37.9 ohm | 43.1 ohm | 2.21 dB | 1.86 dB | 18.27 dB | 17.12 dB |
 
 tests/size.test holds each within its bound at every corner (size-proof-zin:
 15 %; size-proof-nf: 0.5 dB; size-proof-gain: 2 dB).
@@ -89,20 +112,21 @@ How each is worked (lib/size.tcl, `size::estimates`):
   base-emitter wiring, and Ze LE's inductance and loss beside e1's wiring to
   ground. Cmu and b1's wiring shunt the base; then come LG with its loss, g1's
   wiring and C2. The simpler wT Le plus the spirals' loss, with
-  wT = gm / (Cpi + Cmu + Cex), read 64.1, 82.6 and 49.2 ohm, 15 to 37 % high; by
-  a hand calculation at typ the shunt at the base takes about a fifth of the
-  real part.
+  wT = gm / (Cpi + Cmu + Cex), read 64.1, 82.6 and 49.2 ohm, 15 to 37 % high,
+  on the sizing of commit f8f8dd9 (not worked again for this one); by a hand
+  calculation at typ the shunt at the base takes about a fifth of the real
+  part.
 - NF: the five instances' Fmin + Rn / Gs |Ys - Yopt|^2, with Zopt moved by
   -j w Le for the emitter's lossless feedback and Ys the source as the base sees
   it through C2, g1's wiring, LG and b1's wiring, plus LG's loss at the corner's
-  temperature, against a source at 290 K. The estimate is 0.18 to 0.34 dB over
+  temperature, against a source at 290 K. The estimate is 0.21 to 0.35 dB over
   ngspice; where the difference comes from was not traced.
 - Gain: the collector current that the source drives through that network,
   into R2 in parallel with L1's loss resistance w L1 Q(L1), shared with a
-  matched load: G = |ic / vs|^2 Rs R2'. It is 0.4 to 1.1 dB over S21. It leaves
+  matched load: G = |ic / vs|^2 Rs R2'. It is 0.4 to 1.2 dB over S21. It leaves
   out Q2's current gain, the cascode node's capacitance and the loss of the
   output match; which of them makes the difference was not traced.
 
-Nx, the estimates and the tables come from `sweep`; the bias, Le, Lg, C2, L1, C1
-and the compensation still come from `size`'s own ngspice runs, and Cex from a
-small run at the typical corner (lambdamatch:size:command in signoff/pending).
+Nx, Cex, the estimates and the tables come from `sweep`; the bias, Le, Lg,
+C2, L1, C1 and the compensation come from `size`'s ngspice runs of the whole
+block.
