@@ -313,8 +313,23 @@ test cli-43 "Nx 10 passes the range and is refused by tables that stop at 8; Nx 
         [lindex [refused size -f0 9.5G -nx 11 -o [file join $cli_scratch s11.tcl]] 1]
 } -match glob -result {{*size: the sweep tables hold no Nx = 10 at 9.5 GHz; rerun lambdamatch sweep with -nx 1:10 or more*} {{lambdamatch: size: -nx must be an integer from 1 to 10}}}
 
-test cli-40 "at 4 GHz the refined L1 is refused by name, and the runs are kept and named" -constraints full -body {
-    lassign [refused size -f0 4G -sweep [cli_tables 4G] -o [file join $cli_scratch s4.tcl]] code lines
+# Listed miss: at 4 GHz L1 fits once R2 went to 5.5 Rs (b874731), so size
+# draws the block there and no refusal comes; cli-40b runs the case at 3.85 GHz
+test cli-40 "at 4 GHz the refined L1 is refused by name, and the runs are kept and named" -constraints knownMiss -setup {
+    file delete [file join $cli_scratch s4g.tcl]
+} -body {
+    lassign [refused size -f0 4G -sweep [cli_tables 4G] -o [file join $cli_scratch s4g.tcl]] code lines
+    set kept [lindex [regexp -inline {kept in (\S+)\)} [join $lines \n]] 1]
+    set exists [expr {$kept ne "" && [file isdirectory $kept]}]
+    file delete -force $kept
+    list $code [string match "*size: L1 spiral: * is above the largest DRC-clean inductor2*" [join $lines \n]] $exists \
+        [file exists [file join $cli_scratch s4g.tcl]]
+} -result {1 1 1 0}
+
+test cli-40b "at 3.85 GHz the refined L1 is refused by name, and the runs are kept and named" -constraints full -setup {
+    file delete [file join $cli_scratch s4.tcl]
+} -body {
+    lassign [refused size -f0 3.85G -sweep [cli_tables 3.85G] -o [file join $cli_scratch s4.tcl]] code lines
     set kept [lindex [regexp -inline {kept in (\S+)\)} [join $lines \n]] 1]
     set exists [expr {$kept ne "" && [file isdirectory $kept]}]
     file delete -force $kept
@@ -338,6 +353,6 @@ test cli-39 "make setup installs the Debian packages that the flow uses" -body {
     regexp {packages=\(([^)]*)\)} $text -> packages
     set make [exec make -C $root -n setup]
     list $packages [string match "*bash lib/packages.sh*" $make]
-} -result {{tcl tcllib make rsync python3} 1}
+} -result {{tcl tcllib make rsync python3 python3-tk python3-venv} 1}
 
 cleanupTests

@@ -59,4 +59,26 @@ test design-wire-1 "size counts the wiring inductance of the RF wires in Le and 
     list [dict exists $sizing le wire] [dict exists $sizing lg wire]
 } -result {1 1}
 
+# The bare schematic, without the wiring capacitance that the sizing centres
+# LG, C2, L1 and C1 with, at every corner and with mismatch: signoff's sp bench
+# through `signoff sim --schematic`. Listed miss: at b874731 it misses S11 and
+# S22 at the fast cold corners (S11 -9.94 dB, S22 -8.87 dB; with mismatch
+# -9.34 dB and -8.30 dB), where the extracted block meets them.
+test design-schematic-1 "the bare schematic meets the sp rows at every corner and with mismatch" -constraints knownMiss -body {
+    set here [pwd]
+    cd $::root
+    set status [catch {exec signoff sim signoff/lna9g5.toml sp --schematic 2>@1} output]
+    cd $here
+    if {$status && ![string match "*row *" $output]} {
+        error "signoff sim did not run: [lindex [split $output \n] end]"
+    }
+    set missed [regexp -all -inline -line {^row \S+, missed on the schematic: .*$} $output]
+    set met [regexp -all -line {^row \S+, met on the schematic} $output]
+    puts "design.test: [llength $missed] sp rows missed and $met met on the bare schematic"
+    foreach line $missed {
+        puts "design.test: $line"
+    }
+    list [expr {$met > 0}] [llength $missed]
+} -result {1 0}
+
 cleanupTests

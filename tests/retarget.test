@@ -63,7 +63,7 @@ test retarget-1 "a 7 GHz block sized, emitted and drawn elsewhere carries its ow
     puts "retarget.test: 7 GHz S11 band from $first to $last, [lindex $band 0] to [lindex $band 1] GHz"
     set after [flagship_sums]
     list $wrong $files $gds [format "%.1f %.1f" {*}$band] [expr {$before eq $after}]
-} -result {{} {lna7g0.py lna7g0.sch lna7g0.sym} 1 {6.6 7.4} 1}
+} -result {{} {lna7g0.py lna7g0.sch lna7g0.sym tb_drive.sch tb_noise.sch tb_noise_wire.sch tb_p1db.sch tb_settle.sch tb_sp.sch tb_sp_wire.sch tb_stress.sch tb_supply.sch} 1 {6.6 7.4} 1}
 
 test retarget-2 "the next release's 5.8 GHz block sizes" -constraints full -body {
     set output [tool $scratch size -f0 5.8G -rs 50 -vcc 2.5 -icc 8m -o s58.tcl]

@@ -118,6 +118,15 @@ S12 -63.3 dB, mu 1.106, NF 1.119 dB, 5.794 mA, 1.344 V at 2.75 V and an input
 P1dB of -18.2 dBm. CACE runs neither the corners nor the mismatch samples here;
 signoff does, on the extracted netlist.
 
+The bare schematic does not meet every row at every corner. `size` centres LG,
+C2, L1 and C1 with the extracted wiring capacitance of the tuned nets, which the
+schematic lacks, so the schematic's resonances sit high. `signoff sim
+signoff/lna9g5.toml sp --schematic` at commit b874731 misses S11 (-9.94 dB) and
+S22 (-8.87 dB) at the fast cold corners, and with mismatch -9.34 dB and -8.30 dB,
+where the extracted block meets them (design.test design-schematic-1, a listed
+miss). The schematic with the sizing's wiring capacitance passes S22 through the
+supply wire at tt (design-supply-3); it was not run at the other corners.
+
 `make design` runs size, emit and layout into `build/lna9g5` and copies the
 result over `designs/lna9g5`. The committed views must equal fresh ones, and
 signoff's rebuilt check holds them to that.
