@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks cace check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks cace datasheet check misses signoff test clean
 
 all: netlist gds extract
 
@@ -87,6 +87,14 @@ vce-peaks: build/extracted/lna9g5.spice
 
 sensitivity: build/extracted/lna9g5.spice
 	tclsh lib/sensitivity.tcl -supply-corner hbt_bcs_res_bcs_cap_wcs -sp-corner hbt_bcs_res_wcs_cap_bcs -samples 60
+
+# Datasheet views into doc/: S parameters and NF against frequency at tt on the
+# extracted netlist, the binding rows at every corner from the last sign-off
+# run's values, and the layout's picture; kept out of make test, since it reads
+# a sign-off run
+datasheet: build/extracted/lna9g5.spice build/gds/lna9g5.gds
+	tclsh lib/datasheet.tcl
+	klayout -zz -rd gds=build/gds/lna9g5.gds -rd png=doc/lna9g5_layout.png -r lib/klayout/layout_png.py
 
 # CACE on the committed datasheet at the typical condition set, on the
 # schematic netlist that CACE makes from the committed schematic; its runs and

@@ -194,6 +194,8 @@ The signed netlist holds no wiring inductance, because signoff refuses an induct
 
 The layout is 264,427 um² (at commit b874731) and passes the kit's KLayout DRC deck and LVS with its three spirals.
 
+`make datasheet` writes the datasheet's views into doc/ from the extracted netlist and the last sign-off run: the binding rows at every corner (doc/lna9g5_corners.md), S parameters and NF against frequency at tt (doc/lna9g5_sparams.svg) and the layout's picture (doc/lna9g5_layout.png). It reads a sign-off run, so it stays out of `make test`.
+
 Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.499 V at most at b874731, at start-up under a tone at the slow corner).
 
 ## The HBT tables
@@ -219,7 +221,7 @@ cell, the benches and the project's own rows.
 | doc/inductor-model.md | the spiral model of inductor2 and what it leaves out |
 | doc/current-density.md | the current-density limits, their derating to 125 C, how the DC paths are drawn, and `make em` |
 | doc/sweep.md | how `sweep` measures each figure, the noise reference of ngspice's sp analysis, and the proofs of fT and NFmin |
-| doc/datasheet.md | the sizing of lna9g5 element by element, Q1's emitter from the tables, the currents at every corner, and size's estimates of Re(Zin), NF and gain beside ngspice |
+| doc/datasheet.md | the extracted block's binding rows at every corner, its S parameters and NF against frequency, its layout's picture and area; the sizing of lna9g5 element by element, Q1's emitter from the tables, the input between the corners, the currents at every corner, and size's estimates of Re(Zin), NF and gain beside ngspice |
 | doc/design_review.rst | the review table: every finding of the design review of the plan and of the second review, its severity, the fix or the reason for none, and the test or run that covers it, with the longer write-ups below it |
 | signoff/pending | every item that is not built or not met yet, with its reason |
 

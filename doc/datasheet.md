@@ -1,9 +1,42 @@
-# lna9g5 sizing datasheet
+# lna9g5 datasheet
 
 The sizing of lna9g5 as `make design` writes it, that is
 `lambdamatch size -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics designs/lna9g5/parasitics.tcl`,
 with the HBT tables of sweep/, at commit b874731. The measured rows of the
 extracted block are in the README (`signoff run signoff/lna9g5.toml`).
+
+## The extracted block
+
+`signoff run signoff/lna9g5.toml` at commit b874731 passed every row (SIGNOFF
+PASS); the README gives the worst value of each row. The binding rows at each
+corner, from that run's values (`make datasheet`, which runs
+`tclsh lib/datasheet.tcl`, wrote them to doc/lna9g5_corners.md):
+
+| corner | s21 (dB) | nf (dB) | s11 (dB) | s22 (dB) | icc (mA) | vce (V, vdd=2.75) | stability |
+|---|---|---|---|---|---|---|---|
+| tt | 18.64 | 1.171 | -18.85 | -32.42 | 5.794 | 1.344 | 1.106 |
+| hbt_wcs_res_wcs_cap_wcs | 16.6 | 1.894 | -11.7 | -17.23 | 5.311 | 1.329 | 1.095 |
+| hbt_wcs_res_wcs_cap_bcs | 17.2 | 1.851 | -15.07 | -30.78 | 5.311 | 1.329 | 1.095 |
+| hbt_wcs_res_bcs_cap_wcs | 16.46 | 1.94 | -12.54 | -22.63 | 6.27 | 1.328 | 1.116 |
+| hbt_wcs_res_bcs_cap_bcs | 16.94 | 1.898 | -16.44 | -21.69 | 6.27 | 1.328 | 1.116 |
+| hbt_bcs_res_wcs_cap_wcs | 19.9 | 0.773 | -17.98 | -18.61 | 5.374 | 1.352 | 1.097 |
+| hbt_bcs_res_wcs_cap_bcs | 20.36 | 0.7657 | -12.95 | -24.31 | 5.374 | 1.352 | 1.097 |
+| hbt_bcs_res_bcs_cap_wcs | 19.67 | 0.778 | -16.97 | -25.57 | 6.394 | 1.35 | 1.118 |
+| hbt_bcs_res_bcs_cap_bcs | 20.01 | 0.771 | -12.66 | -19.74 | 6.394 | 1.35 | 1.118 |
+
+The layout is 626.5 um x 422.1 um, 264,427 um2 (signoff's figure
+lna9g5.area_um2).
+
+![S parameters and NF of the extracted block at tt](lna9g5_sparams.svg)
+
+The plot is the sp bench (S11, S21, S22, S12 from 2 to 20 GHz) and the noise
+bench swept from 6 to 13 GHz, both at tt on the extracted netlist of b874731,
+drawn by `make datasheet`.
+
+![layout of lna9g5](lna9g5_layout.png)
+
+The picture is `klayout -zz` with lib/klayout/layout_png.py and the kit's layer
+properties, on the GDS of b874731 (`make datasheet`).
 
 ## Elements
 
