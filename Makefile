@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks cace datasheet check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks cace datasheet set-tables check misses signoff test clean
 
 all: netlist gds extract
 
@@ -68,6 +68,13 @@ sweep: build/sweep/npn13G2_typ.csv
 build/sweep/npn13G2_typ.csv: lib/sweep.tcl lib/ngspice.tcl lib/units.tcl lib/cli.tcl lambdamatch
 	./lambdamatch sweep $(SWEEP) -out build/sweep
 
+# The charge-collection tables of the SET study (doc/set-model.md); the committed
+# copies in designs/lna9g5/set/lut are held equal to these by signoff's rebuilt check
+SET_TABLES := -let "10 50 80" -angle "0 15 30"
+set-tables: build/set/lut/let10_angle0.tbl
+build/set/lut/let10_angle0.tbl: lib/charge.tcl
+	tclsh lib/charge.tcl $(SET_TABLES) -out build/set/lut
+
 # Own check of sp and noise with the RF wires' inductance in series
 wires: build/extracted/lna9g5.spice
 	tclsh lib/wires.tcl check
@@ -110,7 +117,7 @@ check: all
 misses: all
 	LAMBDAMATCH_FULL=1 tclsh tests/all.tcl misses
 
-signoff: all emit sweep
+signoff: all emit sweep set-tables
 	signoff run signoff/lna9g5.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

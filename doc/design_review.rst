@@ -84,9 +84,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R12
      - a table written into Verilog-A as arrays does not compile
      - medium
-     - planned: at most 1,000 entries a module, on a log-spaced time axis
-     - nothing yet
-     - not built (SET issues)
+     - at most 1,000 entries a table, on a log-spaced time axis (61 times by 15 VC rows, 915 entries); the Verilog-A module is not built yet
+     - charge.test charge-7 (a table of 61 by 17 is refused with one line)
+     - the table's limit is built; the module is not (lambdamatch:set:injector)
    * - R13
      - the compression bench can eat a third of CI
      - low
@@ -264,9 +264,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R42
      - a box-limited chord makes the angle trend fall by construction
      - medium
-     - planned: tilt along the emitter stripe, the chord d_c / cos(angle), and a test that it never shrinks with angle
-     - nothing yet
-     - not built (lambdamatch:set:charge_model)
+     - the tilt along the emitter stripe, the chord d_c / cos(angle) in lib/charge.tcl, see doc/set-model.md
+     - charge.test charge-3 (the chord does not shrink from 0 to 15 to 30 degrees)
+     - done for the model; the angle trend of the study is not built (lambdamatch:set:angle_trend)
    * - R43
      - the duration's step from 0 to 15 degrees is under one sample
      - medium
@@ -276,9 +276,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R44
      - the depth law and the charge law disagree at VC = 0 V
      - medium
-     - planned: one stated law, tested at 0 V, and table rows from about -0.8 V to about 6 V
-     - nothing yet
-     - not built (lambdamatch:set:table)
+     - one law, Q(VC) = charge per micron x (1 + mu_n / mu_p) W(VC) / cos(angle), which keeps the built-in potential; table rows from -0.8 V to 6 V, see doc/set-model.md
+     - charge.test charge-4 (at 0 V the charge is sqrt(0.8 / 3.3) of that at 2.5 V, and none at -0.8 V), charge-2 and charge-8
+     - done
    * - R45
      - a strike overstresses Q2's collector-base junction (VCB 4.1 V against BVCBO 3.8 V at LET 80)
      - high

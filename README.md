@@ -220,6 +220,7 @@ cell, the benches and the project's own rows.
 |---|---|
 | doc/inductor-model.md | the spiral model of inductor2 and what it leaves out |
 | doc/current-density.md | the current-density limits, their derating to 125 C, how the DC paths are drawn, and `make em` |
+| doc/set-model.md | the charge-collection model of a heavy-ion strike on Q2, its constants and their sources, its tables, and what it leaves out |
 | doc/sweep.md | how `sweep` measures each figure, the noise reference of ngspice's sp analysis, and the proofs of fT and NFmin |
 | doc/datasheet.md | the extracted block's binding rows at every corner, its S parameters and NF against frequency, its layout's picture and area; the sizing of lna9g5 element by element, Q1's emitter from the tables, the input between the corners, the currents at every corner, and size's estimates of Re(Zin), NF and gain beside ngspice |
 | doc/design_review.rst | the review table: every finding of the design review of the plan and of the second review, its severity, the fix or the reason for none, and the test or run that covers it, with the longer write-ups below it |

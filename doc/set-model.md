@@ -1,0 +1,69 @@
+# Charge-collection model of a heavy-ion strike on Q2
+
+There is no TCAD here. The current that a strike drives from Q2's collector
+into its substrate comes from the model below, written in lib/charge.tcl. It
+is a model and not silicon: every constant is named with its unit and its
+source, and what it leaves out is listed at the end. *Modeling Single-Event
+Transients in SiGe HBT Low-Noise Amplifiers Incorporating a Look-Up Table
+Approach* (section 3) builds its 2-D table of I_SET against time and the CB
+collector voltage from TCAD runs. This project builds the same kind of table
+from this model.
+
+## The model
+
+| quantity | model | constants and their sources |
+|---|---|---|
+| charge per micron | LET x rho_Si / E_pair x q | rho_Si = 2329 mg/cm3 (silicon's density, 2.329 g/cm3); E_pair = 3.6 eV a pair in silicon; q = 1.602176634e-19 C (SI). LET 10 MeV cm2/mg gives 0.1036 pC/um |
+| sensitive volume | Q2's collector-substrate junction under its drawn box, 21.6 um along the emitter stripe by 5.3 um (Nx = 10), and the substrate below it to the collection depth | the box from *lambdamatch architecture*, section Models written here, Charge collection |
+| substrate doping | NA = 1 / (q mu_p rho) = 2.60e20 /m3 (2.60e14 /cm3) for rho = 50 ohm cm | rho: the plan (*lambdamatch architecture*, Models written here, Charge collection: "about 50 ohm cm"). The kit's *SG13G2 Process Specification* is on this machine as a PDF, but its text could not be read here, so the figure is not cited from it. mu_p = 0.048 m2/Vs, hole mobility in lightly doped silicon at 300 K |
+| depletion width W(VC) | one-sided abrupt junction into the substrate: W = sqrt(2 eps_Si (Vbi + VC) / (q NA)) for VC > -Vbi, else 0 | eps_Si = 11.7 eps0; Vbi = 0.8 V, the built-in potential of finding R44 of the design review |
+| collection depth d_c(VC) | the depletion width and the funnel below it, the funnel being mu_n / mu_p times W (Hu's funnel length): d_c = (1 + mu_n / mu_p) W | mu_n = 0.135 m2/Vs. At VC = 2.5 V, d_c = 15.4 um (the plan names 13 to 18 um) |
+| track length | the chord d_c / cos(angle), with the tilt along the emitter stripe | no deep trench bounds the chord, since SG13G2 has shallow trench isolation only, so it never shrinks from 0 to 15 to 30 degrees (finding R42). At 30 degrees the track moves 8.9 um along the stripe within d_c, inside the box's 21.6 um |
+| charge against VC | Q(VC) = charge per micron x chord(VC): the one law of charge against VC | it keeps the built-in potential: at VC = 0 V the charge is sqrt(Vbi / (Vbi + 2.5 V)) = 0.492 of the charge at 2.5 V (0.788 pC against 1.601 pC at LET 10), and it is 0 at VC = -0.8 V |
+| time shape | double exponential, I(t) = Q (exp(-t/tf) - exp(-t/tr)) / (tf - tr) from the onset, whose integral is Q | the onset 2 ps after the strike's start and tr = 1 ps: the incidence time and characteristic delay time of the paper's strike (section 3). tf = d_c / v_sat with v_sat = 1e5 m/s, electrons' saturation velocity in silicon: the funnel's drift time, 154 ps at 2.5 V, and at least 5 tr |
+| characteristic radius | taken as a parameter (0.05 um by default) and written into each table's header, not used | see below |
+
+## The tables
+
+`make set-tables` runs `tclsh lib/charge.tcl -let "10 50 80" -angle "0 15 30" -out build/set/lut`,
+and designs/lna9g5/set/lut holds the committed copies, which signoff's rebuilt
+check holds equal to them. Each file, `let<L>_angle<A>.tbl`, has a header with
+the command, the model, the strike and its charge. Then comes the time axis: 0
+and 60 log-spaced points from 0.1 ps to 2 ns after the onset. Then one row of
+currents in A for each collector-substrate voltage VC: -0.8, -0.6, -0.4, -0.2,
+0, 0.25, 0.5, 0.75, 1, 1.5, 2, 2.5, 3, 4.5 and 6 V. The rows run that high
+because the output rings above VCC after a strike. That makes 61 x 15 = 915
+entries. A table of more than 1,000 entries is refused, since the Verilog-A
+module that holds it would take too long to compile (charge.test charge-7).
+The trapezoid integral of the 2.5 V row at LET 10 is 1.6083 pC against the
+model's 1.6008 pC, 0.47 % over (charge.test charge-2).
+
+## Tests
+
+tests/charge.test: charge-1 holds the charge per micron to the test's own
+calculation. charge-2 holds the table's integral to LET x 0.0103 pC/um x the
+chord, within 1 %. charge-3 checks that the chord does not shrink from 0 to 15
+to 30 degrees. charge-4 checks the law at VC = 0 V and at -0.8 V, and charge-5
+the depth at 2.5 V. charge-6 has the bad input: a negative LET, 90 degrees, one
+angle just under it that passes, and an unknown option. charge-7 is the
+1,000-entry limit, charge-8 the read-back and the bilinear lookup at a grid
+point and a midpoint, and charge-9 has a missing table, a garbled value and a
+short row.
+
+## What the model leaves out
+
+- Diffusion from below the funnel, which adds a slow tail of nanoseconds. The
+  fall time is the funnel's drift time alone.
+- The ion's characteristic radius and Auger recombination in the dense track,
+  which the paper shows (section 4) as a slightly higher first peak and a lower
+  tail for 0.05 um than for 0.1 um. The model has no radius in it, so it can
+  show no difference between radii.
+- Charge collected by Q2's other junctions (base-collector, emitter-base) and
+  by the neighbouring devices, as well as the track's position within the box:
+  all of the track's charge within d_c is taken as collected at the collector.
+- Any change of doping with depth (the buried layer, the substrate's epitaxy),
+  and any temperature dependence of the mobilities, the built-in potential or
+  the saturation velocity, so the model does not change with the corners.
+- Any feedback within the time shape: the shape is fixed for each VC row. The
+  coupling to the circuit comes only through the table's VC axis, read by the
+  injector (not built yet).
