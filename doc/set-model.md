@@ -38,6 +38,23 @@ module that holds it would take too long to compile (charge.test charge-7).
 The trapezoid integral of the 2.5 V row at LET 10 is 1.6083 pC against the
 model's 1.6008 pC, 0.47 % over (charge.test charge-2).
 
+## The injector
+
+lib/injector.tcl writes a table into a Verilog-A module as constants in chains
+of conditions, because OpenVAF has no table model and crashes on arrays, and
+compiles it with OpenVAF (`make injector` builds build/set/injector/set_a0,
+set_a15 and set_a30 from the LET 10 tables; about 1.6 s each). The module has
+the pins c and sub. It reads V(c, sub) and the time since tstart, less the 2 ps
+onset. It interpolates the table bilinearly, holding the table's edge outside
+it, and drives scale times that current from c into sub. Since the current is
+proportional to LET in this model, scale = LET / 10 on the LET 10 table gives
+any LET. During the pulse it bounds the time step to 2 % of the time since the
+onset, and to no less than 0.01 ps.
+
+The module is not yet placed on Q2's collector and substrate pins in a
+netlist, and no strike has been run with it (lambdamatch:set:injector and
+lambdamatch:set:coupled_vs_pwl in signoff/pending).
+
 ## Tests
 
 tests/charge.test: charge-1 holds the charge per micron to the test's own
@@ -49,6 +66,14 @@ angle just under it that passes, and an unknown option. charge-7 is the
 1,000-entry limit, charge-8 the read-back and the bilinear lookup at a grid
 point and a midpoint, and charge-9 has a missing table, a garbled value and a
 short row.
+
+tests/injector.test: injector-1 refuses a table of more than 1,000 entries, a
+bad module name and a missing table. injector-2 checks that the module holds
+each time of the table once and uses no arrays. injector-3 compiles the LET 10,
+0 degree module and runs it in ngspice at a fixed VC. It compares the current
+with the Tcl lookup of the full table at six grid times and the midpoints after
+them, at VC on the grid (2.5 V, 6 V) and between rows (2.75 V, -0.7 V), with
+scale 1 and 8, all within 0.1 %.
 
 ## What the model leaves out
 
