@@ -7,6 +7,8 @@
 # This is a stated model, not silicon; doc/set-model.md gives each constant, its
 # source and what the model leaves out.
 
+source [file join [file dirname [file normalize [info script]]] cli.tcl]
+
 namespace eval charge {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -270,17 +272,7 @@ proc charge::read_table {path} {
 
 proc charge::main {argv} {
     variable root
-    set options [dict create let {10 50 80} angle {0 15 30} radius 0.05 out [file join $root designs lna9g5 set lut]]
-    foreach {key value} $argv {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || [string index $key 0] ne "-"} {
-            error "charge: unknown option '$key' (known: -let -angle -radius -out)"
-        }
-        dict set options $name $value
-    }
-    if {[llength $argv] % 2} {
-        error "charge: option '[lindex $argv end]' has no value"
-    }
+    set options [cli::options charge $argv [list let {10 50 80} angle {0 15 30} radius 0.05 out [file join $root designs lna9g5 set lut]]]
     set radius [number radius [dict get $options radius] 0.001 10]
     set out [dict get $options out]
     file mkdir $out

@@ -98,17 +98,7 @@ proc injector::compile {va osdi} {
 
 proc injector::main {argv} {
     variable root
-    set options [dict create table "" module set_injector out [file join $root build set injector]]
-    if {[llength $argv] % 2} {
-        error "injector: option '[lindex $argv end]' has no value"
-    }
-    foreach {key value} $argv {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name] || [string index $key 0] ne "-"} {
-            error "injector: unknown option '$key' (known: -table -module -out)"
-        }
-        dict set options $name $value
-    }
+    set options [cli::options injector $argv [list table "" module set_injector out [file join $root build set injector]]]
     if {[dict get $options table] eq ""} {
         error "injector: -table is required"
     }

@@ -49,7 +49,7 @@ test charge-5 "the collection depth at 2.5 V lies in the plan's 13 to 18 um" -bo
 test charge-6 "a negative LET, an angle of 90 degrees, one just under it that passes, and an unknown option" -body {
     list [catch {charge::per_metre -1} a] $a [catch {charge::chord 2.5 90} b] $b \
         [expr {[charge::chord 2.5 89.9] > 0}] [catch {charge::main {-lets 10}} c] $c
-} -result {1 {charge: LET -1 is outside [0, 200]} 1 {charge: angle 90 is outside [0, 90)} 1 1 {charge: unknown option '-lets' (known: -let -angle -radius -out)}}
+} -result {1 {charge: LET -1 is outside [0, 200]} 1 {charge: angle 90 is outside [0, 90)} 1 1 {charge: unknown option '-lets'}}
 
 test charge-7 "a table over 1,000 entries is refused with one line" -body {
     set saved $charge::vc_rows
