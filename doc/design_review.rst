@@ -258,9 +258,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R41
      - the injector returns its current to VSS, not to Q2's substrate
      - medium
-     - planned: the injector between Q2's collector and its substrate pin, both found by connectivity
-     - nothing yet
-     - not built (lambdamatch:set:injector)
+     - the injector between Q2's collector and its substrate pin, both found by connectivity; the pins are found (lib/strike.tcl), the module is compiled (lib/injector.tcl), and it is not yet placed in a netlist
+     - strike.test strike-pins-1 to -3; injector.test injector-3
+     - partly built (lambdamatch:set:injector)
    * - R42
      - a box-limited chord makes the angle trend fall by construction
      - medium
@@ -270,9 +270,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R43
      - the duration's step from 0 to 15 degrees is under one sample
      - medium
-     - planned: interpolated crossings, and a synthetic test in which a crossing moves by a fraction of a sample
-     - nothing yet
-     - not built (lambdamatch:set:angle_trend)
+     - recovery and duration from crossings interpolated between samples (lib/strike.tcl)
+     - strike.test strike-cross-1 (a crossing moved by a quarter of a sample), strike-recovery-1 and strike-duration-1 (a wave that crosses back)
+     - the reading is built; the angle study is not (lambdamatch:set:angle_trend)
    * - R44
      - the depth law and the charge law disagree at VC = 0 V
      - medium

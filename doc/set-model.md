@@ -55,6 +55,20 @@ The module is not yet placed on Q2's collector and substrate pins in a
 netlist, and no strike has been run with it (lambdamatch:set:injector and
 lambdamatch:set:coupled_vs_pwl in signoff/pending).
 
+## Q2's pins and the reading of a strike
+
+lib/strike.tcl finds Q2 by connectivity in the netlist that it is given: the
+one npn13G2 (pins C, B, E, S) whose collector is a plate of a MIM capacitor
+whose other plate is RFOUT. It returns Q2's collector and substrate nets, c2
+and sub! in the extracted netlist and c2 and VSS in the schematic one, and it
+fails when it finds no such device or more than one. It also reads a
+disturbance (struck output less unstruck output) against a fixed threshold.
+The recovery is the time from the strike to the last crossing of the
+threshold. The duration is the total time above it, summed over every stretch.
+Both come from crossings interpolated linearly between samples (finding R43).
+A disturbance that is still over the threshold at the end of a run fails. No
+strike has been run yet.
+
 ## Tests
 
 tests/charge.test: charge-1 holds the charge per micron to the test's own
@@ -74,6 +88,15 @@ each time of the table once and uses no arrays. injector-3 compiles the LET 10,
 with the Tcl lookup of the full table at six grid times and the midpoints after
 them, at VC on the grid (2.5 V, 6 V) and between rows (2.75 V, -0.7 V), with
 scale 1 and 8, all within 0.1 %.
+
+tests/strike.test: strike-pins-1 and -2 find Q2's pins in the schematic and
+the extracted netlist, and strike-pins-3 has a netlist without Q2's output
+capacitor and one without the cell. strike-cross-1 has a crossing between
+samples and the same one moved by a quarter of a sample. strike-recovery-1 and
+strike-duration-1 use a wave that crosses back over the threshold, in both
+signs. strike-recovery-2 has a wave that never leaves the threshold and one
+that is still over it at the end, and strike-cross-2 has times that do not rise
+and a short waveform.
 
 ## What the model leaves out
 
