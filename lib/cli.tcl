@@ -7,7 +7,7 @@ namespace eval cli {
         emit   {built 1 about "write the schematic, symbol and benches"}
         layout {built 1 about "write the KLayout script and, with -run, the GDS"}
         loop   {built 1 about "phase margin of the bias loop in a netlist, by Tian's probe"}
-        set    {built 0 about "single-event transient study"}
+        set    {built 1 about "heavy-ion strike on Q2: charge tables, injector, coupled and PWL strikes"}
     }
 }
 

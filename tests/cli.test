@@ -28,9 +28,17 @@ test cli-3 "an unknown command" -body {
     lambdamatch frobnicate
 } -result {1 {lambdamatch: unknown command 'frobnicate' (try lambdamatch -help)}}
 
-test cli-4 "a command not built yet says so" -body {
-    lambdamatch set
-} -result {1 {lambdamatch: 'set' is not built yet}}
+# Every command is built since set was (213177a on), so the case registers one
+# that is not, in this process, and calls cli::main with it
+test cli-4 "a command not built yet says so, and its -help says so too" -setup {
+    source [file join $root lib cli.tcl]
+    set saved $cli::commands
+    dict set cli::commands later {built 0 about "a command for a later issue"}
+} -body {
+    list [cli::main {later}] [cli::main {later -help}]
+} -cleanup {
+    set cli::commands $saved
+} -output "lambdamatch later: a command for a later issue; this command is not built yet\n" -errorOutput "lambdamatch: 'later' is not built yet\n" -result {1 0}
 
 test cli-5 "an unknown option" -body {
     lambdamatch size -f0 9.5G -gain 20
@@ -201,10 +209,10 @@ test cli-30 "suffixes are read as SPICE reads them, in either case" -body {
     lindex [refused size -f0 90g -rs 0.05K] 1
 } -match glob -result {{lambdamatch: size: -f0 90 GHz needs an LE of about *}}
 
-test cli-31 "set -help says that the command is not built yet, sweep -help gives the usage, and both exit 0" -body {
+test cli-31 "set -help and sweep -help give their usage, and both exit 0" -body {
     list [lindex [refused sweep -help] 0] [string match "usage: lambdamatch sweep DEVICE *" [lindex [refused sweep -help] 1 0]] \
-        [lrange [refused set -help] 0 1]
-} -result {0 1 {0 {{lambdamatch set: single-event transient study; this command is not built yet}}}}
+        [lindex [refused set -help] 0] [string match "usage: lambdamatch set DIR *" [lindex [refused set -help] 1 0]]
+} -result {0 1 0 1}
 
 test cli-32 "lambdamatch run through a link on PATH finds its lib folder" -setup {
     set bin [file join $cli_scratch bin]

@@ -1,0 +1,259 @@
+# lambdamatch set: a heavy-ion strike on Q2, coupled through the table and as a PWL source
+#
+# For each LET and angle it writes the charge table (lib/charge.tcl), compiles
+# the angle's injector (lib/injector.tcl), and runs three transients of the
+# block at tt with a -40 dBm tone at f0: unstruck, struck through the injector
+# between Q2's collector and substrate pins (coupled), and struck by a PWL
+# current source that carries the table's row at the quiescent VC (uncoupled).
+# It writes DIR/set/summary.csv.
+
+namespace eval set {
+    variable tone_dbm -40.0
+    # The strike comes after this many periods of the tone, and the run goes on
+    # for the last time of the table after it
+    variable periods_before 10
+    variable step 0.5e-12
+    variable fraction 0.1
+}
+
+proc set::help {} {
+    return [join {
+        "usage: lambdamatch set DIR ?-let {10 50 80}? ?-angle {0 15 30}? ?-radius 0.05? ?-netlist FILE? ?-j N?"
+        ""
+        "  DIR         the design folder (its sizing gives f0 and Rs; its set/ folder takes the tables and summary.csv)"
+        "  -let L      LETs in MeV cm2/mg, at least 0"
+        "  -angle A    angles in degrees from the normal, tilted along the emitter stripe, from 0 to under 90"
+        "  -radius R   characteristic radius in um, written into the tables' headers (the model does not use it)"
+        "  -netlist F  the block's netlist (build/extracted/lna9g5.spice); Q2's pins are found in it by connectivity"
+        "  -j N        ngspice runs at once (the machine's cores)"
+    } \n]
+}
+
+proc set::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 2
+}
+
+proc set::main {argv} {
+    if {[lindex $argv 0] in {-help --help -h}} {
+        return -code error -errorcode {LAMBDAMATCH HELP} [help]
+    }
+    set argv [lassign $argv dir]
+    if {$dir eq "" || [string index $dir 0] eq "-"} {
+        error "set: the design folder comes first (lambdamatch set DIR ...)"
+    }
+    set options [cli::options set $argv [list let {10 50 80} angle {0 15 30} radius 0.05 \
+        netlist [file join $::ngspice::root build extracted lna9g5.spice] j [cores]]]
+    foreach let [dict get $options let] {
+        if {![string is double -strict $let] || $let < 0} {
+            error "set: a LET must be a number of at least 0, not '$let'"
+        }
+    }
+    foreach angle [dict get $options angle] {
+        if {![string is double -strict $angle] || $angle < 0 || $angle >= 90} {
+            error "set: an angle must be from 0 to under 90 degrees, not '$angle'"
+        }
+    }
+    set radius [dict get $options radius]
+    if {![string is double -strict $radius] || $radius <= 0} {
+        error "set: -radius must be a positive number of um, not '$radius'"
+    }
+    set jobs [dict get $options j]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "set: -j must be a positive whole number, not '$jobs'"
+    }
+    set sizing [size::read [file join $dir sizing.tcl]]
+    set cell [cli::cell_name $dir]
+    set netlist [dict get $options netlist]
+    if {![file exists $netlist]} {
+        error "set: no netlist at $netlist (run make all)"
+    }
+    set text [ngspice::read_file $netlist]
+    lassign [strike::q2_pins $text $cell] collector substrate
+    cli::say set "Q2's collector $collector, substrate $substrate in $netlist"
+    set ported [wires::ported $text [topology::ports]]
+    return [run $dir $sizing $cell $ported $collector $substrate \
+        [dict get $options let] [dict get $options angle] $radius $jobs]
+}
+
+# The deck of one transient; strike is "" (unstruck), "coupled LET ANGLE" or "pwl LET ANGLE"
+proc set::deck {sizing cell subckt collector substrate strike osdi tables quiescent} {
+    variable tone_dbm
+    variable periods_before
+    variable step
+    set f0 [dict get $sizing f0]
+    set rs [dict get $sizing rs]
+    set amplitude [expr {sqrt(8 * $rs * 1e-3 * pow(10, $tone_dbm / 10.0))}]
+    set tstrike [expr {$periods_before / $f0}]
+    set tstop [expr {$tstrike + $charge::t_onset + $charge::t_last}]
+    set lines [list "* lambdamatch set: [expr {$strike eq "" ? "unstruck" : $strike}]"]
+    set body $subckt
+    if {$strike ne ""} {
+        lassign $strike kind let angle
+        set scale [expr {$let / 10.0}]
+        if {$kind eq "coupled"} {
+            set element "nset $collector set_probe injmod\nvset_probe set_probe $substrate 0"
+            lappend lines ".model injmod set_a[format %g $angle] scale=$scale tstart=$tstrike"
+        } else {
+            lassign [dict get $tables $angle] times vcs rows
+            set points {}
+            foreach t $times {
+                lappend points [format "%.6e %.6e" [expr {$tstrike + $charge::t_onset + $t}] \
+                    [expr {$scale * [charge::lookup [dict get $tables $angle] $t $quiescent]}]]
+            }
+            set element "iset $collector set_probe pwl(0 0 [join $points { }])\nvset_probe set_probe $substrate 0"
+        }
+        # The element goes into the cell, on Q2's own pins
+        set at [string first "\n.ends" [string tolower $body]]
+        if {$at < 0} {
+            error "set: the netlist's cell has no .ends"
+        }
+        set body "[string range $body 0 $at]$element[string range $body $at end]"
+    }
+    lappend lines [join [ngspice::preamble [ngspice::typical] $body 0 {}] \n] \
+        "xdut rfin rfout vcc 0 $cell" "vcc vcc 0 [dict get [ngspice::typical] vdd]" \
+        [format "vs src 0 dc 0 sin(0 %.6g %.6g)" $amplitude $f0] "rsrc src rfin $rs" "rload rfout 0 $rs" \
+        "* Gear integration in every run: the uncoupled source at LET 80 stops the trapezoidal rule" \
+        ".option method=gear" ".control" "set num_threads=1"
+    if {$strike ne "" && [lindex $strike 0] eq "coupled"} {
+        lappend lines "pre_osdi $osdi"
+    }
+    set probe [expr {$strike eq "" ? "" : "v.xdut.vset_probe#branch"}]
+    lappend lines [format "tran %.3e %.6e 0 %.3e" $step $tstop $step] \
+        [format "linearize v(rfout) v(xdut.%s) v(xdut.%s) v(xdut.b2) v(xdut.x1) %s" $collector $substrate $probe] \
+        "set wr_singlescale" "set wr_vecnames" \
+        [format "wrdata wave.txt v(rfout) v(xdut.%s) v(xdut.%s) v(xdut.b2) v(xdut.x1) %s" $collector $substrate $probe] \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Quiescent VC of Q2 (collector to substrate) at tt
+proc set::quiescent {cell subckt collector substrate folder} {
+    set lines [list "* lambdamatch set: operating point" [join [ngspice::preamble [ngspice::typical] $subckt 0 {}] \n] \
+        "xdut rfin rfout vcc 0 $cell" "vcc vcc 0 [dict get [ngspice::typical] vdd]" "rin rfin 0 50" "rout rfout 0 50" \
+        ".control" "set num_threads=1" "op" "let vq = v(xdut.$collector) - v(xdut.$substrate)" "print vq" ".endc" ".end"]
+    return [dict get [ngspice::run [join $lines \n] {vq} $folder] vq]
+}
+
+# Columns of a run's wave.txt as a dict of lists, named time, out, c, sub, b, x, i
+proc set::wave {folder struck} {
+    set data [ngspice::read_wrdata [file join $folder wave.txt] set "waveform"]
+    set names {time out c sub b x}
+    if {$struck} {
+        lappend names i
+    }
+    if {[llength [dict get $data names]] != [llength $names]} {
+        error "set: [file join $folder wave.txt] holds [llength [dict get $data names]] columns, not [llength $names]"
+    }
+    set result [dict create]
+    foreach name $names {
+        dict set result $name {}
+    }
+    foreach row [dict get $data rows] {
+        foreach name $names value $row {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
+# Figures of one strike against the unstruck run, on their common time grid
+proc set::measure {struck unstruck tstrike} {
+    variable fraction
+    set times [dict get $struck time]
+    set count [expr {min([llength $times], [llength [dict get $unstruck time]])}]
+    set times [lrange $times 0 $count-1]
+    set difference {}
+    set amplitude 0.0
+    foreach t $times s [lrange [dict get $struck out] 0 $count-1] u [lrange [dict get $unstruck out] 0 $count-1] {
+        lappend difference [expr {$s - $u}]
+        if {$t < $tstrike} {
+            set amplitude [expr {max($amplitude, abs($u))}]
+        }
+    }
+    if {$amplitude <= 0} {
+        error "set: the unstruck output has no amplitude before the strike"
+    }
+    set threshold [expr {$fraction * $amplitude}]
+    set peak 0.0
+    foreach d $difference { set peak [expr {max($peak, abs($d))}] }
+    set charge [charge::integral [dict get $struck time] [dict get $struck i]]
+    set subpeak [tcl::mathfunc::max {*}[dict get $struck sub]]
+    set vcb [tcl::mathfunc::max {*}[lmap c [dict get $struck c] b [dict get $struck b] {expr {$c - $b}}]]
+    set vce [tcl::mathfunc::max {*}[lmap c [dict get $struck c] x [dict get $struck x] {expr {$c - $x}}]]
+    set cmin [tcl::mathfunc::min {*}[dict get $struck c]]
+    return [dict create charge $charge peak $peak amplitude $amplitude threshold $threshold \
+        duration [strike::duration $times $difference $threshold] \
+        recovery [strike::recovery $times $difference $threshold $tstrike] \
+        sub_peak $subpeak vcb_peak $vcb vce_peak $vce c_min $cmin]
+}
+
+proc set::run {dir sizing cell subckt collector substrate lets angles radius jobs} {
+    variable periods_before
+    set started [clock milliseconds]
+    set folder [file join $::ngspice::root build set runs]
+    file delete -force $folder
+    file mkdir $folder
+
+    # Tables, at every LET and angle, and the injector of each angle from its LET 10 table
+    set lut [file join $dir set lut]
+    file mkdir $lut
+    set tables [dict create]
+    foreach angle $angles {
+        foreach let $lets {
+            ngspice::write_file [file join $lut [format "let%g_angle%g.tbl" $let $angle]] [charge::text $let $angle $radius]
+        }
+        dict set tables $angle [charge::table 10 $angle $radius]
+        set module set_a[format %g $angle]
+        set va [file join $::ngspice::root build set injector $module.va]
+        ngspice::write_file $va [injector::verilog [dict get $tables $angle] $module $charge::t_onset]
+        set osdi($angle) [injector::compile $va [file rootname $va].osdi]
+    }
+    cli::say set "tables and [llength $angles] injectors in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+
+    set quiescent [quiescent $cell $subckt $collector $substrate [file join $folder op]]
+    cli::say set [format "quiescent VC of Q2 %.4f V" $quiescent]
+
+    set runs [list unstruck {}]
+    foreach let $lets {
+        foreach angle $angles {
+            lappend runs "coupled $let $angle" [list coupled $let $angle] "pwl $let $angle" [list pwl $let $angle]
+        }
+    }
+    set list {}
+    foreach {key strike} $runs {
+        set run [file join $folder [string map {" " _} $key]]
+        file mkdir $run
+        set angle [lindex $strike 2]
+        ngspice::write_file [file join $run deck.sp] \
+            [deck $sizing $cell $subckt $collector $substrate $strike [expr {$angle eq "" ? "" : $osdi($angle)}] $tables $quiescent]
+        lappend list [list $key $run {}]
+    }
+    cli::say set "[llength $list] transients, $jobs at once"
+    ngspice::run_all $list $jobs set
+
+    set tstrike [expr {$periods_before / [dict get $sizing f0]}]
+    set unstruck [wave [file join $folder unstruck] 0]
+    set lines [list [format "# written by: lambdamatch set %s -let {%s} -angle {%s} -radius %g; quiescent VC of Q2 %.4f V; threshold %.0f %% of the unstruck output's amplitude" \
+        $cell [join $lets] [join $angles] $radius $quiescent [expr {$::set::fraction * 100}]] \
+        "let,angle,deposited_pc,coupled_pc,pwl_pc,peak_mv,duration_ps,recovery_ps,sub_peak_v,vcb_peak_v,vce_peak_v,c_min_v,pwl_peak_mv"]
+    foreach let $lets {
+        foreach angle $angles {
+            set coupled [measure [wave [file join $folder [string map {" " _} "coupled $let $angle"]] 1] $unstruck $tstrike]
+            set pwl [measure [wave [file join $folder [string map {" " _} "pwl $let $angle"]] 1] $unstruck $tstrike]
+            set deposited [charge::collected $let $quiescent $angle]
+            lappend lines [format "%g,%g,%.4f,%.4f,%.4f,%.2f,%.2f,%.2f,%.4f,%.4f,%.4f,%.4f,%.2f" $let $angle \
+                [expr {$deposited * 1e12}] [expr {[dict get $coupled charge] * 1e12}] [expr {[dict get $pwl charge] * 1e12}] \
+                [expr {[dict get $coupled peak] * 1e3}] [expr {[dict get $coupled duration] * 1e12}] \
+                [expr {[dict get $coupled recovery] * 1e12}] [dict get $coupled sub_peak] [dict get $coupled vcb_peak] \
+                [dict get $coupled vce_peak] [dict get $coupled c_min] [expr {[dict get $pwl peak] * 1e3}]]
+            cli::say set [lindex $lines end]
+        }
+    }
+    set summary [file join $dir set summary.csv]
+    ngspice::write_file $summary [join $lines \n]
+    cli::say set "wrote $summary in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    return 0
+}
