@@ -22,21 +22,7 @@ namespace eval datasheet {
 
 # Frequency and dB columns of a wrdata file with a single scale, as a dict of lists
 proc datasheet::columns {path what} {
-    set data [ngspice::read_wrdata $path datasheet $what]
-    set result [dict create]
-    set names [dict get $data names]
-    if {![llength [dict get $data rows]]} {
-        error "datasheet: no rows in $path"
-    }
-    foreach name $names {
-        dict set result $name {}
-    }
-    foreach row [dict get $data rows] {
-        foreach name $names value $row {
-            dict lappend result $name $value
-        }
-    }
-    return $result
+    return [ngspice::columns $path datasheet $what]
 }
 
 # The curves at tt: {sp {frequency s11db s21db s22db s12db} noise {frequency nf_db}}

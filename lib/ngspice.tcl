@@ -303,3 +303,29 @@ proc ngspice::read_wrdata {path prefix what} {
     }
     return [dict create names $names rows $rows]
 }
+
+# Columns of a wrdata file as a dict of lists, under NAMES in file order (the
+# file's own names when NAMES is empty); a file without rows, or with another
+# count of columns, fails
+proc ngspice::columns {path prefix what {names {}}} {
+    set data [read_wrdata $path $prefix $what]
+    if {![llength $names]} {
+        set names [dict get $data names]
+    }
+    if {[llength [dict get $data names]] != [llength $names]} {
+        error "$prefix: $path holds [llength [dict get $data names]] columns, not [llength $names]"
+    }
+    if {![llength [dict get $data rows]]} {
+        error "$prefix: no rows in $path"
+    }
+    set result [dict create]
+    foreach name $names {
+        dict set result $name {}
+    }
+    foreach row [dict get $data rows] {
+        foreach name $names value $row {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}

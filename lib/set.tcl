@@ -139,24 +139,11 @@ proc set::quiescent {cell subckt collector substrate folder} {
 
 # Columns of a run's wave.txt as a dict of lists, named time, out, c, sub, b, x, i
 proc set::wave {folder struck} {
-    set data [ngspice::read_wrdata [file join $folder wave.txt] set "waveform"]
     set names {time out c sub b x}
     if {$struck} {
         lappend names i
     }
-    if {[llength [dict get $data names]] != [llength $names]} {
-        error "set: [file join $folder wave.txt] holds [llength [dict get $data names]] columns, not [llength $names]"
-    }
-    set result [dict create]
-    foreach name $names {
-        dict set result $name {}
-    }
-    foreach row [dict get $data rows] {
-        foreach name $names value $row {
-            dict lappend result $name $value
-        }
-    }
-    return $result
+    return [ngspice::columns [file join $folder wave.txt] set "waveform" $names]
 }
 
 # Figures of one strike against the unstruck run, on their common time grid
