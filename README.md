@@ -33,6 +33,7 @@ check of the current density of every DC path, and `make cace`, CACE on the data
 | layout | `lambdamatch layout designs/lna9g5 ?-run?` | `designs/lna9g5/layout/lna9g5.py`, and with `-run` `build/gds/lna9g5.gds` (`DIR/build/CELL.gds` for a folder other than `designs/CELL`) |
 | extract | `make extract` | `build/extracted/lna9g5.spice`, KLayout-PEX's netlist with the inductors |
 | parasitics | `make parasitics` | `designs/lna9g5/parasitics.tcl`, the wiring capacitance of the tuned nets from the current extraction |
+| set | `lambdamatch set designs/lna9g5 -let {10 50 80} -angle {0 15 30}` | the charge tables in set/lut, the injector of each angle compiled by OpenVAF into build/set, and set/summary.csv of the coupled, PWL and unstruck strikes on the extracted block (doc/set-model.md) |
 | loop | `lambdamatch loop -netlist FILE -header FILE` | the bias loop's phase margin and unity-gain frequency in a netlist; signoff runs it as the loop bench |
 | wires | `make wires` | the sp and noise figures with the RF wires' inductance and a ground bar for each return, against the limits |
 | em | `make em` | the current of every DC path of the layout against the kit's current-density limits, in build/em/report.md |
@@ -197,6 +198,21 @@ The layout is 264,427 um² (at commit b874731) and passes the kit's KLayout DRC 
 `make datasheet` writes the datasheet's views into doc/ from the extracted netlist and the last sign-off run: the binding rows at every corner (doc/lna9g5_corners.md), S parameters and NF against frequency at tt (doc/lna9g5_sparams.svg) and the layout's picture (doc/lna9g5_layout.png). It reads a sign-off run, so it stays out of `make test`.
 
 Three characterisation targets run outside `make test`. `make crossings` runs the supply, sp, noise and stress benches on the extracted netlist at the slow cold and fast hot crossings of the specification's ranges and prints the worst value per row. `make sensitivity` runs the supply and sp benches with mismatch on every device, on each device group alone and on each HBT alone, and prints each case's share of the spread. `make vce-peaks` runs the settle and drive benches with 30 fixed-seed mismatch samples at their worst corners at 2.75 V, and the settle bench under a -20 dBm tone, and prints the worst peak VCE of each case (1.499 V at most at b874731, at start-up under a tone at the slow corner).
+
+## The strike study
+
+`lambdamatch set designs/lna9g5` runs nine strikes (LET 10, 50 and 80 at 0, 15
+and 30 degrees) on the extracted block at tt. Each is run once through the
+table-driven injector on Q2's own collector and substrate pins, and once as an
+uncoupled PWL source of the same table, beside one unstruck run. The tables
+come from the charge-collection model of doc/set-model.md, a stated model and
+not silicon. It took 37 s on two cores (`taskset -c 2,3 ./lambdamatch set
+designs/lna9g5 -j 2` at commit 15e19b7), and it runs outside `make test`.
+designs/lna9g5/set/summary.csv holds the figures: at LET 10 and 0 degrees the
+output is disturbed by 233 mV at its peak and recovers within 10 % of its
+amplitude after 282 ps. The coupled charge is 2 % to 26 % under the PWL charge,
+and Q2's collector falls to 1.48 V at LET 10 and to 0.51 V at LET 80. The SET
+recovery row has no bench yet.
 
 ## The HBT tables
 

@@ -51,9 +51,9 @@ proportional to LET in this model, scale = LET / 10 on the LET 10 table gives
 any LET. During the pulse it bounds the time step to 2 % of the time since the
 onset, and to no less than 0.01 ps.
 
-The module is not yet placed on Q2's collector and substrate pins in a
-netlist, and no strike has been run with it (lambdamatch:set:injector and
-lambdamatch:set:coupled_vs_pwl in signoff/pending).
+`lambdamatch set` places the module of each angle on Q2's collector and
+substrate pins, found by connectivity (below), as `nset c2 probe injmod` with a
+0 V source from probe to the substrate pin that reads its current.
 
 ## Q2's pins and the reading of a strike
 
@@ -66,8 +66,45 @@ disturbance (struck output less unstruck output) against a fixed threshold.
 The recovery is the time from the strike to the last crossing of the
 threshold. The duration is the total time above it, summed over every stretch.
 Both come from crossings interpolated linearly between samples (finding R43).
-A disturbance that is still over the threshold at the end of a run fails. No
-strike has been run yet.
+A disturbance that is still over the threshold at the end of a run fails.
+
+## The strikes
+
+`lambdamatch set designs/lna9g5` (lib/set.tcl) writes the tables, compiles the
+injector of each angle, and reads Q2's quiescent VC (1.9462 V at tt on the
+extracted netlist). It then runs three kinds of transient of the extracted
+block at tt. The tone is -40 dBm of available power at 9.5 GHz from 50 ohm,
+into 50 ohm. The strike comes after 10 periods, and each run goes on for the
+table's last time after it (2.002 ns). The runs:
+
+- unstruck, once;
+- coupled: the injector on Q2's pins, scale = LET / 10;
+- uncoupled: a PWL current source on the same pins that carries the table's
+  row at the quiescent VC, bilinearly read, scaled the same way.
+
+All of them use Gear integration: at LET 80 the uncoupled source stopped the
+trapezoidal rule with a time step too small. The waveforms are linearised to
+0.5 ps. designs/lna9g5/set/summary.csv holds, for each LET and angle:
+
+- the deposited charge (the model's charge at the quiescent VC), and the
+  charge that the injector and the PWL source drove, by the trapezoid rule;
+- the peak output disturbance (struck less unstruck), with the PWL run's peak
+  beside it;
+- the duration above, and the recovery under, 10 % of the unstruck output's
+  amplitude before the strike;
+- the substrate pin's peak, Q2's peak VCB and VCE, and the collector's least
+  voltage.
+
+At commit 15e19b7 the coupled charge is 2 % (LET 10) to 26 % (LET 80, 30
+degrees) under the PWL charge. The collector falls from 1.95 V to between
+1.48 V (LET 10) and 0.51 V (LET 80, 30 degrees). The peak disturbance is 233 to
+1082 mV, against 234 to 1211 mV with the PWL source. Q2's VCE peaks at 1.88 V
+at LET 80, and its VCB at 1.02 V. The recovery at LET 80 (1.94 ns) lies within
+60 ps of the run's end, so a longer run is needed before that figure is
+trusted. Nine strikes took 37 s on two cores (`taskset -c 2,3 ./lambdamatch set
+designs/lna9g5 -j 2`). The LET and angle trends, the breakdown figures against
+the *SG13G2 Process Specification*, the set bench and the radius comparison
+belong to the study that comes next, and none of them is built.
 
 ## Tests
 
@@ -88,6 +125,14 @@ each time of the table once and uses no arrays. injector-3 compiles the LET 10,
 with the Tcl lookup of the full table at six grid times and the midpoints after
 them, at VC on the grid (2.5 V, 6 V) and between rows (2.75 V, -0.7 V), with
 scale 1 and 8, all within 0.1 %.
+
+tests/set.test: set-1 to set-3 read the committed summary. The PWL charge
+must be LET x 0.0103 pC/um x the chord within 1 %, and the coupled charge under
+the PWL charge with the collector falling by 0.2 V or more, at every LET and
+angle. set-4 and set-5 hold the refusals: a negative LET, 90 degrees, an
+unknown option, no folder, and a netlist without Q2. set-6 (full suite) runs
+LET 10 at 0 degrees on a copy of the design and repeats the committed row
+within 0.1 %.
 
 tests/strike.test: strike-pins-1 and -2 find Q2's pins in the schematic and
 the extracted netlist, and strike-pins-3 has a netlist without Q2's output
