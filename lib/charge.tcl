@@ -22,10 +22,9 @@ namespace eval charge {
     variable mu_p 0.048                 ;# m2/Vs, hole mobility in lightly doped silicon at 300 K
     variable v_sat 1.0e5                ;# m/s, electron saturation velocity in silicon
 
-    # The substrate and the junction. The substrate resistivity of about 50 ohm cm
-    # is the plan's figure (Models written here, Charge collection); the kit's
-    # SG13G2 Process Specification could not be read as text here, so it is not
-    # cited from there. NA = 1 / (q mu_p rho).
+    # The substrate and the junction. The substrate resistivity is the target
+    # of RSBLK, 50 ohm cm (37.5 to 62.5), in the kit's SG13G2 Process
+    # Specification, Rev. 1.2, section 2.13. NA = 1 / (q mu_p rho).
     variable rho_sub 0.5                ;# ohm m, 50 ohm cm
     variable vbi 0.8                    ;# V, built-in potential of the collector-substrate junction
 

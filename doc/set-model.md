@@ -15,7 +15,7 @@ from this model.
 |---|---|---|
 | charge per micron | LET x rho_Si / E_pair x q | rho_Si = 2329 mg/cm3 (silicon's density, 2.329 g/cm3); E_pair = 3.6 eV a pair in silicon; q = 1.602176634e-19 C (SI). LET 10 MeV cm2/mg gives 0.1036 pC/um |
 | sensitive volume | Q2's collector-substrate junction under its drawn box, 21.6 um along the emitter stripe by 5.3 um (Nx = 10), and the substrate below it to the collection depth | the box from *lambdamatch architecture*, section Models written here, Charge collection |
-| substrate doping | NA = 1 / (q mu_p rho) = 2.60e20 /m3 (2.60e14 /cm3) for rho = 50 ohm cm | rho: the plan (*lambdamatch architecture*, Models written here, Charge collection: "about 50 ohm cm"). The kit's *SG13G2 Process Specification* is on this machine as a PDF, but its text could not be read here, so the figure is not cited from it. mu_p = 0.048 m2/Vs, hole mobility in lightly doped silicon at 300 K |
+| substrate doping | NA = 1 / (q mu_p rho) = 2.60e20 /m3 (2.60e14 /cm3) for rho = 50 ohm cm | rho: the target of the substrate resistivity RSBLK, 50 ohm cm (37.5 to 62.5 ohm cm), in the kit's *SG13G2 Process Specification*, Rev. 1.2, section 2.13. The PDF was read through its fonts' ToUnicode maps by a short script written for the purpose and not kept. mu_p = 0.048 m2/Vs, hole mobility in lightly doped silicon at 300 K |
 | depletion width W(VC) | one-sided abrupt junction into the substrate: W = sqrt(2 eps_Si (Vbi + VC) / (q NA)) for VC > -Vbi, else 0 | eps_Si = 11.7 eps0; Vbi = 0.8 V, the built-in potential of finding R44 of the design review |
 | collection depth d_c(VC) | the depletion width and the funnel below it, the funnel being mu_n / mu_p times W (Hu's funnel length): d_c = (1 + mu_n / mu_p) W | mu_n = 0.135 m2/Vs. At VC = 2.5 V, d_c = 15.4 um (the plan names 13 to 18 um) |
 | track length | the chord d_c / cos(angle), with the tilt along the emitter stripe | no deep trench bounds the chord, since SG13G2 has shallow trench isolation only, so it never shrinks from 0 to 15 to 30 degrees (finding R42). At 30 degrees the track moves 8.9 um along the stripe within d_c, inside the box's 21.6 um |
@@ -99,7 +99,8 @@ At commit 15e19b7 the coupled charge is 2 % (LET 10) to 26 % (LET 80, 30
 degrees) under the PWL charge. The collector falls from 1.95 V to between
 1.48 V (LET 10) and 0.51 V (LET 80, 30 degrees). The peak disturbance is 233 to
 1082 mV, against 234 to 1211 mV with the PWL source. Q2's VCE peaks at 1.88 V
-at LET 80, and its VCB at 1.02 V. The recovery at LET 80 (1.94 ns) lies within
+at LET 80, over BVCEO's 1.4 V minimum (*SG13G2 Process Specification*, Rev.
+1.2, section 3.1), and its VCB at 1.02 V, under BVCBO's 3.8 V minimum. The recovery at LET 80 (1.94 ns) lies within
 60 ps of the run's end, so a longer run is needed before that figure is
 trusted. Nine strikes took 37 s on two cores (`taskset -c 2,3 ./lambdamatch set
 designs/lna9g5 -j 2`). The LET and angle trends, the breakdown figures against
@@ -154,6 +155,8 @@ and a short waveform.
 - Charge collected by Q2's other junctions (base-collector, emitter-base) and
   by the neighbouring devices, as well as the track's position within the box:
   all of the track's charge within d_c is taken as collected at the collector.
+- The spread of the substrate's resistivity (37.5 to 62.5 ohm cm in the
+  process specification), which moves the depth by about 12 % either way.
 - Any change of doping with depth (the buried layer, the substrate's epitaxy),
   and any temperature dependence of the mobilities, the built-in potential or
   the saturation velocity, so the model does not change with the corners.
