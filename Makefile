@@ -123,7 +123,7 @@ check: all
 misses: all
 	LAMBDAMATCH_FULL=1 tclsh tests/all.tcl misses
 
-signoff: all emit sweep set-tables
+signoff: all emit sweep set-tables injector
 	signoff run signoff/lna9g5.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

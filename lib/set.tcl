@@ -19,6 +19,7 @@ namespace eval set {
 proc set::help {} {
     return [join {
         "usage: lambdamatch set DIR ?-let {10 50 80}? ?-angle {0 15 30}? ?-radius 0.05? ?-netlist FILE? ?-j N?"
+        "       lambdamatch set -bench ?-netlist FILE? ?-header FILE? ?-vdd V? ?-osdi FILE? ?-sizing FILE?"
         ""
         "  DIR         the design folder (its sizing gives f0 and Rs; its set/ folder takes the tables and summary.csv)"
         "  -let L      LETs in MeV cm2/mg, at least 0"
@@ -26,6 +27,10 @@ proc set::help {} {
         "  -radius R   characteristic radius in um, written into the tables' headers (the model does not use it)"
         "  -netlist F  the block's netlist (build/extracted/lna9g5.spice); Q2's pins are found in it by connectivity"
         "  -j N        ngspice runs at once (the machine's cores)"
+        ""
+        "  -bench      the set bench: a LET 10 strike at 0 degrees through the injector on Q2's pins, found"
+        "              in the netlist that signoff hands over (SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_VDD,"
+        "              SIGNOFF_DIR), beside an unstruck run; prints recovery_ps and peak_mv"
     } \n]
 }
 
@@ -39,6 +44,9 @@ proc set::cores {} {
 proc set::main {argv} {
     if {[lindex $argv 0] in {-help --help -h}} {
         return -code error -errorcode {LAMBDAMATCH HELP} [help]
+    }
+    if {[lindex $argv 0] eq "-bench"} {
+        return [bench [lrange $argv 1 end]]
     }
     set argv [lassign $argv dir]
     if {$dir eq "" || [string index $dir 0] eq "-"} {
@@ -79,7 +87,13 @@ proc set::main {argv} {
 }
 
 # The deck of one transient; strike is "" (unstruck), "coupled LET ANGLE" or "pwl LET ANGLE"
-proc set::deck {sizing cell subckt collector substrate strike osdi tables quiescent} {
+# The corner is {head vdd}: the lines that load the models and set the
+# temperature (with the cell's netlist put after them), and the supply
+proc set::deck {sizing cell subckt collector substrate strike osdi tables quiescent {corner {}}} {
+    if {![llength $corner]} {
+        set corner [typical_corner]
+    }
+    lassign $corner head vdd
     variable tone_dbm
     variable periods_before
     variable step
@@ -112,8 +126,8 @@ proc set::deck {sizing cell subckt collector substrate strike osdi tables quiesc
         }
         set body "[string range $body 0 $at]$element[string range $body $at end]"
     }
-    lappend lines [join [ngspice::preamble [ngspice::typical] $body 0 {}] \n] \
-        "xdut rfin rfout vcc 0 $cell" "vcc vcc 0 [dict get [ngspice::typical] vdd]" \
+    lappend lines $head $body \
+        "xdut rfin rfout vcc 0 $cell" "vcc vcc 0 $vdd" \
         [format "vs src 0 dc 0 sin(0 %.6g %.6g)" $amplitude $f0] "rsrc src rfin $rs" "rload rfout 0 $rs" \
         "* Gear integration in every run: the uncoupled source at LET 80 stops the trapezoidal rule" \
         ".option method=gear" ".control" "set num_threads=1"
@@ -129,10 +143,19 @@ proc set::deck {sizing cell subckt collector substrate strike osdi tables quiesc
     return [join $lines \n]
 }
 
-# Quiescent VC of Q2 (collector to substrate) at tt
-proc set::quiescent {cell subckt collector substrate folder} {
-    set lines [list "* lambdamatch set: operating point" [join [ngspice::preamble [ngspice::typical] $subckt 0 {}] \n] \
-        "xdut rfin rfout vcc 0 $cell" "vcc vcc 0 [dict get [ngspice::typical] vdd]" "rin rfin 0 50" "rout rfout 0 50" \
+# The typical corner as {head vdd}, the project's own corner lines and spiral model
+proc set::typical_corner {} {
+    return [list [join [ngspice::preamble [ngspice::typical] "" 0 {}] \n] [dict get [ngspice::typical] vdd]]
+}
+
+# Quiescent VC of Q2 (collector to substrate) at a corner, tt by default
+proc set::quiescent {cell subckt collector substrate folder {corner {}}} {
+    if {![llength $corner]} {
+        set corner [typical_corner]
+    }
+    lassign $corner head vdd
+    set lines [list "* lambdamatch set: operating point" $head $subckt \
+        "xdut rfin rfout vcc 0 $cell" "vcc vcc 0 $vdd" "rin rfin 0 50" "rout rfout 0 50" \
         ".control" "set num_threads=1" "op" "let vq = v(xdut.$collector) - v(xdut.$substrate)" "print vq" ".endc" ".end"]
     return [dict get [ngspice::run [join $lines \n] {vq} $folder] vq]
 }
@@ -242,5 +265,60 @@ proc set::run {dir sizing cell subckt collector substrate lets angles radius job
     set summary [file join $dir set summary.csv]
     ngspice::write_file $summary [join $lines \n]
     cli::say set "wrote $summary in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    return 0
+}
+
+# The set bench, as signoff's command bench: the corner's header and the netlist
+# that signoff hands over, the injector that make builds (set_a0, LET 10 by scale 1)
+proc set::bench {argv} {
+    set defaults [dict create cell lna9g5 osdi [file join $::ngspice::root build set injector set_a0.osdi] \
+        sizing [file join $::ngspice::root designs lna9g5 sizing.tcl]]
+    foreach {key variable fallback} {netlist SIGNOFF_NETLIST "" header SIGNOFF_HEADER "" vdd SIGNOFF_VDD 2.5} {
+        dict set defaults $key [expr {[info exists ::env($variable)] ? $::env($variable) : $fallback}]
+    }
+    dict set defaults dir [expr {[info exists ::env(SIGNOFF_DIR)] ? [file join $::env(SIGNOFF_DIR) set] \
+        : [file join $::ngspice::root build run setbench]}]
+    set options [cli::options set $argv $defaults]
+    foreach key {netlist header osdi sizing} {
+        set path [dict get $options $key]
+        if {$path eq ""} {
+            error "set: no -$key given[expr {$key in {netlist header} ? " and SIGNOFF_[string toupper $key] is not set" : ""}]"
+        }
+        if {![file readable $path]} {
+            error "set: cannot read the $key $path[expr {$key eq "osdi" ? " (run make injector)" : ""}]"
+        }
+    }
+    set vdd [dict get $options vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "set: supply '$vdd' is no positive number"
+    }
+    set cell [dict get $options cell]
+    set sizing [size::read [dict get $options sizing]]
+    set text [ngspice::read_file [dict get $options netlist]]
+    lassign [strike::q2_pins $text $cell] collector substrate
+    set subckt [wires::ported $text [topology::ports]]
+    set corner [list ".include \"[file normalize [dict get $options header]]\"" $vdd]
+    set folder [file normalize [dict get $options dir]]
+    file delete -force $folder
+    file mkdir $folder
+    set quiescent [quiescent $cell $subckt $collector $substrate [file join $folder op] $corner]
+    set tables [dict create 0 [charge::table 10 0]]
+    set osdi [file normalize [dict get $options osdi]]
+    set jobs {}
+    foreach {key strike} [list unstruck {} coupled {coupled 10 0}] {
+        set run [file join $folder $key]
+        file mkdir $run
+        ngspice::write_file [file join $run deck.sp] \
+            [deck $sizing $cell $subckt $collector $substrate $strike $osdi $tables $quiescent $corner]
+        lappend jobs [list $key $run {}]
+    }
+    ngspice::run_all $jobs 1 ""
+    variable periods_before
+    set tstrike [expr {$periods_before / [dict get $sizing f0]}]
+    set figures [measure [wave [file join $folder coupled] 1] [wave [file join $folder unstruck] 0] $tstrike]
+    puts [format "recovery_ps = %.3f" [expr {[dict get $figures recovery] * 1e12}]]
+    puts [format "peak_mv = %.3f" [expr {[dict get $figures peak] * 1e3}]]
+    puts [format "set_charge_pc = %.4f" [expr {[dict get $figures charge] * 1e12}]]
+    puts [format "set_vc_quiescent_v = %.4f" $quiescent]
     return 0
 }

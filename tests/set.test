@@ -93,4 +93,38 @@ test set-6 "a run at LET 10 and 0 degrees on a copy of the design repeats the co
     set problems
 } -result {}
 
+test set-7 "the set bench without a netlist, and with an OSDI that is not built, is refused with one line" -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+} -body {
+    list [lambdamatch set -bench] [lambdamatch set -bench -netlist [file join $::root lambdamatch] -header [file join $::root lambdamatch] -osdi [file join $scratch none.osdi]]
+} -cleanup {
+    array set ::env $saved
+} -match glob -result {{1 {lambdamatch: set: no -netlist given and SIGNOFF_NETLIST is not set}} {1 {lambdamatch: set: cannot read the osdi */none.osdi (run make injector)}}}
+
+# The bench at tt with the project's own corner lines as its header, on the
+# extracted block: it repeats the study's LET 10, 0 degree row
+test set-8 "the set bench at tt repeats the study's recovery and peak at LET 10 and 0 degrees" -constraints full -body {
+    source [file join $::root lib units.tcl]
+    source [file join $::root lib ngspice.tcl]
+    set header [file join $scratch header.spice]
+    set channel [open $header w]
+    puts $channel [ngspice::corner_lines [ngspice::typical]]
+    puts $channel ".include [file join $::root models inductor.spice]"
+    close $channel
+    set osdi [file join $::root build set injector set_a0.osdi]
+    if {![file exists $osdi]} {
+        error "no injector at $osdi (run make injector)"
+    }
+    set status [catch {exec tclsh [file join $::root lambdamatch] set -bench -netlist [file join $::root build extracted lna9g5.spice] \
+        -header $header -dir [file join $scratch bench] 2>@1} output]
+    if {$status} {
+        error "the bench failed: $output"
+    }
+    regexp {recovery_ps = (\S+)} $output -> recovery
+    regexp {peak_mv = (\S+)} $output -> peak
+    set row [lindex [summary_rows $summary] 0]
+    list [expr {abs($recovery / [dict get $row recovery_ps] - 1) < 1e-3}] [expr {abs($peak / [dict get $row peak_mv] - 1) < 1e-3}]
+} -result {1 1}
+
 cleanupTests
