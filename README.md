@@ -185,7 +185,7 @@ Every row of the specification is met on the extracted netlist at all nine corne
 | peak VCE at -20 dBm, VCC = 2.75 V (stretch) | 1.430 V | hbt_bcs_res_wcs_cap_bcs | at most 1.5 V |
 | peak VCE at start-up, VCC = 2.75 V (stretch) | 1.481 V | hbt_wcs_res_bcs_cap_bcs | at most 1.5 V |
 
-The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (68.12 degrees at worst against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row has no bench yet and is noted as not measured; no other stretch row is unmet. The thinnest margin of the binding rows is that of S11 under mismatch at the slow hot corner hbt_wcs_res_wcs_cap_wcs, 0.78 dB; it was 1.16 dB at 41dfb20, before the input was sized between the corners (doc/design_review.rst, Sizing between the corners). The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. doc/design_review.rst tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, how RFEED was raised for the VCE peaks under mismatch, and how the ground pins and plane were drawn, with the sensitivity, crossing, VCE and ground runs.
+The project adds its own rows: the RF rows again with VCC fed through 0.5 nH of bond wire, the bias loop's settling after the supply steps on, and bias_phase_margin, the bias loop's phase margin on the netlist that signoff hands over (68.12 degrees at worst against at least 60). All of them pass in the same run, and so do the four planted faults. The SET recovery row had no bench in that run; the set bench came after it (below). No other stretch row is unmet. The thinnest margin of the binding rows is that of S11 under mismatch at the slow hot corner hbt_wcs_res_wcs_cap_wcs, 0.78 dB; it was 1.16 dB at 41dfb20, before the input was sized between the corners (doc/design_review.rst, Sizing between the corners). The p1db bench settles each drive level for four Rbias x C2 and bisects near the knee, and one run takes 7 or 8 levels. The drive bench applies its -20 dBm level alone, settled in the same way, for the row vce_drive at 2.75 V, so the p1db bench runs at 2.5 V only. doc/design_review.rst tells how the bias and the input match were mended for mismatch at the corners, how the collector feed and the bleeder were added for drive and start-up, how the block was re-centred on its extraction, how RFEED was raised for the VCE peaks under mismatch, and how the ground pins and plane were drawn, with the sensitivity, crossing, VCE and ground runs.
 
 Every DC path of the layout is drawn for the largest current that it carries, and `make em`, the project's own check, holds each strap and via stack to the limits of the *SG13G2 Process Specification* (section 2.15), derated to 125 C, at every corner, both crossings, both supplies and 30 mismatch samples at every corner. At commit b874731 all 354 paths pass, and the least margin is 14.8 % on Q1D's collector plate (at hbt_bcs_res_bcs_cap_wcs, 2.75 V, seed 15). doc/current-density.md gives the limits, the derating and how the paths are drawn.
 
@@ -211,8 +211,15 @@ designs/lna9g5 -j 2` at commit 15e19b7), and it runs outside `make test`.
 designs/lna9g5/set/summary.csv holds the figures: at LET 10 and 0 degrees the
 output is disturbed by 233 mV at its peak and recovers within 10 % of its
 amplitude after 282 ps. The coupled charge is 2 % to 26 % under the PWL charge,
-and Q2's collector falls to 1.48 V at LET 10 and to 0.51 V at LET 80. The SET
-recovery row has no bench yet.
+and Q2's collector falls to 1.48 V at LET 10 and to 0.51 V at LET 80.
+
+The set bench (`./lambdamatch set -bench`, a command bench in
+signoff/lna9g5.toml) runs the LET 10, 0 degree strike and an unstruck run at
+each corner on the netlist that signoff hands over. It finds Q2's pins there
+by connectivity and loads the injector that `make injector` builds. It prints
+recovery_ps for the stretch row set_recovery. `signoff sim signoff/lna9g5.toml
+set` at commit 3ba82e1 reads 304.0 ps at worst (hbt_wcs_res_bcs_cap_wcs) and
+251.2 ps at best, against at most 500 ps, in 19 s on six cores.
 
 ## The HBT tables
 
