@@ -9,7 +9,7 @@ FRESH := build/lna9g5
 SPEC := -f0 9.5G -rs 50 -vcc 2.5 -icc 8m -parasitics $(DESIGN)/parasitics.tcl
 LIB := $(wildcard lib/*.tcl) lambdamatch
 
-.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks cace datasheet set-tables injector check misses signoff test clean
+.PHONY: all setup size emit design netlist gds extract parasitics schematic-png sweep wires em crossings sensitivity vce-peaks cace datasheet set-tables injector set-study check misses signoff test clean
 
 all: netlist gds extract
 
@@ -80,6 +80,11 @@ build/set/lut/let10_angle0.tbl: lib/charge.tcl
 injector: build/set/injector/set_a0.osdi
 build/set/injector/set_a0.osdi: lib/injector.tcl lib/charge.tcl $(wildcard $(DESIGN)/set/lut/*.tbl)
 	for angle in 0 15 30; do tclsh lib/injector.tcl -table $(DESIGN)/set/lut/let10_angle$$angle.tbl -module set_a$$angle -out build/set/injector || exit 1; done
+
+# The strike study on the extracted block, outside make test: summary, trends
+# against a halved step, Q2 against its breakdown voltages, and the plots
+set-study: build/extracted/lna9g5.spice build/set/injector/set_a0.osdi
+	tclsh lib/setstudy.tcl
 
 # Own check of sp and noise with the RF wires' inductance in series
 wires: build/extracted/lna9g5.spice

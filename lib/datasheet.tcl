@@ -75,8 +75,8 @@ proc datasheet::xml {text} {
     return [string map {& &amp; < &lt; > &gt; \" &quot;} $text]
 }
 
-# One panel of curves: x in GHz, each curve {label color xs ys}
-proc datasheet::panel {top label curves {xmin ""} {xmax ""}} {
+# One panel of curves, each curve {label color xs ys}, x in GHz unless named
+proc datasheet::panel {top label curves {xmin ""} {xmax ""} {xlabel "frequency (GHz)"}} {
     set x0 70; set x1 530
     set y0 [expr {$top + 10}]; set y1 [expr {$top + 230}]
     set xs {}; set ys {}
@@ -102,7 +102,7 @@ proc datasheet::panel {top label curves {xmin ""} {xmax ""}} {
         lappend out [format "<line x1=\"%d\" y1=\"%.1f\" x2=\"%d\" y2=\"%.1f\" stroke=\"#ccc\"/>" $x0 $y $x1 $y]
         lappend out [format "<text x=\"%d\" y=\"%.1f\" text-anchor=\"end\">%g</text>" [expr {$x0 - 4}] [expr {$y + 4}] $v]
     }
-    lappend out "<text x=\"[expr {($x0 + $x1) / 2}]\" y=\"[expr {$y1 + 30}]\" text-anchor=\"middle\">frequency (GHz)</text>"
+    lappend out "<text x=\"[expr {($x0 + $x1) / 2}]\" y=\"[expr {$y1 + 30}]\" text-anchor=\"middle\">[xml $xlabel]</text>"
     lappend out "<text x=\"16\" y=\"[expr {($y0 + $y1) / 2}]\" transform=\"rotate(-90 16 [expr {($y0 + $y1) / 2}])\" text-anchor=\"middle\">[xml $label]</text>"
     set index 0
     foreach curve $curves {

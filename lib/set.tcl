@@ -13,6 +13,8 @@ namespace eval set {
     # for the last time of the table after it
     variable periods_before 10
     variable step 0.5e-12
+    # Whether the uncoupled PWL source runs too
+    variable pwl 1
     variable fraction 0.1
 }
 
@@ -27,6 +29,10 @@ proc set::help {} {
         "  -radius R   characteristic radius in um, written into the tables' headers (the model does not use it)"
         "  -netlist F  the block's netlist (build/extracted/lna9g5.spice); Q2's pins are found in it by connectivity"
         "  -j N        ngspice runs at once (the machine's cores)"
+        "  -step S     the transients' step and the grid of the waveforms (0.5e-12)"
+        "  -summary F  where the summary goes (DIR/set/summary.csv)"
+        "  -runs D     the folder of the runs (build/set/runs)"
+        "  -pwl 0|1    whether the uncoupled PWL source runs beside the coupled one (1)"
         ""
         "  -bench      the set bench: a LET 10 strike at 0 degrees through the injector on Q2's pins, found"
         "              in the netlist that signoff hands over (SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_VDD,"
@@ -53,7 +59,17 @@ proc set::main {argv} {
         error "set: the design folder comes first (lambdamatch set DIR ...)"
     }
     set options [cli::options set $argv [list let {10 50 80} angle {0 15 30} radius 0.05 \
-        netlist [file join $::ngspice::root build extracted lna9g5.spice] j [cores]]]
+        netlist [file join $::ngspice::root build extracted lna9g5.spice] j [cores] \
+        step 0.5e-12 summary [file join $dir set summary.csv] runs [file join $::ngspice::root build set runs] pwl 1]]
+    if {[dict get $options pwl] ni {0 1}} {
+        error "set: -pwl must be 1 (run the uncoupled source) or 0, not '[dict get $options pwl]'"
+    }
+    set ::set::pwl [dict get $options pwl]
+    set step [dict get $options step]
+    if {![string is double -strict $step] || $step <= 0 || $step > 5e-12} {
+        error "set: -step must be a time in s over 0 and at most 5 ps, not '$step'"
+    }
+    set ::set::step $step
     foreach let [dict get $options let] {
         if {![string is double -strict $let] || $let < 0} {
             error "set: a LET must be a number of at least 0, not '$let'"
@@ -83,7 +99,8 @@ proc set::main {argv} {
     cli::say set "Q2's collector $collector, substrate $substrate in $netlist"
     set ported [wires::ported $text [topology::ports]]
     return [run $dir $sizing $cell $ported $collector $substrate \
-        [dict get $options let] [dict get $options angle] $radius $jobs]
+        [dict get $options let] [dict get $options angle] $radius $jobs \
+        [dict get $options summary] [dict get $options runs]]
 }
 
 # The deck of one transient; strike is "" (unstruck), "coupled LET ANGLE" or "pwl LET ANGLE"
@@ -200,10 +217,9 @@ proc set::measure {struck unstruck tstrike} {
         sub_peak $subpeak vcb_peak $vcb vce_peak $vce c_min $cmin]
 }
 
-proc set::run {dir sizing cell subckt collector substrate lets angles radius jobs} {
+proc set::run {dir sizing cell subckt collector substrate lets angles radius jobs summary folder} {
     variable periods_before
     set started [clock milliseconds]
-    set folder [file join $::ngspice::root build set runs]
     file delete -force $folder
     file mkdir $folder
 
@@ -229,7 +245,10 @@ proc set::run {dir sizing cell subckt collector substrate lets angles radius job
     set runs [list unstruck {}]
     foreach let $lets {
         foreach angle $angles {
-            lappend runs "coupled $let $angle" [list coupled $let $angle] "pwl $let $angle" [list pwl $let $angle]
+            lappend runs "coupled $let $angle" [list coupled $let $angle]
+            if {$::set::pwl} {
+                lappend runs "pwl $let $angle" [list pwl $let $angle]
+            }
         }
     }
     set list {}
@@ -246,23 +265,33 @@ proc set::run {dir sizing cell subckt collector substrate lets angles radius job
 
     set tstrike [expr {$periods_before / [dict get $sizing f0]}]
     set unstruck [wave [file join $folder unstruck] 0]
-    set lines [list [format "# written by: lambdamatch set %s -let {%s} -angle {%s} -radius %g; quiescent VC of Q2 %.4f V; threshold %.0f %% of the unstruck output's amplitude" \
-        $cell [join $lets] [join $angles] $radius $quiescent [expr {$::set::fraction * 100}]] \
+    set lines [list [format "# written by: lambdamatch set %s -let {%s} -angle {%s} -radius %g%s; quiescent VC of Q2 %.4f V; threshold %.0f %% of the unstruck output's amplitude" \
+        $cell [join $lets] [join $angles] $radius [expr {$::set::step == 0.5e-12 ? "" : [format " -step %g" $::set::step]}][expr {$::set::pwl ? "" : " -pwl 0"}] \
+        $quiescent [expr {$::set::fraction * 100}]] \
         "let,angle,deposited_pc,coupled_pc,pwl_pc,peak_mv,duration_ps,recovery_ps,sub_peak_v,vcb_peak_v,vce_peak_v,c_min_v,pwl_peak_mv"]
     foreach let $lets {
         foreach angle $angles {
             set coupled [measure [wave [file join $folder [string map {" " _} "coupled $let $angle"]] 1] $unstruck $tstrike]
-            set pwl [measure [wave [file join $folder [string map {" " _} "pwl $let $angle"]] 1] $unstruck $tstrike]
+            if {$::set::pwl} {
+                set pwl [measure [wave [file join $folder [string map {" " _} "pwl $let $angle"]] 1] $unstruck $tstrike]
+            } else {
+                set pwl {}
+            }
             set deposited [charge::collected $let $quiescent $angle]
-            lappend lines [format "%g,%g,%.4f,%.4f,%.4f,%.2f,%.2f,%.2f,%.4f,%.4f,%.4f,%.4f,%.2f" $let $angle \
-                [expr {$deposited * 1e12}] [expr {[dict get $coupled charge] * 1e12}] [expr {[dict get $pwl charge] * 1e12}] \
+            set pwl_pc ""
+            set pwl_mv ""
+            if {[llength $pwl]} {
+                set pwl_pc [format %.4f [expr {[dict get $pwl charge] * 1e12}]]
+                set pwl_mv [format %.2f [expr {[dict get $pwl peak] * 1e3}]]
+            }
+            lappend lines [format "%g,%g,%.4f,%.4f,%s,%.2f,%.2f,%.2f,%.4f,%.4f,%.4f,%.4f,%s" $let $angle \
+                [expr {$deposited * 1e12}] [expr {[dict get $coupled charge] * 1e12}] $pwl_pc \
                 [expr {[dict get $coupled peak] * 1e3}] [expr {[dict get $coupled duration] * 1e12}] \
                 [expr {[dict get $coupled recovery] * 1e12}] [dict get $coupled sub_peak] [dict get $coupled vcb_peak] \
-                [dict get $coupled vce_peak] [dict get $coupled c_min] [expr {[dict get $pwl peak] * 1e3}]]
+                [dict get $coupled vce_peak] [dict get $coupled c_min] $pwl_mv]
             cli::say set [lindex $lines end]
         }
     }
-    set summary [file join $dir set summary.csv]
     ngspice::write_file $summary [join $lines \n]
     cli::say set "wrote $summary in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     return 0
