@@ -213,6 +213,17 @@ output is disturbed by 233 mV at its peak and recovers within 10 % of its
 amplitude after 282 ps. The coupled charge is 2 % to 26 % under the PWL charge,
 and Q2's collector falls to 1.48 V at LET 10 and to 0.51 V at LET 80.
 
+`make set-study` (`tclsh lib/setstudy.tcl`) runs the study twice, at the 0.5 ps
+step and at 0.25 ps without the PWL source, and writes designs/lna9g5/set/report.md
+with a plot of each strike (output disturbance, Q2's collector and the substrate,
+coupled against PWL). At commit 42f5efc the peak disturbance and the duration rise
+with LET and with angle, each step by more than halving the step moves them (44 s
+with six runs at once). Q2's VCE under a strike reaches 1.78 to 1.88 V at LET 50 and
+80, over BVCEO's 1.4 V minimum in the *SG13G2 Process Specification*, while its VCB
+stays at 1.02 V or less, under BVCBO's 3.8 V. This is the figure for a hardened
+cascode to beat. The model has no radius in it, so it shows no effect of the
+characteristic radius; the report says what a model would need to show one.
+
 The set bench (`./lambdamatch set -bench`, a command bench in
 signoff/lna9g5.toml) runs the LET 10, 0 degree strike and an unstruck run at
 each corner on the netlist that signoff hands over. It finds Q2's pins there
@@ -243,6 +254,7 @@ cell, the benches and the project's own rows.
 |---|---|
 | doc/inductor-model.md | the spiral model of inductor2 and what it leaves out |
 | doc/current-density.md | the current-density limits, their derating to 125 C, how the DC paths are drawn, and `make em` |
+| designs/lna9g5/set/report.md | the strike study: trends against LET and angle, Q2 against its breakdown voltages, the radius, and a plot of each strike |
 | doc/set-model.md | the charge-collection model of a heavy-ion strike on Q2, its constants and their sources, its tables, and what it leaves out |
 | doc/sweep.md | how `sweep` measures each figure, the noise reference of ngspice's sp analysis, and the proofs of fT and NFmin |
 | doc/datasheet.md | the extracted block's binding rows at every corner, its S parameters and NF against frequency, its layout's picture and area; the sizing of lna9g5 element by element, Q1's emitter from the tables, the input between the corners, the currents at every corner, and size's estimates of Re(Zin), NF and gain beside ngspice |
