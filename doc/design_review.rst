@@ -72,9 +72,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R10
      - SET trend checks decided by numerical noise
      - medium
-     - planned: duration against a fixed threshold, and trends judged against the change from halving the time step
-     - nothing yet
-     - not built (SET issues)
+     - duration against a fixed threshold (10 % of the unstruck amplitude), and each trend step judged against the change that halving the time step makes (lib/setstudy.tcl)
+     - setstudy.test setstudy-1 to -4; ``make set-study``, designs/lna9g5/set/report.md at 42f5efc (every trend rises past the half-step change)
+     - done
    * - R11
      - sweep tables had no frequency
      - medium
@@ -282,9 +282,9 @@ Severity is high where the finding breaks a binding row of the specification at 
    * - R45
      - a strike overstresses Q2's collector-base junction (VCB 4.1 V against BVCBO 3.8 V at LET 80)
      - high
-     - planned: the study reports Q2's peak VCB and VCE under each strike against the breakdown voltages of the *SG13G2 Process Specification*
-     - nothing yet
-     - not built (SET issues)
+     - the study reports Q2's peak VCB and VCE under each strike against the breakdown minima of the *SG13G2 Process Specification* (section 3.1); with this project's charge model VCB stays at 1.02 V or less, but VCE reaches 1.78 to 1.88 V at LET 50 and 80, over BVCEO's 1.4 V
+     - ``make set-study``, designs/lna9g5/set/report.md at 42f5efc
+     - reported, not mended: the figure for the hardened cascode to beat
    * - C1
      - supply inductance detunes the output tank (S22 -8.90 dB with 0.5 nH of bond wire and no decoupling)
      - high
