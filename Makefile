@@ -122,10 +122,10 @@ cace: $(DESIGN)/cace/lna9g5.yaml
 	PDK=ihp-sg13g2 build/venv/cace/bin/cace $< -s schematic --no-plot -j 2 --no-progress-bar
 
 # Some suites read the built GDS and extracted netlist
-check: all
+check: all injector
 	LAMBDAMATCH_FULL=1 tclsh tests/all.tcl
 
-misses: all
+misses: all injector
 	LAMBDAMATCH_FULL=1 tclsh tests/all.tcl misses
 
 signoff: all emit sweep set-tables injector
