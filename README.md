@@ -38,7 +38,6 @@ check of the current density of every DC path, and `make cace`, CACE on the data
 | wires | `make wires` | the sp and noise figures with the RF wires' inductance and a ground bar for each return, against the limits |
 | em | `make em` | the current of every DC path of the layout against the kit's current-density limits, in build/em/report.md |
 | sweep | `make sweep`, or `lambdamatch sweep npn13G2 -nx 1:8 -vce 1.0 -corners {typ fast slow} -out DIR` | for each corner, `DIR/npn13G2_CORNER.csv` (fT, gm, Cpi, Cmu, NFmin, Rn, Yopt and beta against Jc, for each Nx and frequency) and a plot of fT and NFmin, `.svg`; sweep/ holds the committed copy |
-| set | `lambdamatch set ...` | not built yet |
 
 Run the tool from the project's root as `./lambdamatch COMMAND` (or
 `tclsh lambdamatch COMMAND`), or through a link to it on PATH. Every command
