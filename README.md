@@ -22,7 +22,7 @@ suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `make sweep` and `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 runs `make wires`, the own check of the RF wires' and the ground returns' inductance, `make em`, the own
 check of the current density of every DC path, and `make cace`, CACE on the datasheet at the typical condition set.
-`.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 2052 s at commit 5d114e2 (SIGNOFF PASS, 378 tests passed, 3 listed misses, which still fail). That is within the 60 minutes that CI allows for every block together, but over the 900 s a block that it allows on two cores; signoff's spec step takes about 1200 s of it, and this is not mended.
+`.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 2987 s at commit bcc1499 (SIGNOFF PASS with set_recovery measured at every corner, 450 tests passed, 6 listed misses, which still fail; the commits after it change the README alone). That is within the 60 minutes that CI allows for every block together, but over the 900 s a block that it allows on two cores; signoff's spec step takes 1725 s of it, and this is not mended.
 
 ## The flow
 
