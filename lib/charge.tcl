@@ -290,9 +290,5 @@ proc charge::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {charge::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
-    exit 0
+    cli::standalone charge::main $argv
 }

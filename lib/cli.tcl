@@ -109,3 +109,13 @@ proc cli::main {argv} {
     }
     return 0
 }
+
+# Entry of a script run on its own: the script's main proc on its arguments,
+# an error's one line on stderr and exit status 1, else exit status 0
+proc cli::standalone {main argv} {
+    if {[catch {$main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}

@@ -259,9 +259,5 @@ proc datasheet::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {datasheet::main $argv} message]} {
-        puts stderr "datasheet: $message"
-        exit 1
-    }
-    exit 0
+    cli::standalone datasheet::main $argv
 }

@@ -120,9 +120,5 @@ proc injector::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {injector::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
-    exit 0
+    cli::standalone injector::main $argv
 }

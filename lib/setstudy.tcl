@@ -218,9 +218,5 @@ proc setstudy::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {setstudy::main $argv} message]} {
-        puts stderr "setstudy: $message"
-        exit 1
-    }
-    exit 0
+    cli::standalone setstudy::main $argv
 }

@@ -61,13 +61,13 @@ proc pad_nf {temp} {
 
 test bench-nf-1 "NF of a 3 dB pad at 27 C is 3.075 dB, not 3.01 dB" -constraints full -body {
     set nf [nf_on $pad 27]
-    puts "bench.test: pad at 27 C: NF [format %.3f $nf] dB, hand [format %.3f [pad_nf 27]] dB"
+    puts "bench.test: pad at 27 C: NF [format %.3f $nf] dB, worked out [format %.3f [pad_nf 27]] dB"
     expr {abs($nf - [pad_nf 27]) < 0.01}
 } -result 1
 
 test bench-nf-2 "NF of a 3 dB pad at 125 C is 3.741 dB" -constraints full -body {
     set nf [nf_on $pad 125]
-    puts "bench.test: pad at 125 C: NF [format %.3f $nf] dB, hand [format %.3f [pad_nf 125]] dB"
+    puts "bench.test: pad at 125 C: NF [format %.3f $nf] dB, worked out [format %.3f [pad_nf 125]] dB"
     expr {abs($nf - [pad_nf 125]) < 0.01}
 } -result 1
 
@@ -120,7 +120,7 @@ test bench-settle-2 "a charging current still flowing in the window reads as a s
     set c [expr {[draft_tau] * 30 / 3.6 / 2.5e3}]
     set figures [settle_on [charging $c]]
     set hand [charging_error $c]
-    puts [format "bench.test: RC load: settling error %.3f %%, hand %.3f %%" [dict get $figures settle_error_pct] $hand]
+    puts [format "bench.test: RC load: settling error %.3f %%, worked out %.3f %%" [dict get $figures settle_error_pct] $hand]
     expr {abs([dict get $figures settle_error_pct] - $hand) < 0.05 * $hand}
 } -result 1
 
@@ -194,7 +194,7 @@ $hbt_nodes
 test bench-p1db-1 "the 1 dB point of a tanh stage matches its fundamental computed in Tcl within 0.1 dB" -constraints full -body {
     set figures [p1db_on $tanh_stage]
     set hand [tanh_p1db_dbm 1.0 10]
-    puts [format "bench.test: tanh stage: gain %.3f dB (hand 20.000), ip1db %.3f dBm, hand %.3f dBm" \
+    puts [format "bench.test: tanh stage: gain %.3f dB (worked out 20.000), ip1db %.3f dBm, worked out %.3f dBm" \
         [dict get $figures gain_ss_db] [dict get $figures ip1db_dbm] $hand]
     list [expr {abs([dict get $figures gain_ss_db] - 20.0) < 0.05}] [expr {abs([dict get $figures ip1db_dbm] - $hand) < 0.1}]
 } -result {1 1}
@@ -230,7 +230,7 @@ test bench-p1db-3 "ip1db of the block at tt equals the interpolation recomputed 
     }
     set figures $::block_p1db
     set hand [recomputed_ip1db $figures]
-    puts [format "bench.test: block at tt: ip1db %.3f dBm between %.3f and %.3f dBm, hand %.3f dBm" \
+    puts [format "bench.test: block at tt: ip1db %.3f dBm between %.3f and %.3f dBm, worked out %.3f dBm" \
         [dict get $figures ip1db_dbm] [dict get $figures p1db_lo_dbm] [dict get $figures p1db_hi_dbm] $hand]
     list [expr {abs([dict get $figures ip1db_dbm] - $hand) < 0.01}] \
         [expr {[dict get $figures p1db_lo_dbm] < [dict get $figures ip1db_dbm] && [dict get $figures ip1db_dbm] < [dict get $figures p1db_hi_dbm]}]
@@ -259,7 +259,7 @@ test bench-vce-1 "the p1db bench reads peak VCE at -20 dBm, not at the last leve
     set figures [p1db_on $scaled_q1]
     # EMF sqrt(8 x 50 ohm x 10 uW), half of it at RFIN, ten times at x1
     set hand [expr {10 * sqrt(8 * 50 * 1e-5) / 2}]
-    puts [format "bench.test: scaled Q1 nodes: vce_peak %.4f V, hand %.4f V" [dict get $figures vce_peak_v] $hand]
+    puts [format "bench.test: scaled Q1 nodes: vce_peak %.4f V, worked out %.4f V" [dict get $figures vce_peak_v] $hand]
     expr {abs([dict get $figures vce_peak_v] - $hand) < 0.002}
 } -result 1
 
@@ -296,7 +296,7 @@ proc drive_on {dut} {
 test bench-drive-1 "the drive bench reads the peak VCE of the -20 dBm level" -constraints full -body {
     set figures [drive_on $scaled_q1]
     set hand [expr {10 * sqrt(8 * 50 * 1e-5) / 2}]
-    puts [format "bench.test: scaled Q1 nodes, drive bench: vce_peak %.4f V, hand %.4f V" [dict get $figures vce_peak_v] $hand]
+    puts [format "bench.test: scaled Q1 nodes, drive bench: vce_peak %.4f V, worked out %.4f V" [dict get $figures vce_peak_v] $hand]
     expr {abs([dict get $figures vce_peak_v] - $hand) < 0.002}
 } -result 1
 
@@ -402,7 +402,7 @@ test bench-sp-proof-1 "the block's S parameters at 9.5 GHz at tt from the sp ben
 } -result {}
 
 # A made-up non-reciprocal two-port: 50 ohm at each port, 0.1 S forward and
-# 1 mS reverse transconductance. Its S matrix by hand, S = (I - Z0 Y)(I + Z0 Y)^-1
+# 1 mS reverse transconductance. Its S matrix, worked out in the test as S = (I - Z0 Y)(I + Z0 Y)^-1
 # with Y = [[0.02 0.001] [0.1 0.02]], is [[0.25 -0.1] [-10 0.25]] / 3.75:
 # S21 8.52 dB at 180 degrees, S12 -31.48 dB at 180 degrees, S11 = S22 -23.52 dB
 set one_way {.subckt lna9g5 RFIN RFOUT VCC VSS
@@ -412,7 +412,7 @@ g21 RFOUT VSS RFIN VSS 0.1
 g12 RFIN VSS RFOUT VSS 0.001
 .ends}
 
-proc s_by_hand {y11 y12 y21 y22} {
+proc s_worked_out {y11 y12 y21 y22} {
     set a11 [expr {1 - 50 * $y11}]; set a12 [expr {-50 * $y12}]
     set a21 [expr {-50 * $y21}]; set a22 [expr {1 - 50 * $y22}]
     set b11 [expr {1 + 50 * $y11}]; set b12 [expr {50 * $y12}]
@@ -424,13 +424,13 @@ proc s_by_hand {y11 y12 y21 y22} {
         [expr {$a21 * $i11 + $a22 * $i21}] [expr {$a21 * $i12 + $a22 * $i22}]]
 }
 
-test bench-sp-proof-2 "on a one-way two-port the sp bench reads S21 and S12 as worked by hand, not swapped" -constraints full -body {
-    lassign [s_by_hand 0.02 0.001 0.1 0.02] s11 s12 s21 s22
+test bench-sp-proof-2 "on a one-way two-port the sp bench reads S21 and S12 as the test works them out, not swapped" -constraints full -body {
+    lassign [s_worked_out 0.02 0.001 0.1 0.02] s11 s12 s21 s22
     set bench [sp_with_phases $one_way]
     set result {}
     foreach name {s21 s12 s22} value [list $s21 $s12 $s22] {
         set hand [expr {20 * log10(abs($value))}]
-        puts [format "bench.test: one-way two-port %s: bench %.3f dB, hand %.3f dB" $name [dict get $bench ${name}_db] $hand]
+        puts [format "bench.test: one-way two-port %s: bench %.3f dB, worked out %.3f dB" $name [dict get $bench ${name}_db] $hand]
         lappend result $name [expr {abs([dict get $bench ${name}_db] - $hand) < 0.05}]
     }
     lappend result s21_deg [expr {abs([angle_diff [dict get $bench s21_deg] 180.0]) < 1.0}]
@@ -532,7 +532,7 @@ test bench-stress-proof-1 "the block's vce_max_v at tt is the greater VCE worked
         set q3 [expr {$vb2 - $vbe6}]
     }
     set hand [expr {max($q1, $q3)}]
-    puts [format "bench.test: block at tt: Vb2 by hand %.4f V, VCE Q1 %.4f (bench %.4f), Q3 %.4f (bench %.4f), vce_max_v %.4f, hand %.4f V" \
+    puts [format "bench.test: block at tt: Vb2 from the divider %.4f V, VCE Q1 %.4f (bench %.4f), Q3 %.4f (bench %.4f), vce_max_v %.4f, worked out %.4f V" \
         $vb2 $q1 [dict get $op vce_q1] $q3 [dict get $op vce_q3] [dict get $op vce_max_v] $hand]
     expr {abs([dict get $op vce_max_v] - $hand) < 0.005}
 } -result 1
