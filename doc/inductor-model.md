@@ -16,7 +16,7 @@ This is a model written here from textbook formulas. It is not a measured or EM-
 
 `d` is the inner diameter across the flats, as the PCell takes it. The network is symmetric, so the pins can be swapped. An `m` on the instance line is applied by ngspice to every element inside, so `m=2` halves the inductance, as the kit's xschem symbol expects.
 
-The skin effect is taken as current in a layer one skin depth deep on the top and bottom faces of the metal. At 9.5 GHz that depth is 0.94 um, and the series resistance of a 10 um wide single turn with `d` = 149 um rises from 1.13 ohm at DC to 2.27 ohm.
+The skin effect is taken as current in a layer one skin depth deep on the top and bottom faces of the metal. At 9.5 GHz that depth is 0.94 um, and the series resistance of a 10 um wide single turn with `d` = 149 um rises from 0.580 ohm at DC to 1.162 ohm. These two figures are `spiral::series_r` at 1 Hz and at 9.5 GHz, from `echo 'source lib/spiral.tcl; foreach f {1 9.5e9} {puts [spiral::series_r 10e-6 2.1e-6 149e-6 1 $f]}' | tclsh` at commit b5da831.
 
 ## What it leaves out
 
