@@ -1225,13 +1225,27 @@ proc layout::plan {sizing} {
     spiral_stub $sp(LE) M0 $xle $yle LA $mgap
     set yrail0 [expr {$yle + $mgap}]
     set yrail1 [expr {$yq - 6.5}]
+    # The c2 wire, wo wide, runs along the rail at yc2l. From its left end to
+    # RFOUT's ground pad G1 past its right end, the TopMetal2 of VSS below it
+    # keeps its top at ynotch, 5 um under the wire (TM2.bR: 5 um beside a line
+    # wider than 5 um over a run of more than 50 um).
+    set yc2l [expr {$yq + 1.135}]
+    set xn0 [expr {$xc2s - $wo / 2.0}]
+    set xn1 [expr {$xs1 + $wo / 2.0 + 2.2}]
+    set ynotch [expr {min($yrail1, $yc2l - $wo / 2.0 - 5.0)}]
+    if {$fx1 > $xn0} {
+        error [format "layout: the VSS rail's rise under the HBT ties ends at x = %.2f um, under the c2 wire from %.2f um" $fx1 $xn0]
+    }
+    if {$ynotch - $yrail0 < 3.0} {
+        error [format "layout: the VSS rail under the c2 wire is only %.2f um tall" [expr {$ynotch - $yrail0}]]
+    }
     dc "LE LA to VSS rail" $vss TopMetal2 $we LE.m
     text [net $q1 E] TopMetal2 $ex1 [expr {$yq - 12.0}]
 
     # VSS straps from the rail down to the substrate tie strip; the left one
     # also takes LE's current from RFIN's ground pins to the bottom strip
     set vr0 [expr {$le_right + $mgap}]
-    rect TopMetal2 $vr0 0 [expr {$vr0 + 10.0}] $yrail1
+    rect TopMetal2 $vr0 0 [expr {$vr0 + 10.0}] [expr {$vr0 + 10.0 > $xn0 && $vr0 < $xn1 ? $ynotch : $yrail1}]
     rect TopMetal2 $vl1 0 [expr {$vl1 + 10.0}] $yrail1
     dc "VSS strap left of LE" $vss TopMetal2 10.0 LE.m
 
@@ -1335,7 +1349,6 @@ proc layout::plan {sizing} {
     set wbar [width_for TopMetal2 $icas]
     rect TopMetal2 $ex2 [expr {$ycs2 - $wbar / 2.0}] $xc2s [expr {$ycs2 + $wbar / 2.0}]
     dc "Q2 collector bar" [net Q2 C] TopMetal2 $wbar Q2.C
-    set yc2l [expr {$yq + 1.135}]
     rf_wire "Q2 base strap" [net Q2 B] Metal1 [expr {$xb2 - ($xq2 + $span2 + 0.975)}] 0.24
     rf_wire "Q2 collector bar" [net Q2 C] TopMetal2 [expr {$xc2s - $ex2}] $wbar
 
@@ -1416,7 +1429,7 @@ proc layout::plan {sizing} {
     rect Metal5 [expr {$xcbg - 1.0}] [expr {$ycbg - 1.5}] [expr {$xcb + 1.0}] [expr {$ycbg + 1.5}]
     stack $xcbg $ycbg Metal5 TopMetal2 1 1 1 1 1 1
     rf_wire "CBYP to VSS rail" $vss Metal5 [expr {$xcb - 0.6 - $xcbg}] 3.0
-    ground_return "CBYP to RFOUT ground" RFOUT $xcbg $ycbg $yrail1
+    ground_return "CBYP to RFOUT ground" RFOUT $xcbg $ycbg [expr {$xcbg > $xn0 && $xcbg < $xn1 ? $ynotch : $yrail1}]
 
     # output: R2, C1, RFOUT and ROUT
     set xr2 [expr {$xola - $wo / 2.0 - 8.0 - $rw(R2)}]
@@ -1570,7 +1583,7 @@ proc layout::plan {sizing} {
     set yo1 [expr {$yc2l + 7.5}]
     set xos0 [expr {$xc1m - 1.2}]
     set xos1 [expr {$xc1m + 8.8}]
-    set xog1l [expr {$xs1 + $wo / 2.0 + 2.2}]
+    set xog1l $xn1
     set xog1r [expr {$xos0 - 2.5}]
     set xog2l [expr {$xos1 + 2.5}]
     set xog2r [expr {$xog2l + 10.0}]
@@ -1639,13 +1652,16 @@ proc layout::plan {sizing} {
     text $vf TopMetal1 [expr {$xr2j + 3.0}] [expr {$ybr + 2.0}]
 
     # VSS rail under the HBT row, from LE's emitter wire to the right edge. It
-    # keeps 5 um from the c2 wire (TM2.bR) and rises only under the HBT ties.
+    # steps down to ynotch under the c2 wire, 5 um below it (TM2.bR), and rises
+    # only under the HBT ties.
     # Right of LE it is the top of a ground plane that fills the bottom of the
     # block under the bias row, CBYP and CDEC down to the substrate tie strip.
     # The plane is a mesh: no piece of TopMetal2 may be wider than 30 um both
     # ways without slits (Slt.c), and wide bars side by side over 50 um keep
     # 5 um apart (TM2.bR).
-    rect TopMetal2 $xrail $yrail0 $xright $yrail1
+    rect TopMetal2 $xrail $yrail0 $xn0 $yrail1
+    rect TopMetal2 $xn0 $yrail0 $xn1 $ynotch
+    rect TopMetal2 $xn1 $yrail0 $xright $yrail1
     rect TopMetal2 [expr {max($xrail, $tx0 - 1.5)}] $yrail1 $fx1 [expr {$yq - 4.5}]
     rect TopMetal2 $vr0 [expr {$yrail1 - $rail}] $xright $yrail0
     set gap 5.0
@@ -1659,7 +1675,7 @@ proc layout::plan {sizing} {
     set joins [expr {int(ceil(($xvv - $vr0) / 60.0))}]
     for {set k 1} {$k < $joins} {incr k} {
         set x0 [expr {$vr0 + $k * ($xvv - $vr0) / double($joins)}]
-        rect TopMetal2 $x0 0 [expr {$x0 + 10.0}] $yrail1
+        rect TopMetal2 $x0 0 [expr {$x0 + 10.0}] [expr {$x0 + 10.0 > $xn0 && $x0 < $xn1 ? $ynotch : $yrail1}]
     }
 
     # substrate tie strip at the bottom

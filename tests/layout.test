@@ -294,6 +294,46 @@ test layout-rf-3 "Q1's emitter wire is listed as long as the way from LE's LB pi
 
 set layout_design_sizing [file join $root designs lna9g5 sizing.tcl]
 
+# The c2 wire as {x1 x2 ybottom width}: the TopMetal2 rectangles of its listed
+# width that hold the c2 label's level, joined from the one under the label
+proc layout_c2_wire {} {
+    set width [lindex [lsearch -inline -exact -index 0 $layout::wires "Q2 collector to L1 LA"] 4]
+    lassign [lsearch -inline -exact -index 0 $layout::texts [layout::net Q2 C]] - - lx ly
+    set pieces [lmap rect [layout_tm2_at $lx $ly] {
+        if {abs([lindex $rect 4] - [lindex $rect 2] - $width) > 1e-6} continue
+        set rect
+    }]
+    lassign [lindex $pieces 0] - x1 y1 x2
+    foreach rect [lsort -real -index 1 $layout::rects] {
+        lassign $rect layer rx1 ry1 rx2 ry2
+        if {$layer eq "TopMetal2" && abs($ry1 - $y1) < 1e-6 && abs($ry2 - $ry1 - $width) < 1e-6
+                && $rx1 <= $x2 && $rx2 >= $x1} {
+            set x1 [expr {min($x1, $rx1)}]
+            set x2 [expr {max($x2, $rx2)}]
+        }
+    }
+    return [list $x1 $x2 $y1 $width]
+}
+
+test layout-rail-1 "no TopMetal2 ends less than 5 um below the c2 wire along its run (TM2.bR for the committed 8 um wire)" -body {
+    set result {}
+    foreach sizing [list $layout_design_sizing $layout_case] {
+        layout::plan [size::read $sizing]
+        lassign [layout_c2_wire] x1 x2 ybottom width
+        set near {}
+        foreach rect $layout::rects {
+            lassign $rect layer rx1 ry1 rx2 ry2
+            if {$layer eq "TopMetal2" && $rx2 > $x1 && $rx1 < $x2 && $ry2 <= $ybottom && $ry2 > $ybottom - 5.0} {
+                lappend near $rect
+            }
+        }
+        layout_report [format "%s: c2 wire %.2f um wide from x = %.2f to %.2f um, bottom at %.3f um; %d TopMetal2 rectangles end within 5 um below it" \
+            [file tail $sizing] $width $x1 $x2 $ybottom [llength $near]]
+        lappend result [format %.2f $width] [expr {$x2 - $x1 > 50.0}] $near
+    }
+    set result
+} -result {8.00 1 {} 5.00 1 {}}
+
 test layout-row-1 "the committed sizing puts Q1A to Q1E box to box in the HBT row, left of Q2" -body {
     layout::plan [size::read $layout_design_sizing]
     set row [lsearch -all -inline -regexp -index 0 $layout::insts {^Q[12]}]
