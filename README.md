@@ -90,7 +90,7 @@ the kit's deck on its GDS, for example at 5.8 GHz:
     $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
         --path=build/lna5g8/build/lna5g8.gds --topcell=lna5g8 --run_dir=build/drc5g8 --no_density
 
-The blocks at 9.5, 12 and 16 GHz draw clean. The table and that line come from these commands at commit 41dfb20, with 12 and 16 GHz drawn the same way; run_drc.py runs the deck's recommended rules too, such as TM2.bR, which signoff's drc check does not.
+The deck flagged nothing at 9.5, 12 and 16 GHz. The table and that line come from these commands at commit 41dfb20, with 12 and 16 GHz drawn the same way. run_drc.py and signoff's drc check both run the deck's recommended rules, such as TM2.bR. The installed deck's TM2.bR checks TopMetal2 against its own part wider than 5 um, and it does not flag two lines that are both wider than 5 um side by side, so that case of TM2.bR is not checked at 12 and 16 GHz; tests/layout.test layout-rail-1 holds the flagship's VSS rail 5 um below its 8 um c2 wire.
 
 To open a schematic in xschem, start it from the design's xschem folder with the
 kit's xschemrc and `PDK=ihp-sg13g2` in the environment. With another PDK value
@@ -207,17 +207,17 @@ uncoupled PWL source of the same table, beside one unstruck run. The tables
 come from the charge-collection model of doc/set-model.md, a stated model and
 not silicon. It took 37 s on two cores (`taskset -c 2,3 ./lambdamatch set
 designs/lna9g5 -j 2` at commit 15e19b7), and it runs outside `make test`.
-designs/lna9g5/set/summary.csv holds the figures: at LET 10 and 0 degrees the
-output is disturbed by 233 mV at its peak and recovers within 10 % of its
-amplitude after 282 ps. The coupled charge is 2 % to 26 % under the PWL charge,
+designs/lna9g5/set/summary.csv holds the figures of `make set-study` at commit
+48251d6: at LET 10 and 0 degrees the output is disturbed by 234 mV at its peak
+and recovers within 10 % of its amplitude after 281 ps. The coupled charge is 2 % to 26 % under the PWL charge,
 and Q2's collector falls to 1.48 V at LET 10 and to 0.51 V at LET 80.
 
 `make set-study` (`tclsh lib/setstudy.tcl`) runs the study twice, at the 0.5 ps
 step and at 0.25 ps without the PWL source, and writes designs/lna9g5/set/report.md
 with a plot of each strike (output disturbance, Q2's collector and the substrate,
-coupled against PWL). At commit 42f5efc the peak disturbance and the duration rise
-with LET and with angle, each step by more than halving the step moves them (44 s
-with six runs at once). Q2's VCE under a strike reaches 1.78 to 1.88 V at LET 50 and
+coupled against PWL). At commit 48251d6 the peak disturbance and the duration rise
+with LET and with angle, each step by more than halving the step moves them (55 s
+with six runs at once, `taskset -c 2-7 tclsh lib/setstudy.tcl -j 6`). Q2's VCE under a strike reaches 1.78 to 1.88 V at LET 50 and
 80, over BVCEO's 1.4 V minimum in the *SG13G2 Process Specification*, while its VCB
 stays at 1.02 V or less, under BVCBO's 3.8 V. This is the figure for a hardened
 cascode to beat. The model has no radius in it, so it shows no effect of the
