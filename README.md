@@ -22,7 +22,7 @@ suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `make sweep` and `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 runs `make wires`, the own check of the RF wires' and the ground returns' inductance, `make em`, the own
 check of the current density of every DC path, and `make cace`, CACE on the datasheet at the typical condition set.
-`.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 2987 s at commit bcc1499 (SIGNOFF PASS with set_recovery measured at every corner, 450 tests passed, 6 listed misses, which still fail; the commits after it change the README alone). That is within the 60 minutes that CI allows for every block together, but over the 900 s a block that it allows on two cores; signoff's spec step takes 1725 s of it, and this is not mended.
+`.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 4352 s at commit 0a89607 (SIGNOFF PASS with set_recovery measured at every corner, 451 tests passed, 6 listed misses, which still fail; the commits after it change the README alone). That is over the 60 minutes that CI allows for every block together, and over the 900 s a block that it allows on two cores. Signoff's spec step takes 2585 s of it, of which the p1db bench's nine runs take 3127 s of one core, and this is not mended. The layout change of 48251d6 does not account for the rise from 2987 s at bcc1499: on this machine the p1db bench's tt run took 357 s on one core on the extraction of 0a89607 and 351 s on that of a804343, where *Design review of lna9g5*, section Drive and start-up, reads 110 to 180 s a run with eight runs on eight cores.
 
 ## The flow
 
@@ -192,7 +192,7 @@ The signed netlist holds no wiring inductance, because signoff refuses an induct
 
 `lambdamatch size` counts mismatch in the current limit. It runs 30 fixed-seed mismatch samples of the supply current at the worst corner and trims RREF until that corner's current plus three sigma sits at 97 % of `-icc`, and it prints both figures (6.50 mA, and 7.78 mA with three sigma, on the schematic). With `-parasitics designs/lna9g5/parasitics.tcl` it adds the extracted wiring capacitance of RFIN, g1, b1, e1, c2 and RFOUT to its decks and centres LG, L1 and C1 with it. It sets Cex from the sweep tables at their three corners (typ at 27 C, fast at -40 C, slow at 125 C), for an effective fT of 10 f0 at the midpoints of the corners' gm and Cpi + Cmu at Q1's current there. It picks LE again from the clean spirals for the least worst-corner mismatch of Re(Zin) to Rs at the specification's nine corners with the spiral model, and draws LG at or under the wanted value. It sets C2 for -3 ohm of input reactance at typical, then searches C2 (up to twice that, and at most 3 pF) for the least worst S11 over the band at the nine corners. Where that worst S11 keeps less than 1 dB under the specification's limit, it raises Cex by 25 % and sizes the input again, at most three times; at 9.5 GHz it does not need to (-11.55 dB at hbt_bcs_res_bcs_cap_bcs in the sizing's decks). It also compensates the bias loop: it breaks the loop at the follower's output with Tian's probe, by the same code as the loop bench, and doubles CCOMP from 1 pF until the phase margin is at least 60 degrees at every corner. With CB3 in place 1 pF is enough, with 86.5 degrees at worst on the schematic.
 
-The layout is 264,427 um² (at commit b874731) and passes the kit's KLayout DRC deck and LVS with its three spirals.
+The layout is 264,427 um² and, in that .ci/run at commit 0a89607, passes signoff's drc (the kit's KLayout deck with its recommended rules) and lvs with its three spirals; run_drc.py on the same layout (at 48251d6, without density) passes too.
 
 `make datasheet` writes the datasheet's views into doc/ from the extracted netlist and the last sign-off run: the binding rows at every corner (doc/lna9g5_corners.md), S parameters and NF against frequency at tt (doc/lna9g5_sparams.svg) and the layout's picture (doc/lna9g5_layout.png). It reads a sign-off run, so it stays out of `make test`.
 
