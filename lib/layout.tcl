@@ -452,6 +452,13 @@ proc layout::ground_return {name port x y width} {
     lappend ground_returns [list $name $port [format %.3f $x] [format %.3f $y] [format %.2f $width]]
 }
 
+# The top of the VSS rail over x0 to x1: notch is {xn0 xn1 ynotch yrail1}, the
+# span under the c2 wire where the rail stops at ynotch, and yrail1 elsewhere
+proc layout::rail_top {x0 x1 notch} {
+    lassign $notch xn0 xn1 ynotch yrail1
+    return [expr {$x1 > $xn0 && $x0 < $xn1 ? $ynotch : $yrail1}]
+}
+
 # Inductor pins are reached from outside the IND marker
 proc layout::spiral_stub {model orient x0 y0 side length} {
     set pin [dict get $model pin]
@@ -1239,13 +1246,14 @@ proc layout::plan {sizing} {
     if {$ynotch - $yrail0 < 3.0} {
         error [format "layout: the VSS rail under the c2 wire is only %.2f um tall" [expr {$ynotch - $yrail0}]]
     }
+    set notch [list $xn0 $xn1 $ynotch $yrail1]
     dc "LE LA to VSS rail" $vss TopMetal2 $we LE.m
     text [net $q1 E] TopMetal2 $ex1 [expr {$yq - 12.0}]
 
     # VSS straps from the rail down to the substrate tie strip; the left one
     # also takes LE's current from RFIN's ground pins to the bottom strip
     set vr0 [expr {$le_right + $mgap}]
-    rect TopMetal2 $vr0 0 [expr {$vr0 + 10.0}] [expr {$vr0 + 10.0 > $xn0 && $vr0 < $xn1 ? $ynotch : $yrail1}]
+    rect TopMetal2 $vr0 0 [expr {$vr0 + 10.0}] [rail_top $vr0 [expr {$vr0 + 10.0}] $notch]
     rect TopMetal2 $vl1 0 [expr {$vl1 + 10.0}] $yrail1
     dc "VSS strap left of LE" $vss TopMetal2 10.0 LE.m
 
@@ -1429,7 +1437,7 @@ proc layout::plan {sizing} {
     rect Metal5 [expr {$xcbg - 1.0}] [expr {$ycbg - 1.5}] [expr {$xcb + 1.0}] [expr {$ycbg + 1.5}]
     stack $xcbg $ycbg Metal5 TopMetal2 1 1 1 1 1 1
     rf_wire "CBYP to VSS rail" $vss Metal5 [expr {$xcb - 0.6 - $xcbg}] 3.0
-    ground_return "CBYP to RFOUT ground" RFOUT $xcbg $ycbg [expr {$xcbg > $xn0 && $xcbg < $xn1 ? $ynotch : $yrail1}]
+    ground_return "CBYP to RFOUT ground" RFOUT $xcbg $ycbg [rail_top $xcbg $xcbg $notch]
 
     # output: R2, C1, RFOUT and ROUT
     set xr2 [expr {$xola - $wo / 2.0 - 8.0 - $rw(R2)}]
@@ -1675,7 +1683,7 @@ proc layout::plan {sizing} {
     set joins [expr {int(ceil(($xvv - $vr0) / 60.0))}]
     for {set k 1} {$k < $joins} {incr k} {
         set x0 [expr {$vr0 + $k * ($xvv - $vr0) / double($joins)}]
-        rect TopMetal2 $x0 0 [expr {$x0 + 10.0}] [expr {$x0 + 10.0 > $xn0 && $x0 < $xn1 ? $ynotch : $yrail1}]
+        rect TopMetal2 $x0 0 [expr {$x0 + 10.0}] [rail_top $x0 [expr {$x0 + 10.0}] $notch]
     }
 
     # substrate tie strip at the bottom

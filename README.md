@@ -22,7 +22,7 @@ suites and the listed misses (tests that fail and are kept, which never fail the
 run), runs `make sweep` and `signoff run signoff/lna9g5.toml` and prints `signoff/pending`, and
 runs `make wires`, the own check of the RF wires' and the ground returns' inductance, `make em`, the own
 check of the current density of every DC path, and `make cace`, CACE on the datasheet at the typical condition set.
-`.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 4352 s at commit 0a89607 (SIGNOFF PASS with set_recovery measured at every corner, 451 tests passed, 6 listed misses, which still fail; the commits after it change the README alone). That is over the 60 minutes that CI allows for every block together, and over the 900 s a block that it allows on two cores. Signoff's spec step takes 2585 s of it, of which the p1db bench's nine runs take 3127 s of one core, and this is not mended. The layout change of 48251d6 does not account for the rise from 2987 s at bcc1499: on this machine the p1db bench's tt run took 357 s on one core on the extraction of 0a89607 and 351 s on that of a804343, where *Design review of lna9g5*, section Drive and start-up, reads 110 to 180 s a run with eight runs on eight cores.
+`.ci/run` installs make, runs `make setup` and calls `make test`. On a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, it took 4352 s at commit 0a89607 (SIGNOFF PASS with set_recovery measured at every corner, 451 tests passed, 6 listed misses, which still fail; the commits after it change the README and move one expression of lib/layout.tcl into a procedure, which leaves designs/lna9g5/layout/lna9g5.py as it was). That is over the 60 minutes that CI allows for every block together, and over the 900 s a block that it allows on two cores. Signoff's spec step takes 2585 s of it, of which the p1db bench's nine runs take 3127 s of one core, and this is not mended. The layout change of 48251d6 does not account for the rise from 2987 s at bcc1499: on this machine the p1db bench's tt run took 357 s on one core on the extraction of 0a89607 and 351 s on that of a804343, where *Design review of lna9g5*, section Drive and start-up, reads 110 to 180 s a run with eight runs on eight cores.
 
 ## The flow
 
